@@ -1,0 +1,67 @@
+settle bench: full-scale residue steps against the held residue
+* ============================================================================
+* settle.sp  residue settling after full-scale steps
+* ============================================================================
+
+.include $ROOT/ip/amp.spice
+.include $ROOT/ip/flash.spice
+.include $ROOT/ip/stage.spice
+.include $ROOT/benches/parts/refs.sp
+.include $ROOT/benches/parts/load.sp
+.include $ROOT/benches/parts/settle_sources.sp
+
+* ----------------------------------------------------------------------------
+* Circuit
+* ----------------------------------------------------------------------------
+
+XSUPPLY   VDD  0 bench_supply
+XREFS     VREFP VREFN VCM IBIAS VDD 0 bench_refs
+XSTAGE    INP INN VREFP VREFN VCM IBIAS PH1 PH1E PH2 OUTP OUTN D2 D1 D0 VDD 0 stage
+
+* next stage, on its own supply so that its power is not counted
+XSUPPLY_NEXT VDD_NEXT 0 bench_supply
+XCLK_NEXT PH1 PH1E PH2 NP1 NP1B NP1E NP1EB NP2 NP2B NLAT NFRZ NFRZB VDD_NEXT 0 clocks
+XLOAD     OUTP OUTN VCM NP2 NP2B VDD_NEXT 0 nextload
+
+CD2 D2 0 5f
+CD1 D1 0 5f
+CD0 D0 0 5f
+
+* Nodes reached only through open switches get a 1 Tohm path, so the
+* operating point exists.
+.options rshunt=1e12
+* outputs at VCM, top plates at VCMI, CMFB control at its settled level
+.ic v(OUTP)=0.6 v(OUTN)=0.6 v(XSTAGE.TOPP)=0.63 v(XSTAGE.TOPN)=0.63 v(XSTAGE.XAMP.CMCTL)=0.70
+.save v(OUTP) v(OUTN)
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+* Conversions 2 (+FS) and 4 (-FS) each follow the opposite full-scale residue
+* and hold PH2 for 200.3 ns. Every settling read comes before the nominal PH2
+* fall, where the held run is still the same as the normal one, so the one
+* transient carries both.
+.control
+tran 100p $&clock_stop 0 400p
+let vdiff = v(outp) - v(outn)
+
+foreach conversion 2 4
+  if $conversion = 2
+    set sign = 1
+  else
+    set sign = -1
+  end
+  let rise = clock_rise_$conversion
+  foreach after 9.5 10.0 10.5 11.2
+    let at = rise + $after * 1e-9
+    meas tran settle_read find vdiff at=$&at
+    echo "settle_row $sign $after $&settle_read"
+  end
+  let at = rise + 200e-9
+  meas tran settle_held find vdiff at=$&at
+  echo "settle_ref $sign $&settle_held"
+end
+.endc
+
+.end

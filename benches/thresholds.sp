@@ -1,0 +1,205 @@
+thresholds bench: flash comparator thresholds by parallel bisection
+
+* ============================================================================
+* thresholds.sp  flash thresholds, mismatch drift and decision delay
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+
+VDD    VDD    0      {vdd}
+VREFPS REFPS  0      0.75
+VREFNS REFNS  0      0.45
+VCMS   CMS    0      0.60
+VRSTS  RSTS   0      0.20
+RREFP  REFPS  VREFP  50
+RREFN  REFNS  VREFN  50
+RCM    CMS    VCM    50
+RRST   RSTS   VRST   200
+
+* ----------------------------------------------------------------------------
+* Clocks
+* ----------------------------------------------------------------------------
+
+* The run starts in PH2 with every StrongARM latched, as it is at the end of
+* a conversion, so the top plates are cleared with the input pair in the same
+* state as in the stage. One full-length sample follows, read 1 ns after PH2
+* rises.
+VPH1   PH1S   0      PWL(0 0  5.0n 0  5.1n {vdd}  16.5n {vdd}  16.6n 0)
+VPH1E  PH1ES  0      PWL(0 0  5.0n 0  5.1n {vdd}  16.2n {vdd}  16.3n 0)
+VPH2   PH2S   0      PWL(0 {vdd}  4.0n {vdd}  4.1n 0  17.5n 0  17.6n {vdd})
+RPH1   PH1S   PH1    100
+RPH1E  PH1ES  PH1E   100
+RPH2   PH2S   PH2    100
+XCLK   PH1 PH1E PH2 P1 P1B P1E P1EB P2 P2B LAT FRZ FRZB VDD 0 clocks
+
+* ----------------------------------------------------------------------------
+* Comparators, wired as in the flash
+* ----------------------------------------------------------------------------
+
+* own differential input for each comparator
+VIP1   IPS1   0      0.6
+VIN1   INS1   0      0.6
+VIP2   IPS2   0      0.6
+VIN2   INS2   0      0.6
+VIP3   IPS3   0      0.6
+VIN3   INS3   0      0.6
+VIP4   IPS4   0      0.6
+VIN4   INS4   0      0.6
+VIP5   IPS5   0      0.6
+VIN5   INS5   0      0.6
+VIP6   IPS6   0      0.6
+VIN6   INS6   0      0.6
+RIP1   IPS1   INP1   50
+RIN1   INS1   INN1   50
+RIP2   IPS2   INP2   50
+RIN2   INS2   INN2   50
+RIP3   IPS3   INP3   50
+RIN3   INS3   INN3   50
+RIP4   IPS4   INP4   50
+RIN4   INS4   INN4   50
+RIP5   IPS5   INP5   50
+RIN5   INS5   INN5   50
+RIP6   IPS6   INP6   50
+RIN6   INS6   INN6   50
+
+XC1    INP1 INN1 VCM VRST VREFN VREFN VREFN VREFP VREFP VCM P1 P1B P2 P2B LAT FRZ FRZB UP1 DN1 VDD 0 comparator
+XC2    INP2 INN2 VCM VRST VREFN VREFN VCM   VREFP VCM   VCM P1 P1B P2 P2B LAT FRZ FRZB UP2 DN2 VDD 0 comparator
+XC3    INP3 INN3 VCM VRST VREFN VCM   VCM   VCM   VCM   VCM P1 P1B P2 P2B LAT FRZ FRZB UP3 DN3 VDD 0 comparator
+XC4    INP4 INN4 VCM VRST VREFP VCM   VCM   VCM   VCM   VCM P1 P1B P2 P2B LAT FRZ FRZB UP4 DN4 VDD 0 comparator
+XC5    INP5 INN5 VCM VRST VREFP VREFP VCM   VREFN VCM   VCM P1 P1B P2 P2B LAT FRZ FRZB UP5 DN5 VDD 0 comparator
+XC6    INP6 INN6 VCM VRST VREFP VREFP VREFP VREFN VREFN VCM P1 P1B P2 P2B LAT FRZ FRZB UP6 DN6 VDD 0 comparator
+
+.ic v(xc1.qupb)=0 v(xc1.qdnb)=1.1 v(xc2.qupb)=0 v(xc2.qdnb)=1.1 v(xc3.qupb)=0 v(xc3.qdnb)=1.1
+.ic v(xc4.qupb)=0 v(xc4.qdnb)=1.1 v(xc5.qupb)=0 v(xc5.qdnb)=1.1 v(xc6.qupb)=0 v(xc6.qdnb)=1.1
+
+* ----------------------------------------------------------------------------
+* Loads as in the stage
+* ----------------------------------------------------------------------------
+
+XENC   UP4 UP5 UP6 DN1 DN2 DN3 D2 D1 D0 VDD 0 encoder
+
+* MDAC select gating, two gate inputs on each decision
+CSEL1  DN1    0      4f
+CSEL2  DN2    0      4f
+CSEL3  DN3    0      4f
+CSEL4  UP4    0      4f
+CSEL5  UP5    0      4f
+CSEL6  UP6    0      4f
+
+* ----------------------------------------------------------------------------
+* Bisection
+* ----------------------------------------------------------------------------
+
+.control
+save v(VDD) v(LAT) v(UP4) v(DN4) v(xc1.qupb) v(xc1.qdnb) v(xc2.qupb) v(xc2.qdnb)
++ v(xc3.qupb) v(xc3.qdnb) v(xc4.qupb) v(xc4.qdnb) v(xc5.qupb) v(xc5.qdnb)
++ v(xc6.qupb) v(xc6.qdnb)
+
+* bracket of +-51.2 mV around each ideal threshold, 0.1 mV after ten steps
+let ideal    = vector(6)
+let ideal[0] = -0.1875
+let ideal[1] = -0.1125
+let ideal[2] = -0.0375
+let ideal[3] =  0.0375
+let ideal[4] =  0.1125
+let ideal[5] =  0.1875
+let low      = ideal - 0.0512
+let high     = ideal + 0.0512
+let decision = vector(6)
+let delvto   = vector(2)
+let steps    = 10
+let step     = 0
+
+while step < steps
+  let middle = (low + high) / 2
+  let j = 0
+  while j < 6
+    let k = j + 1
+    let plus  = 0.6 + middle[j] / 2
+    let minus = 0.6 - middle[j] / 2
+    alter vip$&k dc = $&plus
+    alter vin$&k dc = $&minus
+    let j = j + 1
+  end
+
+  tran 100p 18.5n
+
+* mismatch draw of one input device, first and last step
+  if step = 0
+    let delvto[0] = @n.xc4.xm1.nsg13_lv_pmos[delvto]
+    echo delvto_first = $&delvto[0]
+  end
+  if step = steps - 1
+    let delvto[1] = @n.xc4.xm1.nsg13_lv_pmos[delvto]
+    echo delvto_last = $&delvto[1]
+  end
+
+* The StrongARM outputs are read at the end of the run, so a comparator that
+* is still slow at 0.1 mV of overdrive is judged by its own final state.
+  let last = length(time) - 1
+  let decision[0] = v(xc1.qdnb)[last] - v(xc1.qupb)[last]
+  let decision[1] = v(xc2.qdnb)[last] - v(xc2.qupb)[last]
+  let decision[2] = v(xc3.qdnb)[last] - v(xc3.qupb)[last]
+  let decision[3] = v(xc4.qdnb)[last] - v(xc4.qupb)[last]
+  let decision[4] = v(xc5.qdnb)[last] - v(xc5.qupb)[last]
+  let decision[5] = v(xc6.qdnb)[last] - v(xc6.qupb)[last]
+  let j = 0
+  while j < 6
+    if decision[j] > 0
+      let high[j] = middle[j]
+    else
+      let low[j] = middle[j]
+    end
+    let j = j + 1
+  end
+  destroy tran1
+  let step = step + 1
+end
+
+let threshold = 1000 * (low + high) / 2
+let j = 0
+while j < 6
+  let k = j + 1
+  let value = threshold[j]
+  echo thr_result $&k $&value
+  let j = j + 1
+end
+
+let mismatch_drift_uv = 1e6 * abs(delvto[1] - delvto[0])
+print mismatch_drift_uv
+
+* ----------------------------------------------------------------------------
+* Decision delay at 1 mV overdrive, +1/8 comparator
+* ----------------------------------------------------------------------------
+
+let delays = vector(2)
+let sense  = vector(2)
+let sense[0] = 1
+let sense[1] = -1
+let i = 0
+while i < 2
+  let level = threshold[3] / 1000 + sense[i] * 0.001
+  let plus  = 0.6 + level / 2
+  let minus = 0.6 - level / 2
+  alter vip4 dc = $&plus
+  alter vin4 dc = $&minus
+  tran 100p 18.5n
+  let half = v(VDD)[0] / 2
+  meas tran strobe when v(LAT)=$&half rise=1
+  if i = 0
+    meas tran decided when v(UP4)=$&half rise=1
+  else
+    meas tran decided when v(DN4)=$&half rise=1
+  end
+  let delays[i] = decided - strobe
+  destroy tran1
+  let i = i + 1
+end
+
+let delay_ns = 1e9 * vecmax(delays)
+print delay_ns
+.endc
+
+.end

@@ -1,0 +1,144 @@
+=============
+Design review
+=============
+
+1. Scope
+========
+
+The plan of the stage was reviewed before design by readers who had no part in
+it. They worked concrete cases through it (headroom, range, stability and
+start-up at the worst corner, logic sequences, CPU time) and reported only
+faults they could show. A second reading of the plan added cases S1 to S5. The
+table below keeps each failing case, its severity, the fix and the test or run
+that covers it, with what that run showed. A run that has not been made yet is
+said so.
+
+2. Findings
+===========
+
+The findings are listed in the order of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - R1
+     - A PMOS-input latch with its gates at VCM has only about 0.49 V of
+       gate drive at ss_cold and regenerates in 2 to 5 ns, longer than the
+       1.1 ns from LAT to PH2.
+     - blocker
+     - Comparator top plates are reset to VRST near VSS, so the pair has
+       nearly a full supply of drive.
+     - thresholds bench prints delay_ns at 1 mV overdrive; run at tt and
+       ss_cold (see section 3).
+   * - R2
+     - At 60 degrees of phase margin the two-pole envelope needs 9.6 tau to
+       reach 0.29 mV and misses at the slow corners.
+     - major
+     - Phase margin of at least 70 degrees as the design target, tau at most
+       1.0 ns at the worst corner.
+     - settle bench prints the error at 9.5, 10.0, 10.5 and 11.2 ns;
+       loops prints main_pm_deg. Judged at the corners in the next step.
+   * - R3
+     - Levels closer than 9.4 mV to a threshold and 10 mV of systematic
+       threshold error allow wrong codes.
+     - major
+     - Levels at -290.625 + 18.75 k mV, 9.375 mV from every threshold;
+       systematic error at most 4 mV.
+     - stage bench levels and the nominal thresholds at tt (section 3).
+   * - R4
+     - With comparator 2 undecided the encoder and the DAC disagreed by one
+       code, an output error of 128 LSB.
+     - major
+     - Output latches freeze UP and DN; the code and the DAC both use the
+       frozen DN1 to DN3 and UP4 to UP6.
+     - decisions bench, each comparator held undecided in turn, run by
+       make check (decisions.mismatches).
+   * - R5
+     - A transient that counts from t = 0 scores the start-up of the
+       switched-capacitor CMFB.
+     - major
+     - Benches start from .ic near the operating point and warm up at least
+       10 periods.
+     - stage bench repeats level 1 as conversion 33 (repeat_delta_mv) and
+       prints the output common mode at each read point (cm_error_mv).
+   * - R6
+     - The gain bench would read settling error as finite gain.
+     - major
+     - PH2 held 200 ns, OTA input read at its end, reltol 1e-6.
+     - gain bench read at 200 ns and 400 ns (gain_drift_db).
+   * - R7
+     - Nodes reached only by capacitors have no valid operating point in
+       .ac and .noise.
+     - major
+     - Those nodes are held at their transient values through 1 Tohm.
+     - loops and noise decks print op_delta_mv beside the held values.
+   * - R8
+     - At ss_hot the cascodes leave saturation at the output extremes.
+     - major
+     - Replica-biased tail drain and VA that track temperature; VC at
+       VDD - 0.21 V.
+     - gain bench prints Vds - Vdsat of the stack devices where available.
+       Judged at the corners in the next step.
+   * - R9
+     - The noise budget left out the top-plate parasitic and the PH2
+       switches.
+     - minor
+     - Cu of 100 to 120 fF, OTA and switch share held to 70 uV.
+     - noise bench at ss_hot.
+   * - R10
+     - A residue of exactly +Vref at +FS wraps the backend word.
+     - minor
+     - Backend saturates, correction clamps to 0 to 1023.
+     - Not built yet (logic bench).
+   * - R11
+     - CI time close to its budget.
+     - minor
+     - One transient for 32 levels, parallel threshold search.
+     - Each bench timed once (datasheet, verification section).
+   * - S1
+     - Settling and model agreement are never simulated with the extracted
+       amplifier, so layout parasitics at the cascode and booster nodes can
+       cost phase margin unseen.
+     - major
+     - The drawn OTA, boosters and CMFB are to be extracted by CI and
+       included in the stage used by the settle and model benches.
+     - Not built yet; listed in signoff/pending.
+   * - S2
+     - A comparator that decides late in PH2 changed UP or DN at the falling
+       edge of PH2, where the code is registered.
+     - major
+     - FRZ, set by PH2 and reset by the next PH1, holds the output latches
+       closed until the next sampling phase.
+     - decisions bench (undecided comparators) and the clocks block.
+   * - S3
+     - The settle bench could precharge the next-stage load to the answer.
+     - major
+     - Each measured step follows a conversion with the opposite full-scale
+       residue, in the normal and in the held run.
+     - settle bench sequence.
+   * - S4
+     - A threshold search that reloads the netlist draws new mismatch at
+       every step and reports thresholds near the mean.
+     - major
+     - The search changes only the input sources between transients, so
+       the draws stay fixed.
+     - thresholds bench prints mismatch_drift_uv from one device at the
+       first and last step.
+   * - S5
+     - The common-mode loop was checked only in PH2, where the load is
+       heaviest.
+     - major
+     - The loop is analysed in PH1 and PH2, each with its own load, and the
+       lower margin is reported.
+     - loops bench, cm_pm_deg.
+
+3. Runs
+=======
+
+Results of the runs named above are added here as they are made.

@@ -1,0 +1,355 @@
+# ============================================================================
+# measure.tcl  figures of the stage benches from run logs
+# ============================================================================
+
+namespace eval measure {
+    variable vcm_v        0.60
+    variable vref_mv      300.0
+    variable first_mv     -290.625
+    variable step_mv      18.75
+    variable levels       32
+    variable thresholds   {-187.5 -112.5 -37.5 37.5 112.5 187.5}
+    variable startup_band 1.2
+}
+
+# ----------------------------------------------------------------------------
+# Log reading
+# ----------------------------------------------------------------------------
+
+proc measure::log_path {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return [file join $::env(SIGNOFF_DIR) run.log]
+}
+
+proc measure::read_text {path} {
+    if {![file readable $path]} {
+        error "no log at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Every line that starts with the tag must carry exactly the named fields,
+# each a plain number, so a garbled line stops the figure instead of skewing it.
+proc measure::records {text tag fields} {
+    set rows {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne $tag} {
+            continue
+        }
+        set values [lrange $words 1 end]
+        if {[llength $values] != [llength $fields]} {
+            error "$tag line has [llength $values] fields, expected [llength $fields]: $line"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "$tag line has a value that is no number: $line"
+            }
+        }
+        lappend rows $values
+    }
+    return $rows
+}
+
+proc measure::format_figure {name value} {
+    return [format "%s = %.6g" $name $value]
+}
+
+# ----------------------------------------------------------------------------
+# Ideal stage
+# ----------------------------------------------------------------------------
+
+proc measure::ideal_code {vin_mv} {
+    variable thresholds
+    set code 3
+    foreach threshold $thresholds {
+        if {abs($vin_mv - $threshold) < 1e-6} {
+            error "level $vin_mv mV lies on a threshold"
+        }
+    }
+    foreach threshold [lrange $thresholds 3 5] {
+        if {$vin_mv > $threshold} { incr code }
+    }
+    foreach threshold [lrange $thresholds 0 2] {
+        if {$vin_mv < $threshold} { incr code -1 }
+    }
+    return $code
+}
+
+proc measure::ideal_residue_mv {vin_mv code} {
+    variable vref_mv
+    return [expr {4.0 * $vin_mv - ($code - 3) * $vref_mv}]
+}
+
+# A bit between 30% and 70% of the supply is no logic level: the code is
+# then reported as -1, which never equals an ideal code.
+proc measure::bits_to_code {d2 d1 d0 vdd} {
+    set code 0
+    foreach bit [list $d2 $d1 $d0] weight {4 2 1} {
+        if {$bit > 0.7 * $vdd} {
+            incr code $weight
+        } elseif {$bit >= 0.3 * $vdd} {
+            return -1
+        }
+    }
+    return $code
+}
+
+proc measure::level_mv {index} {
+    variable first_mv
+    variable step_mv
+    return [expr {$first_mv + $step_mv * $index}]
+}
+
+# ----------------------------------------------------------------------------
+# Stage bench
+# ----------------------------------------------------------------------------
+
+proc measure::stage {text} {
+    variable levels
+    variable vcm_v
+    set rows [records $text stage_row {n vin_mv d2 d1 d0 outp outn}]
+    set supplies [records $text stage_vdd {vdd}]
+    if {[llength $supplies] != 1} {
+        error "expected one stage_vdd line, found [llength $supplies]"
+    }
+    set vdd [lindex $supplies 0 0]
+    if {[llength $rows] != $levels + 1} {
+        error "expected [expr {$levels + 1}] stage_row lines, found [llength $rows]"
+    }
+
+    set table {}
+    set worst_mv 0.0
+    set code_errors 0
+    set cm_worst_mv 0.0
+    set residues {}
+    foreach row $rows {
+        lassign $row n vin_mv d2 d1 d0 outp outn
+        set index [expr {int($n) - 1}]
+        if {$index != [llength $residues]} {
+            error "stage_row $n is out of order"
+        }
+        set expected_mv [level_mv [expr {$index % $levels}]]
+        if {abs($vin_mv - $expected_mv) > 1e-3} {
+            error "stage_row $n carries $vin_mv mV, expected $expected_mv mV"
+        }
+        set code [bits_to_code $d2 $d1 $d0 $vdd]
+        set ideal [ideal_code $vin_mv]
+        set residue_mv [expr {1000.0 * ($outp - $outn)}]
+        set error_mv [expr {$residue_mv - [ideal_residue_mv $vin_mv $ideal]}]
+        set cm_mv [expr {1000.0 * (($outp + $outn) / 2.0 - $vcm_v)}]
+        lappend residues $residue_mv
+        lappend table [list $n $vin_mv $ideal $code $residue_mv $error_mv $cm_mv]
+        if {abs($cm_mv) > $cm_worst_mv} {
+            set cm_worst_mv [expr {abs($cm_mv)}]
+        }
+        if {$index >= $levels} {
+            continue
+        }
+        if {$code != $ideal} {
+            incr code_errors
+        }
+        if {abs($error_mv) > $worst_mv} {
+            set worst_mv [expr {abs($error_mv)}]
+        }
+    }
+    set repeat_mv [expr {abs([lindex $residues end] - [lindex $residues 0])}]
+    return [dict create table $table residue_error_mv $worst_mv \
+        code_errors $code_errors repeat_delta_mv $repeat_mv cm_error_mv $cm_worst_mv]
+}
+
+proc measure::stage_report {result} {
+    set lines {}
+    lappend lines "stage table: n, level (mV), ideal code, code, residue (mV), error (mV), output CM - VCM (mV)"
+    foreach row [dict get $result table] {
+        lappend lines [format "  %2d %10.3f %2d %2d %10.3f %8.3f %8.3f" {*}$row]
+    }
+    foreach name {residue_error_mv code_errors repeat_delta_mv cm_error_mv} {
+        lappend lines [format_figure $name [dict get $result $name]]
+    }
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
+# Settling bench
+# ----------------------------------------------------------------------------
+
+proc measure::settle {text} {
+    set rows [records $text settle_row {sign t_ns vdiff}]
+    set references [records $text settle_ref {sign vdiff}]
+    set result [dict create]
+    foreach sign {1 -1} {
+        set found {}
+        foreach reference $references {
+            if {[lindex $reference 0] == $sign} {
+                lappend found [lindex $reference 1]
+            }
+        }
+        if {[llength $found] != 1} {
+            error "expected one settle_ref for sign $sign, found [llength $found]"
+        }
+        set settled [lindex $found 0]
+        if {$settled * $sign <= 0} {
+            error "settled residue $settled V has the wrong sign for a step of sign $sign"
+        }
+        foreach t_ns {9.5 10.0 10.5 11.2} {
+            set reads {}
+            foreach row $rows {
+                lassign $row row_sign row_t value
+                if {$row_sign == $sign && abs($row_t - $t_ns) < 1e-6} {
+                    lappend reads $value
+                }
+            }
+            if {[llength $reads] != 1} {
+                error "expected one settle_row for sign $sign at $t_ns ns, found [llength $reads]"
+            }
+            set error_mv [expr {abs([lindex $reads 0] - $settled) * 1000.0}]
+            set key [string map {. p} [format "error_%.1f_mv" $t_ns]]
+            if {![dict exists $result $key] || $error_mv > [dict get $result $key]} {
+                dict set result $key $error_mv
+            }
+        }
+    }
+    dict set result error_mv [dict get $result error_11p2_mv]
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Gain bench
+# ----------------------------------------------------------------------------
+
+# Least incremental gain between neighbouring output levels, in dB.
+proc measure::least_gain_db {points} {
+    if {[llength $points] < 2} {
+        error "a gain needs at least two output levels, found [llength $points]"
+    }
+    set sorted [lsort -real -index 0 $points]
+    set least {}
+    for {set i 1} {$i < [llength $sorted]} {incr i} {
+        lassign [lindex $sorted [expr {$i - 1}]] out_low in_low
+        lassign [lindex $sorted $i] out_high in_high
+        set delta_in [expr {$in_high - $in_low}]
+        if {$delta_in == 0.0} {
+            error "no input change between outputs $out_low and $out_high V"
+        }
+        set gain [expr {($out_high - $out_low) / $delta_in}]
+        if {$gain <= 0} {
+            error "the input moves against the output between $out_low and $out_high V"
+        }
+        if {$least eq {} || $gain < $least} {
+            set least $gain
+        }
+    }
+    return [expr {20.0 * log10($least)}]
+}
+
+proc measure::gain {text} {
+    set rows [records $text gain_point {t_ns vout vin}]
+    set result [dict create]
+    foreach t_ns {200 400} {
+        set points {}
+        foreach row $rows {
+            lassign $row row_t vout vin
+            if {abs($row_t - $t_ns) < 1e-6} {
+                lappend points [list $vout $vin]
+            }
+        }
+        dict set result gain_${t_ns}_db [least_gain_db $points]
+    }
+    dict set result dc_gain_db [dict get $result gain_200_db]
+    dict set result gain_drift_db [expr {abs([dict get $result gain_400_db] - [dict get $result gain_200_db])}]
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Thresholds bench
+# ----------------------------------------------------------------------------
+
+proc measure::thresholds {text} {
+    variable thresholds
+    set rows [records $text thr_result {index threshold_mv}]
+    set seen [dict create]
+    foreach row $rows {
+        lassign $row index threshold_mv
+        if {$index != int($index) || $index < 1 || $index > 6} {
+            error "no comparator $index"
+        }
+        set index [expr {int($index)}]
+        if {[dict exists $seen $index]} {
+            error "comparator $index reported twice"
+        }
+        dict set seen $index $threshold_mv
+    }
+    if {[dict size $seen] != 6} {
+        error "expected six comparators, found [dict size $seen]"
+    }
+    set result [dict create error_mv 0.0]
+    foreach index {1 2 3 4 5 6} {
+        set ideal [lindex $thresholds [expr {$index - 1}]]
+        set error_mv [expr {[dict get $seen $index] - $ideal}]
+        dict set result error_${index}_mv $error_mv
+        if {abs($error_mv) > [dict get $result error_mv]} {
+            dict set result error_mv [expr {abs($error_mv)}]
+        }
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Start-up bench
+# ----------------------------------------------------------------------------
+
+# Time from the end of the supply ramp until every later residue stays within
+# the band around the last one; at least five reads must follow that time.
+proc measure::startup {text} {
+    variable startup_band
+    set ends [records $text startup_ramp_end_ns {t_ns}]
+    if {[llength $ends] != 1} {
+        error "expected one startup_ramp_end_ns line, found [llength $ends]"
+    }
+    set ramp_end [lindex $ends 0 0]
+    set rows [lsort -real -index 0 [records $text startup_row {t_ns vdiff}]]
+    if {[llength $rows] < 6} {
+        error "too few startup_row lines: [llength $rows]"
+    }
+    set final_mv [expr {1000.0 * [lindex $rows end 1]}]
+    set first [llength $rows]
+    for {set i [expr {[llength $rows] - 1}]} {$i >= 0} {incr i -1} {
+        set value_mv [expr {1000.0 * [lindex $rows $i 1]}]
+        if {abs($value_mv - $final_mv) > $startup_band} {
+            break
+        }
+        set first $i
+    }
+    if {[llength $rows] - $first < 5} {
+        error "the residue had not settled by the end of the run"
+    }
+    set settled_at [lindex $rows $first 0]
+    set settle_ns [expr {$settled_at - $ramp_end}]
+    if {$settle_ns < 0} {
+        set settle_ns 0.0
+    }
+    return [dict create settle_ns $settle_ns final_mv $final_mv]
+}
+
+# ----------------------------------------------------------------------------
+# Entry for the post scripts
+# ----------------------------------------------------------------------------
+
+proc measure::print_figures {result names} {
+    foreach name $names {
+        puts [format_figure $name [dict get $result $name]]
+    }
+}
+
+proc measure::run {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "measurement failed: $message"
+        exit 1
+    }
+}

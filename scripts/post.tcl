@@ -1,0 +1,27 @@
+# ============================================================================
+# post.tcl  prints a bench's figures from its run log
+# ============================================================================
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set figures {
+    stage      {residue_error_mv code_errors repeat_delta_mv cm_error_mv}
+    settle     {error_mv error_9p5_mv error_10p0_mv error_10p5_mv}
+    gain       {dc_gain_db gain_400_db gain_drift_db}
+    thresholds {error_mv error_1_mv error_2_mv error_3_mv error_4_mv error_5_mv error_6_mv}
+    startup    {settle_ns final_mv}
+}
+
+measure::run {
+    set bench [lindex $argv 0]
+    if {[llength $argv] != 1 || ![dict exists $figures $bench]} {
+        error "usage: post.tcl [join [dict keys $figures] |]"
+    }
+    set text [measure::read_text [measure::log_path]]
+    set result [measure::$bench $text]
+    if {$bench eq "stage"} {
+        puts [measure::stage_report $result]
+    } else {
+        measure::print_figures $result [dict get $figures $bench]
+    }
+}
