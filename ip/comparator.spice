@@ -32,12 +32,12 @@ XCR3N  TN  B3N  cap_cmim w=3u l=3u mm_ok=1
 * channel charge is kept small and half of it is taken back by the dummies.
 XSIPN  BIP  P1   INP  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ L = 0.3 um lowers Vth by 0.1 V against the 0.6 V dead band at ss_cold
 XSIPP  BIP  P1B  INP  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u  $ tracks 62 fF within the phase at mid-level, ss_cold
-XSCPN  BIP  P2   VCM  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ same as the input TG
-XSCPP  BIP  P2B  VCM  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XSCPN  BIP  P2D  VCM  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ same as the input TG
+XSCPP  BIP  P2DB VCM  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XSINN  BIN  P1   INN  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XSINP  BIN  P1B  INN  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-XSCNN  BIN  P2   VCM  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XSCNP  BIN  P2B  VCM  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XSCNN  BIN  P2D  VCM  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XSCNP  BIN  P2DB VCM  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 
 * injection dummies, source and drain shorted
 XDIPN  BIP  P1B  BIP  VSS  sg13_lv_nmos w=0.3u l=0.3u as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ half the switch channel
@@ -46,28 +46,28 @@ XDINN  BIN  P1B  BIN  VSS  sg13_lv_nmos w=0.3u l=0.3u as=0.10p ad=0.10p ps=1.28u
 XDINP  BIN  P1   BIN  VDD  sg13_lv_pmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 
 * reference unit switches, reference in P2 and VCM in P1
-XS1PRN B1P  P2   R1P  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ quarter of the input TG for one unit
-XS1PRP B1P  P2B  R1P  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS1PRN B1P  P2D  R1P  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ quarter of the input TG for one unit
+XS1PRP B1P  P2DB R1P  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS1PCN B1P  P1   VCM  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS1PCP B1P  P1B  VCM  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS2PRN B2P  P2   R2P  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XS2PRP B2P  P2B  R2P  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS2PRN B2P  P2D  R2P  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS2PRP B2P  P2DB R2P  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS2PCN B2P  P1   VCM  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS2PCP B2P  P1B  VCM  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS3PRN B3P  P2   R3P  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XS3PRP B3P  P2B  R3P  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS3PRN B3P  P2D  R3P  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS3PRP B3P  P2DB R3P  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS3PCN B3P  P1   VCM  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS3PCP B3P  P1B  VCM  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS1NRN B1N  P2   R1N  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XS1NRP B1N  P2B  R1N  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS1NRN B1N  P2D  R1N  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS1NRP B1N  P2DB R1N  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS1NCN B1N  P1   VCM  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS1NCP B1N  P1B  VCM  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS2NRN B2N  P2   R2N  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XS2NRP B2N  P2B  R2N  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS2NRN B2N  P2D  R2N  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS2NRP B2N  P2DB R2N  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS2NCN B2N  P1   VCM  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS2NCP B2N  P1B  VCM  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS3NRN B3N  P2   R3N  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XS3NRP B3N  P2B  R3N  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS3NRN B3N  P2D  R3N  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS3NRP B3N  P2DB R3N  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS3NCN B3N  P1   VCM  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS3NCP B3N  P1B  VCM  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -75,6 +75,19 @@ XS3NCP B3N  P1B  VCM  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u p
 * NMOS only, because VRST sits near 0.2 V where the PMOS would be off.
 XRTP   TP   P2   VRST VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 1 kohm, resets 0.2 pF in a few ns, small injection
 XRTN   TN   P2   VRST VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* late bottom-plate phase
+* The VCM and reference switches open about 0.1 ns after the top-plate reset,
+* so their channel charge, which depends on the reference level, lands on a
+* floating top plate and cannot be stored in the threshold.
+XPD1N  PD1  P2   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ minimum stages set the delay
+XPD1P  PD1  P2   VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XPD2N  PD2  PD1  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XPD2P  PD2  PD1  VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XPD3N  P2DB PD2  VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ eight PMOS switch gates, 30 fF
+XPD3P  P2DB PD2  VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPD4N  P2D  P2DB VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ eight NMOS switch gates, 15 fF
+XPD4P  P2D  P2DB VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ----------------------------------------------------------------------------
 * Comparator core
@@ -89,33 +102,24 @@ XLIN   LATB LAT  VSS  VSS  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 XLIP   LATB LAT  VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLSN   LATS LATB VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ latch strobe follows the tail by one stage
 XLSP   LATS LATB VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLDN   LATD LAT  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak, so the dummies let go as the tail rises
-XLDP   LATD LAT  VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ returns within 0.2 ns at reset
 
 * tail and input pair
 XMT    TAIL LATB VDD  VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  $ 30 mV drop at the pair current
 XM1    FDN  TP   TAIL VDD  sg13_lv_pmos w=20u l=0.5u ng=8 as=4.56p ad=3.80p ps=12.4u pd=9.04u  $ 10 um2 for 1 mV pair sigma, short L for gm
 XM2    FUP  TN   TAIL VDD  sg13_lv_pmos w=20u l=0.5u ng=8 as=4.56p ad=3.80p ps=12.4u pd=9.04u  $ matches XM1
 
-* kickback dummies
-* Each dummy carries the channel charge that its input device gives up when
-* the comparator resets, so the top plates stay near VRST through P1 and never
-* pull below ground onto the reset switch.
-XMD1   LATD TP   LATD VDD  sg13_lv_pmos w=20u l=0.5u ng=8 as=4.56p ad=3.80p ps=12.4u pd=9.04u  $ same gate as XM1 for equal channel charge
-XMD2   LATD TN   LATD VDD  sg13_lv_pmos w=20u l=0.5u ng=8 as=4.56p ad=3.80p ps=12.4u pd=9.04u  $ matches XMD1
-
 * integrator reset
 XR1    FDN  LATB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ clears 15 fF well inside the reset phase
 XR2    FUP  LATB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output latch, both sides high in reset
-XLT    LTAIL LATS VSS VSS  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ weaker than the release pair, so both sides stay high until released
+XLT    LTAIL LATS VSS VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ far weaker than the release pair, so both sides stay high until released
 XM3    QDNB QUPB VDD  VDD  sg13_lv_pmos w=4.4u l=0.3u as=1.50p ad=1.50p ps=9.48u pd=9.48u  $ 1.3 um2 for offset, L = 0.3 um for low Vth
 XM4    QUPB QDNB VDD  VDD  sg13_lv_pmos w=4.4u l=0.3u as=1.50p ad=1.50p ps=9.48u pd=9.48u  $ matches XM3
 XM5    QDNB QUPB LTAIL VSS sg13_lv_nmos w=4.4u l=0.3u as=1.50p ad=1.50p ps=9.48u pd=9.48u  $ 1.3 um2 for offset, L = 0.3 um for low Vth
 XM6    QUPB QDNB LTAIL VSS sg13_lv_nmos w=4.4u l=0.3u as=1.50p ad=1.50p ps=9.48u pd=9.48u  $ matches XM5
-XMR1   QDNB FDN  VDD  VDD  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ holds the side high until its integrator passes VDD - |Vtp|
-XMR2   QUPB FUP  VDD  VDD  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ matches XMR1
+XMR1   QDNB FDN  VDD  VDD  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u    $ holds the side high until its integrator passes VDD - |Vtp|
+XMR2   QUPB FUP  VDD  VDD  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u    $ matches XMR1
 
 * ----------------------------------------------------------------------------
 * Output latches, transparent while FRZ is low

@@ -1,0 +1,96 @@
+* ============================================================================
+* ota.spice  gain-boosted telescopic core with its bias
+* ============================================================================
+
+* Every device is drawn in fingers of 5 um or less, because this kit's wide
+* single fingers carry less current per um and would upset the mirror ratios.
+
+.subckt ota INP INN OUTP OUTN CMCTL GNP GNN AP AN GPP GPN CP CN IBIAS
++ VA VC VCMI VRST VBCM PBIAS NCAS PCAS VDD VSS
+
+* ----------------------------------------------------------------------------
+* Telescopic stack
+* ----------------------------------------------------------------------------
+
+* tail and input pair
+XMT   S    IBIAS VSS  VSS sg13_lv_nmos w=230u l=1u   ng=46 as=45.2p ad=43.7p ps=258u  pd=247u   $ 23 bias units, 460 uA, long L so the mirror ratio holds at 0.15 V
+XM1   AN   INP   S    VSS sg13_lv_nmos w=50u  l=0.2u ng=10 as=11p   ad=9.5p  ps=64.4u pd=53.8u  $ 4.6 uA/um, gm/Id 16, gm 3.7 mS for beta fu above 160 MHz
+XM2   AP   INN   S    VSS sg13_lv_nmos w=50u  l=0.2u ng=10 as=11p   ad=9.5p  ps=64.4u pd=53.8u  $ matches XM1
+
+* NMOS cascodes, gates from boost_n
+XMCN  OUTN GNN   AN   VSS sg13_lv_nmos w=60u  l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u  $ 4 uA/um for Vdsat 0.14 V at the 0.45 V output
+XMCP  OUTP GNP   AP   VSS sg13_lv_nmos w=60u  l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u  $ matches XMCN
+
+* PMOS cascodes, gates from boost_p
+XMPCN OUTN GPN   CN   VDD sg13_lv_pmos w=100u l=0.2u ng=20 as=20.5p ad=19p   ps=118u  pd=108u   $ 2.3 uA/um for Vdsat 0.155 V at the 0.75 V output
+XMPCP OUTP GPP   CP   VDD sg13_lv_pmos w=100u l=0.2u ng=20 as=20.5p ad=19p   ps=118u  pd=108u   $ matches XMPCN
+
+* PMOS loads, half on a fixed bias and half on the CMFB
+XMLNF CN   VBCM  VDD  VDD sg13_lv_pmos w=70u  l=0.5u ng=14 as=14.8p ad=13.3p ps=85.9u pd=75.3u  $ 1.65 uA/um, Vdsat 0.17 V inside the 0.21 V drop
+XMLNC CN   CMCTL VDD  VDD sg13_lv_pmos w=70u  l=0.5u ng=14 as=14.8p ad=13.3p ps=85.9u pd=75.3u  $ CMFB half, sets the cm loop gain
+XMLPF CP   VBCM  VDD  VDD sg13_lv_pmos w=70u  l=0.5u ng=14 as=14.8p ad=13.3p ps=85.9u pd=75.3u  $ matches XMLNF
+XMLPC CP   CMCTL VDD  VDD sg13_lv_pmos w=70u  l=0.5u ng=14 as=14.8p ad=13.3p ps=85.9u pd=75.3u  $ matches XMLNC
+
+* ----------------------------------------------------------------------------
+* Current references
+* ----------------------------------------------------------------------------
+
+* NMOS unit 10u/1u at 20 uA
+XMNB  IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ bias unit, 2 uA/um
+
+* PMOS unit 20u/1u at 20 uA
+XMNPB PBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ one NMOS unit
+XMPB  PBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ PMOS unit, 1 uA/um
+
+* ----------------------------------------------------------------------------
+* Bias levels
+* ----------------------------------------------------------------------------
+
+* Input common mode from a replica input device on a 0.15 V source. The
+* main pair then sits with its tail drain near 0.15 V over corners.
+XMPR  VCMI PBIAS VDD  VDD sg13_lv_pmos w=20u l=1u   ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ 20 uA
+XMIR  VCMI VCMI  SR   VSS sg13_lv_nmos w=5u  l=0.2u      as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ 4 uA/um, near the pair's density
+XRS   SR   VSS   VSS  rppd w=0.5u l=13.4u                                                     $ 6.9 kohm
+XCCMI VCMI VSS   cap_cmim w=12u l=12u                                                         $ 0.22 pF holds VCMI as the top plates close
+
+* cascode source level VA = 0.32 V, so the pair keeps 0.17 V
+XMPA  VA   PBIAS VDD  VDD sg13_lv_pmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ 10 uA
+XRA   VA   VSS   VSS  rppd w=0.5u l=51.4u                                                     $ 26.5 kohm at the 12 uA the mirror gives
+
+* PMOS cascode source level VC = VDD - 0.21 V
+XMNC  VC   IBIAS VSS  VSS sg13_lv_nmos w=5u  l=1u        as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ 10 uA
+XRC   VDD  VC    VSS  rppd w=0.5u l=31.8u                                                     $ 16.4 kohm
+
+* comparator reset level, 0.2 V
+XMPRS VRST PBIAS VDD  VDD sg13_lv_pmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ 10 uA
+XRRS  VRST VSS   VSS  rppd w=0.5u l=32u                                                       $ 16.5 kohm
+XCRS1 VRST VSS   cap_cmim w=20u l=20u                                                         $ 0.6 pF takes the top-plate reset charge
+XCRS2 VRST VSS   cap_cmim w=20u l=20u                                                         $ second 0.6 pF
+
+* PMOS load replica for the CMFB reference
+XMNL  VBCM IBIAS VSS  VSS sg13_lv_nmos w=5u  l=1u        as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ 10 uA
+XMPL  VBCM VBCM  VDD  VDD sg13_lv_pmos w=8u  l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  $ 1.5 uA/um at the 12 uA the mirror gives, the load density
+
+* booster NMOS cascode gate, 0.15 V above a matched diode
+XMPN  NCAS PBIAS VDD  VDD sg13_lv_pmos w=20u l=1u   ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ 20 uA
+XRN   NCAS NX    VSS  rppd w=0.5u l=14.6u                                                     $ 7.5 kohm, 0.15 V across the sinks
+XMNX  NX   NX    VSS  VSS sg13_lv_nmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ booster NMOS cascode at 20 uA
+
+* booster PMOS cascode gate, 0.15 V below a matched diode
+XMNP  PCAS IBIAS VSS  VSS sg13_lv_nmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ 20 uA
+XRP   PX   PCAS  VSS  rppd w=0.5u l=14.6u                                                     $ 7.5 kohm
+XMPX  PX   PX    VDD  VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ booster PMOS cascode at 20 uA
+
+* ----------------------------------------------------------------------------
+* Wiring estimates
+* ----------------------------------------------------------------------------
+
+CWS   S    VSS  10f   $ wiring estimate, tail node
+CWAP  AP   VSS  5f    $ wiring estimate
+CWAN  AN   VSS  5f    $ wiring estimate
+CWCP  CP   VSS  5f    $ wiring estimate
+CWCN  CN   VSS  5f    $ wiring estimate
+CWOP  OUTP VSS  10f   $ wiring estimate, output bus
+CWON  OUTN VSS  10f   $ wiring estimate, output bus
+
+.ends ota
