@@ -39,10 +39,12 @@ CD0 D0 0 5f
 * ----------------------------------------------------------------------------
 
 * The OTA input moves about 30 uV between neighbouring levels, so the solver
-* tolerances are tightened well below it.
+* tolerances are tightened well below it. The operating point does not
+* converge at these tolerances, so the run starts from the initial conditions
+* above (uic) and the warm-up brings up the rest.
 .control
 option reltol=1e-6 vntol=1e-8
-tran 100p $&clock_stop 0 1n
+tran 100p $&clock_stop 0 1n uic
 let vout = v(outp) - v(outn)
 let vin = v(xstage.topn) - v(xstage.topp)
 

@@ -69,7 +69,7 @@ XCRS2 VRST VSS   cap_cmim w=20u l=20u                                           
 
 * PMOS load replica for the CMFB reference
 XMNL  VBCM IBIAS VSS  VSS sg13_lv_nmos w=5u  l=1u        as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ 10 uA
-XMPL  VBCM VBCM  VDD  VDD sg13_lv_pmos w=8u  l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  $ 1.5 uA/um at the 12 uA the mirror gives, the load density
+XMPL  VBCM VBCM  VDD  VDD sg13_lv_pmos w=7.6u l=0.5u ng=2 as=2.58p ad=1.44p ps=16.6u pd=8.36u  $ 1.6 uA/um, the load density with its lower Vds taken into account
 
 * booster NMOS cascode gate, 0.15 V above a matched diode
 XMPN  NCAS PBIAS VDD  VDD sg13_lv_pmos w=20u l=1u   ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ 20 uA

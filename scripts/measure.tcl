@@ -329,12 +329,10 @@ proc measure::startup {text} {
     if {[llength $rows] - $first < 5} {
         error "the residue had not settled by the end of the run"
     }
-    set settled_at [lindex $rows $first 0]
-    set settle_ns [expr {$settled_at - $ramp_end}]
-    if {$settle_ns < 0} {
-        set settle_ns 0.0
-    }
-    return [dict create settle_ns $settle_ns final_mv $final_mv]
+
+    # The run starts with the supply at 0 V, so the time is counted from zero.
+    set settle_ns [lindex $rows $first 0]
+    return [dict create settle_ns $settle_ns ramp_end_ns $ramp_end final_mv $final_mv]
 }
 
 # ----------------------------------------------------------------------------

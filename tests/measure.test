@@ -217,9 +217,13 @@ proc startup_log {settle_at_ns} {
     return [join $lines \n]
 }
 
-test startup-known {settled at the first read after 1500 ns} -body {
+test startup-known {settled at the first read after 1500 ns, counted from zero} -body {
     format %.1f [dict get [measure::startup [startup_log 1500]] settle_ns]
-} -result 523.7
+} -result 1523.7
+
+test startup-early {a residue settled before the ramp ends still counts from zero} -body {
+    format %.1f [dict get [measure::startup [startup_log 600]] settle_ns]
+} -result 623.7
 
 test startup-never {a residue still moving at the end fails} -body {
     measure::startup [startup_log 2950]

@@ -1,0 +1,68 @@
+# biopipestage
+
+biopipestage is the 2.5-bit front stage of a 10-bit, 40 MS/s pipelined ADC on
+IHP SG13G2, built with sg13_lv devices at 1.2 V. The input is sampled on the
+bottom plates of a flip-around MDAC and, at the same edge, compared by a flash
+of six StrongARM comparators with switched-capacitor thresholds. In the
+amplification phase the feedback capacitor flips around a gain-boosted
+telescopic OTA and three DAC units subtract D times Vref, so the residue is
+4 Vin - D Vref with D from -3 to +3 (code 0 to 6). Each booster also holds the
+common mode of the cascode sources that it senses at a bias level (VA for the
+NMOS cascodes, VC for the PMOS cascodes), so the stack keeps its headroom at
+the lowest supply. The full scale is 0.6 Vpp differential.
+
+```
+ INP/INN --+--> mdac (4 x 110 fF a side, TG switches) --> TOPP/TOPN --> amp --> OUTP/OUTN
+           |          ^ DAC selects                           ota + boost_n + boost_p + cmfb
+           +--> flash: 6 x comparator --> DN1..DN3, UP4..UP6 (frozen in PH2)
+                           +--> encoder --> D2..D0
+ PH1/PH1E/PH2 --> clocks (buffers, complements, LAT, FRZ)   IBIAS --> ota bias
+```
+
+## 1 Ports
+
+The stage is the subcircuit `stage` in ip/stage.spice. Its ports are listed
+below.
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | in | differential input, 0.6 Vpp full scale around VCM |
+| VREFP, VREFN, VCM | in | references, 0.75 V, 0.45 V and 0.60 V |
+| IBIAS | in | bias current, 20 uA into the pin |
+| PH1, PH1E, PH2 | in | non-overlapping clocks, 25 ns period |
+| OUTP, OUTN | out | residue, 4 Vin - D Vref |
+| D2, D1, D0 | out | stage code 0 to 6, held from PH2 rise to the next PH1 rise |
+| VDD, VSS | supply | 1.14 V to 1.26 V |
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Use
+
+The whole stage at transistor level at the typical corner, with the 32 DC
+levels, their codes and residue errors:
+
+    make typ
+
+Every test, then `signoff run` on each configuration in signoff/, ending with
+a line 'N passed, N failed':
+
+    make check
+
+Required tools are ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK
+under $PDK_ROOT, Tcl 8.6 with tcllib, GNU make, patch, and `signoff`, the
+sign-off command. The last line of `signoff run` is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the list in signoff/pending, which `make check` prints.
+
+## 4 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | one hand-written SPICE subcircuit per block |
+| benches/ | ngspice decks, with shared parts in benches/parts/ |
+| scripts/ | Tcl measurements, the clock generator and the check runner |
+| tests/ | tcltest cases, tests/cases/ inputs and tests/faults/ patches |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| doc/ | design review, design failures |
