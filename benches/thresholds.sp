@@ -22,10 +22,8 @@ RRST   RSTS   VRST   200
 * Clocks
 * ----------------------------------------------------------------------------
 
-* The run starts in PH2 with every StrongARM latched, as it is at the end of
-* a conversion, so the top plates are cleared with the input pair in the same
-* state as in the stage. One full-length sample follows, read 1 ns after PH2
-* rises.
+* The run starts in PH2, as a conversion does in the stage. One full-length
+* sample follows, and the frozen decisions are read 1 ns after PH2 rises.
 VPH1   PH1S   0      PWL(0 0  5.0n 0  5.1n {vdd}  16.5n {vdd}  16.6n 0)
 VPH1E  PH1ES  0      PWL(0 0  5.0n 0  5.1n {vdd}  16.2n {vdd}  16.3n 0)
 VPH2   PH2S   0      PWL(0 {vdd}  4.0n {vdd}  4.1n 0  17.5n 0  17.6n {vdd})
@@ -71,9 +69,6 @@ XC4    INP4 INN4 VCM VRST VREFP VCM   VCM   VCM   VCM   VCM P1 P1B P2 P2B LAT FR
 XC5    INP5 INN5 VCM VRST VREFP VREFP VCM   VREFN VCM   VCM P1 P1B P2 P2B LAT FRZ FRZB UP5 DN5 VDD 0 comparator
 XC6    INP6 INN6 VCM VRST VREFP VREFP VREFP VREFN VREFN VCM P1 P1B P2 P2B LAT FRZ FRZB UP6 DN6 VDD 0 comparator
 
-.ic v(xc1.qupb)=0 v(xc1.qdnb)=1.1 v(xc2.qupb)=0 v(xc2.qdnb)=1.1 v(xc3.qupb)=0 v(xc3.qdnb)=1.1
-.ic v(xc4.qupb)=0 v(xc4.qdnb)=1.1 v(xc5.qupb)=0 v(xc5.qdnb)=1.1 v(xc6.qupb)=0 v(xc6.qdnb)=1.1
-
 * ----------------------------------------------------------------------------
 * Loads as in the stage
 * ----------------------------------------------------------------------------
@@ -93,9 +88,8 @@ CSEL6  UP6    0      4f
 * ----------------------------------------------------------------------------
 
 .control
-save v(VDD) v(LAT) v(UP4) v(DN4) v(xc1.qupb) v(xc1.qdnb) v(xc2.qupb) v(xc2.qdnb)
-+ v(xc3.qupb) v(xc3.qdnb) v(xc4.qupb) v(xc4.qdnb) v(xc5.qupb) v(xc5.qdnb)
-+ v(xc6.qupb) v(xc6.qdnb)
+save v(VDD) v(LAT) v(UP1) v(DN1) v(UP2) v(DN2) v(UP3) v(DN3) v(UP4) v(DN4)
++ v(UP5) v(DN5) v(UP6) v(DN6)
 
 * bracket of +-51.2 mV around each ideal threshold, 0.1 mV after ten steps
 let ideal    = vector(6)
@@ -108,10 +102,12 @@ let ideal[5] =  0.1875
 let low      = ideal - 0.0512
 let high     = ideal + 0.0512
 let decision = vector(6)
-let delvto   = vector(2)
 let steps    = 10
 let step     = 0
+let failed   = 0
 
+* Sources are changed with alter only. A reset or alterparam would parse the
+* netlist again and draw new mismatch, so every step would test other devices.
 while step < steps
   let middle = (low + high) / 2
   let j = 0
@@ -124,27 +120,22 @@ while step < steps
     let j = j + 1
   end
 
+  setplot const
+  let stop = 0
   tran 100p 18.5n
-
-* mismatch draw of one input device, first and last step
-  if step = 0
-    let delvto[0] = @n.xc4.xm1.nsg13_lv_pmos[delvto]
-    echo delvto_first = $&delvto[0]
-  end
-  if step = steps - 1
-    let delvto[1] = @n.xc4.xm1.nsg13_lv_pmos[delvto]
-    echo delvto_last = $&delvto[1]
-  end
-
-* The StrongARM outputs are read at the end of the run, so a comparator that
-* is still slow at 0.1 mV of overdrive is judged by its own final state.
   let last = length(time) - 1
-  let decision[0] = v(xc1.qdnb)[last] - v(xc1.qupb)[last]
-  let decision[1] = v(xc2.qdnb)[last] - v(xc2.qupb)[last]
-  let decision[2] = v(xc3.qdnb)[last] - v(xc3.qupb)[last]
-  let decision[3] = v(xc4.qdnb)[last] - v(xc4.qupb)[last]
-  let decision[4] = v(xc5.qdnb)[last] - v(xc5.qupb)[last]
-  let decision[5] = v(xc6.qdnb)[last] - v(xc6.qupb)[last]
+  let stop = time[last]
+  if stop < 18.4e-9
+    let failed = 1
+  end
+
+* frozen decisions, an undecided comparator counts as below
+  let decision[0] = v(UP1)[last] - v(DN1)[last]
+  let decision[1] = v(UP2)[last] - v(DN2)[last]
+  let decision[2] = v(UP3)[last] - v(DN3)[last]
+  let decision[3] = v(UP4)[last] - v(DN4)[last]
+  let decision[4] = v(UP5)[last] - v(DN5)[last]
+  let decision[5] = v(UP6)[last] - v(DN6)[last]
   let j = 0
   while j < 6
     if decision[j] > 0
@@ -154,20 +145,37 @@ while step < steps
     end
     let j = j + 1
   end
-  destroy tran1
+
+* mismatch draw of one input device, first and last step, kept in the
+* const plot so that destroy does not remove it
+  setplot const
+  if step = 0
+    let delvto_first = @n.xc4.xm1.nsg13_lv_pmos[delvto]
+    echo delvto_first = $&delvto_first
+  end
+  if step = steps - 1
+    let delvto_last = @n.xc4.xm1.nsg13_lv_pmos[delvto]
+    echo delvto_last = $&delvto_last
+  end
+  destroy all
   let step = step + 1
 end
 
+* results, none if a run stopped early
 let threshold = 1000 * (low + high) / 2
-let j = 0
-while j < 6
-  let k = j + 1
-  let value = threshold[j]
-  echo thr_result $&k $&value
-  let j = j + 1
+if failed = 0
+  let j = 0
+  while j < 6
+    let k = j + 1
+    let value = threshold[j]
+    echo thr_result $&k $&value
+    let j = j + 1
+  end
 end
 
-let mismatch_drift_uv = 1e6 * abs(delvto[1] - delvto[0])
+* An unreadable parameter leaves delvto_first undefined, so this line fails
+* and no figure is printed.
+let mismatch_drift_uv = 1e6 * abs(delvto_last - delvto_first)
 print mismatch_drift_uv
 
 * ----------------------------------------------------------------------------
@@ -186,6 +194,10 @@ while i < 2
   alter vip4 dc = $&plus
   alter vin4 dc = $&minus
   tran 100p 18.5n
+
+* A failed measure keeps its old value, so both start below zero.
+  let strobe  = -1
+  let decided = -1
   let half = v(VDD)[0] / 2
   meas tran strobe when v(LAT)=$&half rise=1
   if i = 0
@@ -193,13 +205,21 @@ while i < 2
   else
     meas tran decided when v(DN4)=$&half rise=1
   end
+  if strobe < 0
+    let failed = 1
+  end
+  if decided < 0
+    let failed = 1
+  end
   let delays[i] = decided - strobe
-  destroy tran1
+  destroy all
   let i = i + 1
 end
 
-let delay_ns = 1e9 * vecmax(delays)
-print delay_ns
+if failed = 0
+  let delay_ns = 1e9 * vecmax(delays)
+  print delay_ns
+end
 .endc
 
 .end

@@ -97,9 +97,15 @@ XPD4P  P2D  P2DB VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 * A stacked StrongARM latch was tried first and stalled at ss_cold, because
 * |Vtp| + Vtn of the stack leaves almost no overdrive at 1.14 V.
 
-* strobe inverters
-XLIN   LATB LAT  VSS  VSS  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ tail and two resets, 30 ps edge
-XLIP   LATB LAT  VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* strobe gate
+* The core evaluates only from LAT until shortly after PH2 rises, when the
+* decision is already frozen. It is reset while the top plates are still held
+* at VRST, so the channel charge of the input pair never lands on a floating
+* top plate.
+XLIN1  LATB LAT  LATM VSS  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ series pair as strong as a 2 um device
+XLIN2  LATM P2DB VSS  VSS  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLIP1  LATB LAT  VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ tail and two resets, 30 ps edge
+XLIP2  LATB P2DB VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLSN   LATS LATB VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ latch strobe follows the tail by one stage
 XLSP   LATS LATB VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
