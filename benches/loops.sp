@@ -1,0 +1,290 @@
+loops bench: phase margin of the main, booster and common-mode loops
+* ============================================================================
+* loops.sp  loop gains of every feedback loop in the stage
+* ============================================================================
+
+.include $ROOT/benches/parts/refs.sp
+.include $ROOT/benches/parts/load.sp
+.include $ROOT/benches/parts/loops_circuit.sp
+.include $ROOT/benches/parts/loops_sources.sp
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+* Each loop is broken with Tian's two-injection method: one AC run with the
+* series voltage source, one with the shunt current source at the same node,
+* combined as T = (Tv Ti - 1)/(Tv + Ti + 2). The result stays exact with the
+* capacitive loads on both sides of the break.
+.control
+set num_threads = 1
+setplot const
+
+* held nodes and their hold instances, in the same order; the first three
+* follow the outputs
+set nodes = ( topp topn cmctl
++ xload.xlp.xk1.top xload.xlp.xk2.top xload.xlp.xk3.top
++ xload.xlp.xk4.top xload.xlp.xk5.top xload.xlp.xk6.top
++ xload.xln.xk1.top xload.xln.xk2.top xload.xln.xk3.top
++ xload.xln.xk4.top xload.xln.xk5.top xload.xln.xk6.top
++ xload.xlp.bu1 xload.xlp.bu2 xload.xlp.bu3 xload.xlp.bu4 xload.xlp.top
++ xload.xln.bu1 xload.xln.bu2 xload.xln.bu3 xload.xln.bu4 xload.xln.top )
+set holds = ( xhtopp xhtopn xhcmctl
++ xhkp1 xhkp2 xhkp3 xhkp4 xhkp5 xhkp6
++ xhkn1 xhkn2 xhkn3 xhkn4 xhkn5 xhkn6
++ xhup1 xhup2 xhup3 xhup4 xhupt
++ xhun1 xhun2 xhun3 xhun4 xhunt )
+let held = 25
+let tracked = 3
+
+* loop breaks: sources to excite, both sides of the break, current read
+set loop_name = ( main boost_n_p boost_n_n boost_p_p boost_p_n cm )
+set loop_vp   = ( vmbp vbnp vbnn vbpp vbpn vcmb )
+set loop_vn   = ( vmbn vbnp vbnn vbpp vbpn vcmb )
+set loop_ip   = ( imbp ibnp ibnn ibpp ibpn icmb )
+set loop_in   = ( imbn ibnp ibnn ibpp ibpn icmb )
+set loop_rp   = ( inng gnp  gnn  gpp  gpn  cmg  )
+set loop_rn   = ( inpg zero zero zero zero zero )
+set loop_fp   = ( topp bnop bnon bpop bpon cmctl )
+set loop_fn   = ( topn zero zero zero zero zero )
+set loop_bn   = ( vmbn vzero vzero vzero vzero vzero )
+let loop_inj  = vector(6) * 0 + 1
+let loop_inj[0] = 2
+
+* ----------------------------------------------------------------------------
+* Transient
+* ----------------------------------------------------------------------------
+
+* Warm-up from .ic with real clocks, then read every held node and both
+* outputs in mid P1 and in mid P2 of the last period.
+let read_ph1 = clock_start_1 + 5.75e-9
+let read_ph2 = clock_rise_1 + 5.75e-9
+let stop = read_ph2 + 0.2e-9
+tran 100p $&stop 0 400p
+set tran_plot = $curplot
+
+* A failed measure keeps the 1 kV marker, which then fails the check.
+setplot const
+foreach phase 1 2
+  let tran_now = vector(27) * 0 + 1e3
+  let read = read_ph$phase
+  let index = 0
+  while index < held + 2
+    set k = $&index
+    let slot = index + 1
+    set n = $&slot
+    if index < held
+      set node = $nodes[$n]
+    else
+      if index = held
+        set node = outp
+      else
+        set node = outn
+      end
+    end
+    setplot $tran_plot
+    let level = 1e3
+    meas tran level find v($node) at=$&read
+    setplot const
+    let tran_now[$k] = {$tran_plot}.level
+    let index = index + 1
+  end
+  let tran_ph$phase = tran_now
+end
+setplot $tran_plot
+let supply = 0
+meas tran supply find v(vdd) at=$&read_ph2
+setplot const
+let supply = {$tran_plot}.supply
+destroy $tran_plot
+setplot const
+
+* op_delta stays at its failing value unless every node was compared
+let op_worst = 0
+let op_count = 0
+let cm_pm_ph1 = 1e3
+let cm_pm_ph2 = 1e3
+let main_pm = 1e3
+let boost_n_pm = 1e3
+let boost_p_pm = 1e3
+
+* ----------------------------------------------------------------------------
+* Configurations
+* ----------------------------------------------------------------------------
+
+foreach phase 2 1
+  let tran_now = tran_ph$phase
+
+  * clocks to DC at the phase's levels
+  if $phase = 2
+    alter vph1 dc = 0
+    alter vph1e dc = 0
+    alter vph2 dc = supply
+    set loops = ( 1 2 3 4 5 6 )
+  else
+    alter vph1 dc = supply
+    alter vph1e dc = supply
+    alter vph2 dc = 0
+    set loops = ( 6 )
+  end
+
+  * holds at the transient values
+  let index = 0
+  while index < held
+    let slot = index + 1
+    set n = $&slot
+    set hold = $holds[$n]
+    alter r.{$hold}.rhold resistance = 1e6
+    if index < tracked
+      alter v.{$hold}.vlevel dc = tran_now[index]
+    else
+      alter v.{$hold}.vhold dc = tran_now[index]
+    end
+    let index = index + 1
+  end
+  alter v.xhtopp.vsense dc = tran_now[held]
+  alter v.xhtopn.vsense dc = tran_now[held + 1]
+  alter v.xhcmctl.vsense dc = (tran_now[held] + tran_now[held + 1]) / 2
+
+  * operating point against the transient
+  op
+  set op_plot = $curplot
+  setplot const
+  let index = 0
+  while index < held + 2
+    let slot = index + 1
+    set n = $&slot
+    if index < held
+      set node = $nodes[$n]
+    else
+      if index = held
+        set node = outp
+      else
+        set node = outn
+      end
+    end
+    let value = {$op_plot}.$node
+    let tran_value = tran_now[index]
+    let delta = abs(value - tran_value) * 1e3
+    if delta > op_worst
+      let op_worst = delta
+    end
+    let op_count = op_count + 1
+    echo "op_row ph$phase $node $&tran_value $&value"
+    let index = index + 1
+  end
+  destroy $op_plot
+  setplot const
+
+  * loop gains
+  foreach slot $loops
+    set name = $loop_name[$slot]
+    set vp = $loop_vp[$slot]
+    set vn = $loop_vn[$slot]
+    set ip = $loop_ip[$slot]
+    set in = $loop_in[$slot]
+    let inj = loop_inj[$slot - 1]
+
+    alter $vp acmag = 1
+    alter $vn acmag = 1
+    ac dec 40 100 100g
+    set voltage_plot = $curplot
+    let tv = -(v($loop_fp[$slot]) - v($loop_fn[$slot])) / (v($loop_rp[$slot]) - v($loop_rn[$slot]))
+    alter $vp acmag = 0
+    alter $vn acmag = 0
+
+    alter $ip acmag = 1
+    alter $in acmag = 1
+    ac dec 40 100 100g
+    set current_plot = $curplot
+    let ib = i($loop_vp[$slot]) - i($loop_bn[$slot])
+    let ti = ib / (inj - ib)
+    let tv = {$voltage_plot}.tv
+    let gain = (tv * ti - 1) / (tv + ti + 2)
+    let gain_mag = mag(gain)
+    let gain_phase = cph(gain) * 180 / pi
+    let f = frequency
+    alter $ip acmag = 0
+    alter $in acmag = 0
+
+    * least margin over every unity crossing
+    let margin = 1e3
+    let unity = 0
+    let points = length(gain_mag)
+    let index = 0
+    while index < points - 1
+      let a = gain_mag[index]
+      let b = gain_mag[index + 1]
+      if (a - 1) * (b - 1) <= 0
+        if a ne b
+          let x = ln(a) / (ln(a) - ln(b))
+          let phase_x = gain_phase[index] + x * (gain_phase[index + 1] - gain_phase[index])
+          let pm = 180 + phase_x
+          while pm > 180
+            let pm = pm - 360
+          end
+          while pm <= -180
+            let pm = pm + 360
+          end
+          if pm < margin
+            let margin = pm
+            let unity = f[index] * (f[index + 1] / f[index]) ^ x
+          end
+        end
+      end
+      let index = index + 1
+    end
+    let low_gain = db(gain_mag[0])
+    setplot const
+    let margin_$slot = {$current_plot}.margin
+    let unity = {$current_plot}.unity
+    let low_gain = {$current_plot}.low_gain
+    let margin = margin_$slot
+    echo "loop_row ph$phase $name $&low_gain $&unity $&margin"
+    destroy $voltage_plot
+    destroy $current_plot
+    setplot const
+  end
+
+  if $phase = 2
+    let main_pm = margin_1
+    let boost_n_pm = min(margin_2, margin_3)
+    let boost_p_pm = min(margin_4, margin_5)
+    let cm_pm_ph2 = margin_6
+  else
+    let cm_pm_ph1 = margin_6
+  end
+end
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+* A margin of 1e3 means no unity crossing or no run, so the figure is left out.
+if main_pm < 999
+  echo "main_pm_deg = $&main_pm"
+end
+if boost_n_pm < 999
+  echo "boost_n_pm_deg = $&boost_n_pm"
+end
+if boost_p_pm < 999
+  echo "boost_p_pm_deg = $&boost_p_pm"
+end
+if cm_pm_ph1 < 999
+  echo "cm_pm_ph1_deg = $&cm_pm_ph1"
+end
+if cm_pm_ph2 < 999
+  echo "cm_pm_ph2_deg = $&cm_pm_ph2"
+end
+let cm_pm = min(cm_pm_ph1, cm_pm_ph2)
+if max(cm_pm_ph1, cm_pm_ph2) < 999
+  echo "cm_pm_deg = $&cm_pm"
+end
+let op_delta = 1e6
+if op_count = 2 * (held + 2)
+  let op_delta = op_worst
+end
+echo "op_delta_mv = $&op_delta"
+.endc
+
+.end
