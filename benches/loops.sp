@@ -101,6 +101,7 @@ setplot const
 
 * op_delta stays at its failing value unless every node was compared
 let op_worst = 0
+let out_worst = 0
 let op_count = 0
 let cm_pm_ph1 = 1e3
 let cm_pm_ph2 = 1e3
@@ -166,8 +167,14 @@ foreach phase 2 1
     let value = {$op_plot}.$node
     let tran_value = tran_now[index]
     let delta = abs(value - tran_value) * 1e3
-    if delta > op_worst
-      let op_worst = delta
+    if index < held
+      if delta > op_worst
+        let op_worst = delta
+      end
+    else
+      if delta > out_worst
+        let out_worst = delta
+      end
     end
     let op_count = op_count + 1
     echo "op_row ph$phase $node $&tran_value $&value"
@@ -280,11 +287,15 @@ let cm_pm = min(cm_pm_ph1, cm_pm_ph2)
 if max(cm_pm_ph1, cm_pm_ph2) < 999
   echo "cm_pm_deg = $&cm_pm"
 end
+* op_delta covers the held nodes; the outputs are driven and are printed apart
 let op_delta = 1e6
+let op_output_delta = 1e6
 if op_count = 2 * (held + 2)
   let op_delta = op_worst
+  let op_output_delta = out_worst
 end
 echo "op_delta_mv = $&op_delta"
+echo "op_output_delta_mv = $&op_output_delta"
 .endc
 
 .end

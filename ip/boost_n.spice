@@ -18,8 +18,8 @@ XMCR  XR   NCAS  FR   VSS sg13_lv_nmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7
 XMCO  OUT  NCAS  FO   VSS sg13_lv_nmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7u pd=10.7u $ matches XMCR
 XMPR  XR   PCAS  MR   VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ as the PCAS diode, 20 uA
 XMPO  OUT  PCAS  MO   VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ matches XMPR
-XMMR  MR   XR    VDD  VDD sg13_lv_pmos w=20u l=1u   ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ mirror, 20 uA at the unit density
-XMMO  MO   XR    VDD  VDD sg13_lv_pmos w=20u l=1u   ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ matches XMMR
+XMMR  MR   XR    VDD  VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ mirror, short L keeps its gate pole near 1 GHz
+XMMO  MO   XR    VDD  VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ matches XMMR
 CWO   OUT  VSS   5f                                                                    $ wiring estimate, run to the cascode gate
 .ends boost_n_half
 

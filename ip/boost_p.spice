@@ -18,8 +18,8 @@ XMCR  XR   PCAS  FR   VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4
 XMCO  OUT  PCAS  FO   VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ matches XMCR
 XMNR  XR   NCAS  MR   VSS sg13_lv_nmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7u pd=10.7u $ as the NCAS diode, 20 uA
 XMNO  OUT  NCAS  MO   VSS sg13_lv_nmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7u pd=10.7u $ matches XMNR
-XMMR  MR   XR    VSS  VSS sg13_lv_nmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ mirror, 20 uA at the unit density
-XMMO  MO   XR    VSS  VSS sg13_lv_nmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ matches XMMR
+XMMR  MR   XR    VSS  VSS sg13_lv_nmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7u pd=10.7u $ mirror, short L keeps its gate pole near 1 GHz
+XMMO  MO   XR    VSS  VSS sg13_lv_nmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7u pd=10.7u $ matches XMMR
 CWO   OUT  VSS   5f                                                                    $ wiring estimate, run to the cascode gate
 .ends boost_p_half
 
