@@ -31,7 +31,7 @@ CD0 D0 0 5f
 * operating point exists.
 .options rshunt=1e12
 * outputs at VCM, top plates at VCMI, CMFB control at its settled level
-.ic v(OUTP)=0.6 v(OUTN)=0.6 v(XSTAGE.TOPP)=0.63 v(XSTAGE.TOPN)=0.63 v(XSTAGE.XAMP.CMCTL)=0.70
+.ic v(OUTP)=0.6 v(OUTN)=0.6 v(XSTAGE.TOPP)=0.60 v(XSTAGE.TOPN)=0.60 v(XSTAGE.XAMP.CMCTL)=0.71
 .save v(OUTP) v(OUTN) v(XSTAGE.TOPP) v(XSTAGE.TOPN)
 
 * ----------------------------------------------------------------------------

@@ -31,7 +31,7 @@ CD0 D0 0 5f
 * operating point exists.
 .options rshunt=1e12
 * outputs at VCM, top plates at VCMI, CMFB control at its settled level
-.ic v(OUTP)=0.6 v(OUTN)=0.6 v(XSTAGE.TOPP)=0.63 v(XSTAGE.TOPN)=0.63 v(XSTAGE.XAMP.CMCTL)=0.70
+.ic v(OUTP)=0.6 v(OUTN)=0.6 v(XSTAGE.TOPP)=0.60 v(XSTAGE.TOPN)=0.60 v(XSTAGE.XAMP.CMCTL)=0.71
 .save v(OUTP) v(OUTN)
 
 * ----------------------------------------------------------------------------
@@ -43,7 +43,10 @@ CD0 D0 0 5f
 * fall, where the held run is still the same as the normal one, so the one
 * transient carries both.
 .control
-tran 100p $&clock_stop 0 400p
+* Newton finds no operating point for the whole stage (the latches give it
+* several), so the run starts from the initial conditions and the warm-up
+* brings up the rest.
+tran 100p $&clock_stop 0 400p uic
 let vdiff = v(outp) - v(outn)
 
 foreach conversion 2 4

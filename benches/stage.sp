@@ -32,7 +32,7 @@ CD0 D0 0 5f
 .options rshunt=1e12
 
 * outputs at VCM, top plates at VCMI, CMFB control at its settled level
-.ic v(OUTP)=0.6 v(OUTN)=0.6 v(XSTAGE.TOPP)=0.63 v(XSTAGE.TOPN)=0.63 v(XSTAGE.XAMP.CMCTL)=0.70
+.ic v(OUTP)=0.6 v(OUTN)=0.6 v(XSTAGE.TOPP)=0.60 v(XSTAGE.TOPN)=0.60 v(XSTAGE.XAMP.CMCTL)=0.71
 .save v(OUTP) v(OUTN) v(D2) v(D1) v(D0) v(VDD) i(v.xsupply.vsupply)
 
 * ----------------------------------------------------------------------------
@@ -40,7 +40,10 @@ CD0 D0 0 5f
 * ----------------------------------------------------------------------------
 
 .control
-tran 100p $&clock_stop 0 400p
+* Newton finds no operating point for the whole stage (the latches give it
+* several), so the run starts from the initial conditions and the warm-up
+* brings up the rest.
+tran 100p $&clock_stop 0 400p uic
 
 let supply_power = -v(vdd) * i(v.xsupply.vsupply)
 let index = 1

@@ -46,3 +46,85 @@ operating point of the whole stage never converged, and ngspice stopped with
 (reltol 1e-5 alone, or with gmin and source stepping) failed too. The gain
 bench now starts from its initial conditions (uic) and its warm-up brings up
 the bias and the common mode before the first held level.
+
+5. Threshold search hit its bracket
+===================================
+
+The first thresholds run (tt, seed 1) gave thresholds up to 51 mV from ideal,
+several at the edge of the +-51.2 mV search bracket. In the output latch the
+tail device (2 um) overpowered the release devices (3 um), so both sides
+drooped and the latch regenerated on its own mismatch before the integrator
+had moved. The latch tail was cut to 1 um and the release devices widened to
+6 um.
+
+6. Reference-dependent threshold gain
+=====================================
+
+The reference and VCM bottom-plate switches of the threshold network opened
+before the top-plate reset, whose gate sits at VRST and turns off last, so
+their injection, which depends on the reference level, was stored in the
+threshold (+2.1 % gain error, tt). These switches now run on a local late copy
+of P2.
+
+7. Reset kick on floating top plates
+====================================
+
+When the comparator core reset at the rise of PH1, the channel charge of the
+input pair landed on the floating top plates, which went to -0.35 V and leaked
+through the reset switch, giving tens of mV of offset. The strobe is now gated
+so that the core evaluates from LAT until just after PH2 rises and resets while
+the top plates are still held at VRST.
+
+8. Comparator threshold error, still open
+=========================================
+
+With mismatch (thresholds bench, tt, 20 samples) the worst threshold error is
+15.6 to 51.2 mV against the limit of 25 mV, with a sigma of 17 to 24 mV for
+each comparator. Without mismatch the error is 5.95 mV at tt and 20.5 mV at
+ss_cold (a gain error of -3 % and -11 %), and the decision delay is 0.69 ns at
+tt and 0.92 ns at ss_cold. The first stage of the dynamic comparator gives a
+gain of only about 3.5 before the latch trips, so the latch offset dominates,
+and the evaluation kick on the top plates passes through input switches whose
+resistance depends on the input level.
+
+A second design was tried in bare runs: a PMOS pair with a triode tail
+integrating onto a StrongARM latch with NMOS inputs, input switches held until
+the decision is frozen, and a wider input switch. Its best version reached
+8.35 mV systematic error at tt, 12.05 mV at ss_cold, 0.96 ns of delay at
+ss_cold, and an estimated sigma of about 8 mV from one seed. It misses every
+target and did not replace the first design. The kick of the tail node through
+the pair's gate capacitance lifts both top plates by 0.15 to 0.25 V, which cuts
+the first-stage gain and makes the gain error. Cancelling that kick (a dummy
+capacitor driven against the tail, or a static low-current preamplifier) is
+the next step. Both comparators also evaluate a second time while LAT is high
+after PH2 falls, which doubles their supply current; gating the strobe with a
+delayed FRZB removes it.
+
+9. Loop holds for the AC and noise decks
+========================================
+
+The nodes that only capacitors reach were first held at their transient values
+through 1 Tohm. The off switches around them leak about 1 nS, so the hold lost,
+the outputs railed to 0.06 to 0.2 V and no operating point was found. Each held
+node is now tied through 1 Mohm (noiseless, 1e15 ohm during the transient) to a
+source that follows the outputs by the capacitive divider, which keeps the hold
+poles near 200 kHz, far below every loop's crossing, and lands the operating
+point on the transient's charge state.
+
+10. Booster phase margin
+========================
+
+The first loops run (tt) gave 51 and 40 degrees for the two booster loops. The
+booster mirrors were drawn at L = 1 um, whose gate capacitance put a pole near
+the booster's own crossing. Shorter mirrors (L = 0.3 um) gave 51 and 49
+degrees, and a 123 fF capacitor on each booster output moved the crossings to
+141 and 167 MHz, still above the main loop's 109 MHz, for 66 degrees on both.
+
+11. Whole-stage operating point
+===============================
+
+Newton's method, gmin stepping and source stepping never converge for the
+whole stage, and ngspice fell back on its transient operating point, which
+worked until a capacitor was added on each booster output (settle bench, tt,
+"Transient op failed"). The stage, settle and gain benches now start from
+their initial conditions (uic) and warm up for 10 to 12 periods.
