@@ -10,6 +10,7 @@ CORNER  ?= tt
 # Whole stage at typical: codes and residue errors
 typ:
 	signoff sim $(CONFIG) stage --corner tt
+	@cat build/signoff/biopipestage.sim.stage/spec/stage/tt/post.log
 
 # Every test, then signoff run on every configuration
 check:

@@ -162,7 +162,7 @@ while j < 6
 
 * Each bit and each select must sit at a logic level. A level between 30%
 * and 70% of the supply marks the case as a mismatch. Every read starts at -1,
-* so a read that fails stops the figure.
+* so a read that fails (still -1, below any real undershoot) stops the figure.
     let logic1 = 0.7 * v(VDD)[0]
     let logic0 = 0.3 * v(VDD)[0]
     let r = 0
@@ -182,7 +182,7 @@ while j < 6
       let code = 0
       let b = 0
       while b < 3
-        if bits[b] < 0
+        if bits[b] < -0.5
           let failed = 1
         end
         if bits[b] > logic1
@@ -212,7 +212,7 @@ while j < 6
         let count = 0
         let m = 0
         while m < 3
-          if selects[m] < 0
+          if selects[m] < -0.5
             let failed = 1
           end
           if selects[m] > logic1

@@ -34,6 +34,18 @@ CD0 D0 0 5f
 .ic v(OUTP)=0.6 v(OUTN)=0.6 v(XSTAGE.TOPP)=0.60 v(XSTAGE.TOPN)=0.60 v(XSTAGE.XAMP.CMCTL)=0.71
 .save v(OUTP) v(OUTN) v(XSTAGE.TOPP) v(XSTAGE.TOPN)
 
+* stack devices, for their saturation margin at the output extremes
+.save
++ @n.xstage.xamp.xota.xmt.nsg13_lv_nmos[vds] @n.xstage.xamp.xota.xmt.nsg13_lv_nmos[vdss]
++ @n.xstage.xamp.xota.xm1.nsg13_lv_nmos[vds] @n.xstage.xamp.xota.xm1.nsg13_lv_nmos[vdss]
++ @n.xstage.xamp.xota.xm2.nsg13_lv_nmos[vds] @n.xstage.xamp.xota.xm2.nsg13_lv_nmos[vdss]
++ @n.xstage.xamp.xota.xmcn.nsg13_lv_nmos[vds] @n.xstage.xamp.xota.xmcn.nsg13_lv_nmos[vdss]
++ @n.xstage.xamp.xota.xmcp.nsg13_lv_nmos[vds] @n.xstage.xamp.xota.xmcp.nsg13_lv_nmos[vdss]
++ @n.xstage.xamp.xota.xmpcn.nsg13_lv_pmos[vds] @n.xstage.xamp.xota.xmpcn.nsg13_lv_pmos[vdss]
++ @n.xstage.xamp.xota.xmpcp.nsg13_lv_pmos[vds] @n.xstage.xamp.xota.xmpcp.nsg13_lv_pmos[vdss]
++ @n.xstage.xamp.xota.xmlnf.nsg13_lv_pmos[vds] @n.xstage.xamp.xota.xmlnf.nsg13_lv_pmos[vdss]
++ @n.xstage.xamp.xota.xmlpf.nsg13_lv_pmos[vds] @n.xstage.xamp.xota.xmlpf.nsg13_lv_pmos[vdss]
+
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
@@ -60,6 +72,113 @@ while index <= clock_count
   end
   let index = index + 1
 end
+
+* saturation margin of the stack at the two extreme levels (R8)
+let stack_least = 1e3
+foreach n 1 5
+  let at = clock_rise_$n + 200e-9
+  let level = clock_level_$n
+  let vds_now = abs(@n.xstage.xamp.xota.xmt.nsg13_lv_nmos[vds])
+  let vdsat_now = abs(@n.xstage.xamp.xota.xmt.nsg13_lv_nmos[vdss])
+  let stack_vds = -1
+  let stack_vdsat = 0
+  meas tran stack_vds find vds_now at=$&at
+  meas tran stack_vdsat find vdsat_now at=$&at
+  let stack_margin = 1000 * (stack_vds - stack_vdsat)
+  echo "stack_row $&level xmt $&stack_vds $&stack_vdsat $&stack_margin"
+  if stack_margin < stack_least
+    let stack_least = stack_margin
+  end
+  let vds_now = abs(@n.xstage.xamp.xota.xm1.nsg13_lv_nmos[vds])
+  let vdsat_now = abs(@n.xstage.xamp.xota.xm1.nsg13_lv_nmos[vdss])
+  let stack_vds = -1
+  let stack_vdsat = 0
+  meas tran stack_vds find vds_now at=$&at
+  meas tran stack_vdsat find vdsat_now at=$&at
+  let stack_margin = 1000 * (stack_vds - stack_vdsat)
+  echo "stack_row $&level xm1 $&stack_vds $&stack_vdsat $&stack_margin"
+  if stack_margin < stack_least
+    let stack_least = stack_margin
+  end
+  let vds_now = abs(@n.xstage.xamp.xota.xm2.nsg13_lv_nmos[vds])
+  let vdsat_now = abs(@n.xstage.xamp.xota.xm2.nsg13_lv_nmos[vdss])
+  let stack_vds = -1
+  let stack_vdsat = 0
+  meas tran stack_vds find vds_now at=$&at
+  meas tran stack_vdsat find vdsat_now at=$&at
+  let stack_margin = 1000 * (stack_vds - stack_vdsat)
+  echo "stack_row $&level xm2 $&stack_vds $&stack_vdsat $&stack_margin"
+  if stack_margin < stack_least
+    let stack_least = stack_margin
+  end
+  let vds_now = abs(@n.xstage.xamp.xota.xmcn.nsg13_lv_nmos[vds])
+  let vdsat_now = abs(@n.xstage.xamp.xota.xmcn.nsg13_lv_nmos[vdss])
+  let stack_vds = -1
+  let stack_vdsat = 0
+  meas tran stack_vds find vds_now at=$&at
+  meas tran stack_vdsat find vdsat_now at=$&at
+  let stack_margin = 1000 * (stack_vds - stack_vdsat)
+  echo "stack_row $&level xmcn $&stack_vds $&stack_vdsat $&stack_margin"
+  if stack_margin < stack_least
+    let stack_least = stack_margin
+  end
+  let vds_now = abs(@n.xstage.xamp.xota.xmcp.nsg13_lv_nmos[vds])
+  let vdsat_now = abs(@n.xstage.xamp.xota.xmcp.nsg13_lv_nmos[vdss])
+  let stack_vds = -1
+  let stack_vdsat = 0
+  meas tran stack_vds find vds_now at=$&at
+  meas tran stack_vdsat find vdsat_now at=$&at
+  let stack_margin = 1000 * (stack_vds - stack_vdsat)
+  echo "stack_row $&level xmcp $&stack_vds $&stack_vdsat $&stack_margin"
+  if stack_margin < stack_least
+    let stack_least = stack_margin
+  end
+  let vds_now = abs(@n.xstage.xamp.xota.xmpcn.nsg13_lv_pmos[vds])
+  let vdsat_now = abs(@n.xstage.xamp.xota.xmpcn.nsg13_lv_pmos[vdss])
+  let stack_vds = -1
+  let stack_vdsat = 0
+  meas tran stack_vds find vds_now at=$&at
+  meas tran stack_vdsat find vdsat_now at=$&at
+  let stack_margin = 1000 * (stack_vds - stack_vdsat)
+  echo "stack_row $&level xmpcn $&stack_vds $&stack_vdsat $&stack_margin"
+  if stack_margin < stack_least
+    let stack_least = stack_margin
+  end
+  let vds_now = abs(@n.xstage.xamp.xota.xmpcp.nsg13_lv_pmos[vds])
+  let vdsat_now = abs(@n.xstage.xamp.xota.xmpcp.nsg13_lv_pmos[vdss])
+  let stack_vds = -1
+  let stack_vdsat = 0
+  meas tran stack_vds find vds_now at=$&at
+  meas tran stack_vdsat find vdsat_now at=$&at
+  let stack_margin = 1000 * (stack_vds - stack_vdsat)
+  echo "stack_row $&level xmpcp $&stack_vds $&stack_vdsat $&stack_margin"
+  if stack_margin < stack_least
+    let stack_least = stack_margin
+  end
+  let vds_now = abs(@n.xstage.xamp.xota.xmlnf.nsg13_lv_pmos[vds])
+  let vdsat_now = abs(@n.xstage.xamp.xota.xmlnf.nsg13_lv_pmos[vdss])
+  let stack_vds = -1
+  let stack_vdsat = 0
+  meas tran stack_vds find vds_now at=$&at
+  meas tran stack_vdsat find vdsat_now at=$&at
+  let stack_margin = 1000 * (stack_vds - stack_vdsat)
+  echo "stack_row $&level xmlnf $&stack_vds $&stack_vdsat $&stack_margin"
+  if stack_margin < stack_least
+    let stack_least = stack_margin
+  end
+  let vds_now = abs(@n.xstage.xamp.xota.xmlpf.nsg13_lv_pmos[vds])
+  let vdsat_now = abs(@n.xstage.xamp.xota.xmlpf.nsg13_lv_pmos[vdss])
+  let stack_vds = -1
+  let stack_vdsat = 0
+  meas tran stack_vds find vds_now at=$&at
+  meas tran stack_vdsat find vdsat_now at=$&at
+  let stack_margin = 1000 * (stack_vds - stack_vdsat)
+  echo "stack_row $&level xmlpf $&stack_vds $&stack_vdsat $&stack_margin"
+  if stack_margin < stack_least
+    let stack_least = stack_margin
+  end
+end
+echo "stack_margin_mv = $&stack_least"
 .endc
 
 .end

@@ -141,4 +141,60 @@ The findings are listed in the order of the review.
 3. Runs
 =======
 
-Results of the runs named above are added here as they are made.
+The runs below are schematic simulations of the first transistor-level stage,
+from `signoff run` on the sign-off configuration at its four corners unless a
+line names another command. The table gives what each run showed for the
+findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Id
+     - Run
+     - Result
+   * - R1
+     - thresholds bench, tt with 20 mismatch samples; ss_cold in a plain
+       ngspice run without mismatch
+     - delay_ns 0.68 to 0.71 at tt; 0.92 ns at ss_cold, which misses the
+       0.8 ns target and is listed in signoff/pending.
+   * - R2
+     - settle bench, every corner
+     - error at 9.5, 10.0, 10.5 and 11.2 ns after PH2 rises: 2.00, 1.50,
+       1.12 and 0.73 mV at ss_hot, which misses the 0.29 mV limit; 0.20 mV
+       or less at the other corners. main_pm_deg is 87 to 98 degrees.
+   * - R3
+     - thresholds bench (tt, 20 samples) and stage bench (every corner)
+     - levels at -290.625 + 18.75 k mV; no wrong code at tt, but 2, 4 and 1
+       wrong codes at ss_cold, ss_hot and ff_cold, because the systematic
+       threshold error is 6 mV at tt and 20.5 mV at ss_cold. The worst
+       threshold error over 20 samples is 51.2 mV. Both are open.
+   * - R4
+     - decisions bench, tt, each comparator held undecided at two inputs
+     - mismatches = 0 over 12 cases.
+   * - R5
+     - stage bench, every corner
+     - repeat_delta_mv 0.022 at tt, 0.05 at ss_cold, 0.118 at ss_hot and
+       0.002 at ff_cold. The output common mode at the read points is 3.5 mV
+       below VCM at tt and up to 11.4 mV away at the other corners, a
+       steady offset of the switched-capacitor CMFB rather than start-up,
+       so the 1 mV rule is judged by the repeated level.
+   * - R6
+     - gain bench, every corner
+     - gain_drift_db 0.001 to 0.008 dB; dc_gain_db 77.3 (ss_hot) to
+       90.6 dB (ff_cold).
+   * - R7
+     - loops and noise benches, every corner
+     - op_delta_mv 1.26 at tt, 0.56 at ff_cold, 4.53 at ss_cold and 3.03
+       at ss_hot over the held nodes; the last two miss the 2 mV target.
+   * - R8
+     - not run
+     - The gain and settle benches do not print Vds - Vdsat of the stack
+       yet; the least gain segment at ss_hot is 77.3 dB.
+   * - R9
+     - noise bench, every corner
+     - 203.9 uV at ss_hot (140 uV sampled share at tt, 131 uV amplifier
+       share at ss_hot), which misses the 200 uV limit.
+   * - S5
+     - loops bench, every corner
+     - cm_pm_deg 72 to 79 degrees, the PH1 configuration being the lower.
