@@ -128,3 +128,21 @@ whole stage, and ngspice fell back on its transient operating point, which
 worked until a capacitor was added on each booster output (settle bench, tt,
 "Transient op failed"). The stage, settle and gain benches now start from
 their initial conditions (uic) and warm up for 10 to 12 periods.
+
+12. Undershoot read as a failed measure
+=======================================
+
+The decisions bench starts every read at -1 and treated any negative reading
+as a measure that had failed. At ss_cold, ss_hot and ff_cold a logic low sits a
+few tens of microvolts below ground, so the bench printed no figure. A failed
+read is now anything below -0.5 V.
+
+13. Planted fault that stalled its bench
+========================================
+
+The first planted fault swapped the inputs of the NMOS-cascode booster and was
+aimed at the gain bench. With the booster loop turned positive, the gain bench
+at its tight tolerances ran for more than 20 minutes at every corner without
+finishing, so the fault could only have ended in a time-out. The planted fault
+now leaves out the booster's output capacitor, a slip that moves the
+boost_n_loop figure and that the short loops bench reads.

@@ -330,9 +330,12 @@ proc measure::startup {text} {
         error "the residue had not settled by the end of the run"
     }
 
-    # The run starts with the supply at 0 V, so the time is counted from zero.
-    set settle_ns [lindex $rows $first 0]
-    return [dict create settle_ns $settle_ns ramp_end_ns $ramp_end final_mv $final_mv]
+    # Counted from the end of the supply ramp. A residue that is already in
+    # its band when the ramp ends reads 0, and the time from zero is kept
+    # beside it.
+    set settled_at [lindex $rows $first 0]
+    set settle_ns [expr {max(0.0, $settled_at - $ramp_end)}]
+    return [dict create settle_ns $settle_ns settled_at_ns $settled_at final_mv $final_mv]
 }
 
 # ----------------------------------------------------------------------------

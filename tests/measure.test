@@ -217,13 +217,14 @@ proc startup_log {settle_at_ns} {
     return [join $lines \n]
 }
 
-test startup-known {settled at the first read after 1500 ns, counted from zero} -body {
+test startup-known {settled at the first read after 1500 ns, 1000 ns after the ramp} -body {
     format %.1f [dict get [measure::startup [startup_log 1500]] settle_ns]
-} -result 1523.7
+} -result 523.7
 
-test startup-early {a residue settled before the ramp ends still counts from zero} -body {
-    format %.1f [dict get [measure::startup [startup_log 600]] settle_ns]
-} -result 623.7
+test startup-early {a residue settled before the ramp ends reads 0 and keeps its time from zero} -body {
+    set result [measure::startup [startup_log 600]]
+    format "%.1f %.1f" [dict get $result settle_ns] [dict get $result settled_at_ns]
+} -result {0.0 623.7}
 
 test startup-never {a residue still moving at the end fails} -body {
     measure::startup [startup_log 2950]
