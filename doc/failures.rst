@@ -146,3 +146,12 @@ at its tight tolerances ran for more than 20 minutes at every corner without
 finishing, so the fault could only have ended in a time-out. The planted fault
 now leaves out the booster's output capacitor, a slip that moves the
 boost_n_loop figure and that the short loops bench reads.
+
+14. Start-up figure of zero
+===========================
+
+The first start-up bench ramped the supply over 500 ns, and by the end of the
+ramp the residue was already within its band at every corner, so the time
+from the end of the ramp read 0 ns. The ramp is now 100 ns, which leaves the
+bias, the CMFB and the first conversions to settle after it (73.7 ns after the
+ramp at tt, startup bench).
