@@ -34,8 +34,8 @@ The findings are listed in the order of the review.
      - blocker
      - Comparator top plates are reset to VRST near VSS, so the pair has
        nearly a full supply of drive.
-     - thresholds bench prints delay_ns at 1 mV overdrive; run at tt and
-       ss_cold (see section 3).
+     - thresholds bench prints delay_ns at 1 mV overdrive at every corner,
+       row decision_delay (section 3).
    * - R2
      - At 60 degrees of phase margin the two-pole envelope needs 9.6 tau to
        reach 0.29 mV and misses at the slow corners.
@@ -83,8 +83,8 @@ The findings are listed in the order of the review.
      - major
      - Replica-biased tail drain and VA that track temperature; VC at
        VDD - 0.21 V.
-     - gain bench prints Vds - Vdsat of the stack devices where available.
-       Judged at the corners in the next step.
+     - gain bench prints Vds - Vdsat of the nine stack devices at both
+       output extremes (section 3).
    * - R9
      - The noise budget left out the top-plate parasitic and the PH2
        switches.
@@ -142,9 +142,8 @@ The findings are listed in the order of the review.
 =======
 
 The runs below are schematic simulations of the first transistor-level stage,
-from `signoff run` on the sign-off configuration at its four corners unless a
-line names another command. The table gives what each run showed for the
-findings above.
+from `make check` (`signoff run` at the four corners) on a clean clone. The
+table gives what each run showed for the findings above.
 
 .. list-table::
    :header-rows: 1
@@ -154,31 +153,36 @@ findings above.
      - Run
      - Result
    * - R1
-     - thresholds bench, tt with 20 mismatch samples; ss_cold in a plain
-       ngspice run without mismatch
-     - delay_ns 0.68 to 0.71 at tt; 0.92 ns at ss_cold, which misses the
-       0.8 ns target and is listed in signoff/pending.
+     - thresholds bench without mismatch at every corner (row
+       decision_delay)
+     - 0.69 ns at tt and 0.50 ns at ff_cold, but 0.92 ns at ss_cold and
+       0.99 ns at ss_hot, which miss the 0.8 ns target. Open, listed in
+       signoff/pending.
    * - R2
      - settle bench, every corner
      - error at 9.5, 10.0, 10.5 and 11.2 ns after PH2 rises: 2.00, 1.50,
        1.12 and 0.73 mV at ss_hot, which misses the 0.29 mV limit; 0.20 mV
        or less at the other corners. main_pm_deg is 87 to 98 degrees.
    * - R3
-     - thresholds bench (tt, 20 samples) and stage bench (every corner)
-     - levels at -290.625 + 18.75 k mV; no wrong code at tt, but 2, 4 and 1
-       wrong codes at ss_cold, ss_hot and ff_cold, because the systematic
-       threshold error is 6 mV at tt and 20.5 mV at ss_cold. The worst
-       threshold error over 20 samples is 51.2 mV. Both are open.
+     - thresholds bench (tt, 20 samples; every corner without mismatch) and
+       stage bench (every corner)
+     - no wrong code at tt, but 2, 4 and 1 wrong codes at ss_cold, ss_hot
+       and ff_cold. The nominal thresholds at tt are -181.55, -108.75,
+       -36.25, 36.45, 109.45 and 182.65 mV (5.95 mV worst), and the
+       systematic error reaches 20.45 mV at ss_cold and 21.95 mV at ss_hot.
+       The worst threshold error over 20 samples is 51.15 mV. Open.
    * - R4
-     - decisions bench, tt, each comparator held undecided at two inputs
-     - mismatches = 0 over 12 cases.
+     - decisions bench, every corner, each comparator held undecided at two
+       inputs
+     - mismatches = 0 in all 12 cases at every corner.
    * - R5
      - stage bench, every corner
-     - repeat_delta_mv 0.022 at tt, 0.05 at ss_cold, 0.118 at ss_hot and
-       0.002 at ff_cold. The output common mode at the read points is 3.5 mV
-       below VCM at tt and up to 11.4 mV away at the other corners, a
-       steady offset of the switched-capacitor CMFB rather than start-up,
-       so the 1 mV rule is judged by the repeated level.
+     - repeat_delta_mv 0.022 at tt, 0.050 at ss_cold, 0.118 at ss_hot and
+       0.002 at ff_cold; ss_hot misses the 0.05 mV bound. The output common
+       mode at the read points is 3.5 mV below VCM at tt and up to 11.4 mV
+       away at the other corners, a steady offset of the switched-capacitor
+       CMFB rather than start-up, so the 1 mV rule is judged by the
+       repeated level.
    * - R6
      - gain bench, every corner
      - gain_drift_db 0.001 to 0.008 dB; dc_gain_db 77.3 (ss_hot) to
@@ -186,15 +190,23 @@ findings above.
    * - R7
      - loops and noise benches, every corner
      - op_delta_mv 1.26 at tt, 0.56 at ff_cold, 4.53 at ss_cold and 3.03
-       at ss_hot over the held nodes; the last two miss the 2 mV target.
+       at ss_hot over the held nodes; the slow corners miss the 2 mV bound.
+       The holds are 1 Mohm to a source that follows the outputs by the
+       capacitive divider, not 1 Tohm, because the off switches leak about
+       1 nS (doc/failures.rst).
    * - R8
-     - not run
-     - The gain and settle benches do not print Vds - Vdsat of the stack
-       yet; the least gain segment at ss_hot is 77.3 dB.
+     - gain bench, stack margins at the -0.3 V and +0.3 V output levels
+     - Vds - Vdsat of the NMOS cascode on the low output side is -21 mV at
+       tt and -66 mV at ss_hot, and the tail is at -14 mV at ss_hot; the
+       gain still holds 77.3 dB at ss_hot because the boosters regulate the
+       cascode sources. The node plan is not yet met at the output extremes.
    * - R9
      - noise bench, every corner
-     - 203.9 uV at ss_hot (140 uV sampled share at tt, 131 uV amplifier
-       share at ss_hot), which misses the 200 uV limit.
+     - 203.9 uV at ss_hot (156 uV sampled, 131 uV amplifier share), which
+       misses the 200 uV limit. Open.
+   * - S4
+     - thresholds bench, 20 samples at tt
+     - mismatch_drift_uv 0 in every sample.
    * - S5
      - loops bench, every corner
      - cm_pm_deg 72 to 79 degrees, the PH1 configuration being the lower.

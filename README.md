@@ -36,7 +36,49 @@ below.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from the `make check` run on a clean clone of this
+revision (`signoff run` of signoff/biopipestage.toml at its four corners), on
+the schematic with estimated wire loads. No block is drawn yet, so no figure
+comes from an extracted layout. The corners are tt (1.20 V, 27 C), ss_cold
+(1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_cold (1.26 V, -40 C). The table
+lists each row of the specification.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Residue settling error (mV) | <= 0.29 | 0.095 | 0.197 | 0.733 | 0.030 | open at ss_hot |
+| OTA DC gain, least segment (dB) | >= 72 | 85.0 | 88.8 | 77.3 | 90.6 | met |
+| Phase margin, flip-around (deg) | >= 60 | 89.1 | 97.6 | 92.0 | 87.2 | met |
+| Residue error at typical (mV) | <= 1.2 | 0.246 | | | | met |
+| Wrong codes at typical | 0 | 0 | | | | met |
+| Residue error (mV) | <= 1.2 | 0.246 | 299.8 | 299.6 | 299.6 | open, wrong codes |
+| Wrong codes | 0 | 0 | 2 | 4 | 1 | open |
+| Threshold error, worst of 20 samples (mV) | <= 25 | 51.15 | | | | open |
+| Power (mW) | <= 1.7 | 1.453 | | | | met |
+| Input noise, estimate from .noise (uV rms) | <= 200 | 181.9 | 173.2 | 203.9 | 159.6 | open at ss_hot |
+| NMOS-cascode booster loop margin (deg) | >= 60 | 65.7 | 66.8 | 68.8 | 62.4 | met |
+| PMOS-cascode booster loop margin (deg) | >= 60 | 65.8 | 65.7 | 68.7 | 63.0 | met |
+| Common-mode loop margin, PH1 and PH2 (deg) | >= 45 | 78.3 | 72.2 | 77.0 | 79.3 | met |
+| Start-up after a 100 ns supply ramp (ns) | <= 2000 | 73.7 | 123.7 | 98.7 | 73.7 | met |
+| Model against stage (mV) | <= 0.15 | | | | | not built |
+| OTA DC gain, stretch (dB) | >= 80 | 85.0 | 88.8 | 77.3 | 90.6 | missed at ss_hot |
+
+The project adds its own rows for the findings of its design review. They are
+listed below with the same run's figures.
+
+| Row | Bound | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Repeated first level (mV) | <= 0.05 | 0.022 | 0.050 | 0.118 | 0.002 | open at ss_hot |
+| Gain at 200 ns against 400 ns (dB) | <= 0.2 | 0.005 | 0.001 | 0.008 | 0.001 | met |
+| Code against DAC, comparator undecided | 0 | 0 | 0 | 0 | 0 | met |
+| Mismatch drift in the threshold search (uV) | 0 | 0 (20 samples) | | | | met |
+| Decision delay at 1 mV (ns) | <= 0.8 | 0.69 | 0.92 | 0.99 | 0.50 | open |
+| AC operating point against transient (mV) | <= 2 | 1.26 | 4.53 | 3.03 | 0.56 | open |
+| Noise operating point against transient (mV) | <= 2 | 1.26 | 4.53 | 3.03 | 0.56 | open |
+
+The verdict of that run is SIGNOFF OPEN: every failed item is on
+signoff/pending, which also lists the parts not built yet (layout, model,
+correction logic, datasheet). The planted fault, the NMOS-cascode booster
+without its output capacitor, is caught by the booster loop row.
 
 ## 3 Use
 
