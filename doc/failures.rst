@@ -155,3 +155,22 @@ ramp the residue was already within its band at every corner, so the time
 from the end of the ramp read 0 ns. The ramp is now 100 ns, which leaves the
 bias, the CMFB and the first conversions to settle after it (73.7 ns after the
 ramp at tt, startup bench).
+
+15. Settling at typical with no margin
+======================================
+
+The first whole-stage settle run at tt read 0.289 mV against 0.29 mV, with the
+error falling by a time constant of about 1.2 ns (beta fu near 138 MHz, the
+same as an AC run of the amplifier with 0.6 pF per side). The tail went from
+460 uA to 560 uA with the input pair, cascodes and loads scaled to keep their
+current densities, which raised the crossing to 159 MHz in the same AC run.
+The comparator fixes of items 5 to 7 landed at the same time, and the next
+settle run at tt read 0.014 mV, so the share of each change was not
+separated.
+
+16. Failed loop read printed as zero
+====================================
+
+An error inside a control loop of the loops deck skipped the comparison of
+the held nodes, and op_delta_mv was printed as 0. The figure now starts at
+1e6 and takes the worst difference only when every node was compared.

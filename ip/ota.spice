@@ -48,36 +48,36 @@ XMPB  PBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u 
 
 * Input common mode from a replica input device on a 0.15 V source. The
 * main pair then sits with its tail drain near 0.15 V over corners.
-XMPR  VCMI PBIAS VDD  VDD sg13_lv_pmos w=20u l=1u   ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ 20 uA
+XMPR  VCMI PBIAS VDD  VDD sg13_lv_pmos w=20u l=1u   ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ one PMOS unit, about 24 uA at this drain voltage
 XMIR  VCMI VCMI  SR   VSS sg13_lv_nmos w=5u  l=0.2u      as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ 4 uA/um, near the pair's density
-XRS   SR   VSS   VSS  rppd w=0.5u l=13.4u                                                     $ 6.9 kohm
+XRS   SR   VSS   VSS  rppd w=0.5u l=13.4u                                                     $ 6.9 kohm, 0.165 V under the replica
 XCCMI VCMI VSS   cap_cmim w=12u l=12u                                                         $ 0.22 pF holds VCMI as the top plates close
 
 * cascode source level VA = 0.32 V, so the pair keeps 0.17 V
-XMPA  VA   PBIAS VDD  VDD sg13_lv_pmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ 10 uA
+XMPA  VA   PBIAS VDD  VDD sg13_lv_pmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ half unit, about 12 uA at this drain voltage
 XRA   VA   VSS   VSS  rppd w=0.5u l=51.4u                                                     $ 26.5 kohm at the 12 uA the mirror gives
 
 * PMOS cascode source level VC = VDD - 0.21 V
-XMNC  VC   IBIAS VSS  VSS sg13_lv_nmos w=5u  l=1u        as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ 10 uA
-XRC   VDD  VC    VSS  rppd w=0.5u l=31.8u                                                     $ 16.4 kohm
+XMNC  VC   IBIAS VSS  VSS sg13_lv_nmos w=5u  l=1u        as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ half unit, about 12.8 uA at this drain voltage
+XRC   VDD  VC    VSS  rppd w=0.5u l=31.8u                                                     $ 16.4 kohm, 0.21 V
 
 * comparator reset level, 0.2 V
-XMPRS VRST PBIAS VDD  VDD sg13_lv_pmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ 10 uA
-XRRS  VRST VSS   VSS  rppd w=0.5u l=32u                                                       $ 16.5 kohm
+XMPRS VRST PBIAS VDD  VDD sg13_lv_pmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ half unit, about 12 uA at this drain voltage
+XRRS  VRST VSS   VSS  rppd w=0.5u l=32u                                                       $ 16.5 kohm, 0.2 V
 XCRS1 VRST VSS   cap_cmim w=20u l=20u                                                         $ 0.6 pF takes the top-plate reset charge
 XCRS2 VRST VSS   cap_cmim w=20u l=20u                                                         $ second 0.6 pF
 
 * PMOS load replica for the CMFB reference
-XMNL  VBCM IBIAS VSS  VSS sg13_lv_nmos w=5u  l=1u        as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ 10 uA
+XMNL  VBCM IBIAS VSS  VSS sg13_lv_nmos w=5u  l=1u        as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ half unit, about 12 uA at this drain voltage
 XMPL  VBCM VBCM  VDD  VDD sg13_lv_pmos w=7.6u l=0.5u ng=2 as=2.58p ad=1.44p ps=16.6u pd=8.36u  $ 1.6 uA/um, the load density with its lower Vds taken into account
 
 * booster NMOS cascode gate, 0.15 V above a matched diode
-XMPN  NCAS PBIAS VDD  VDD sg13_lv_pmos w=20u l=1u   ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ 20 uA
+XMPN  NCAS PBIAS VDD  VDD sg13_lv_pmos w=20u l=1u   ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ one PMOS unit, about 20 uA
 XRN   NCAS NX    VSS  rppd w=0.5u l=14.6u                                                     $ 7.5 kohm, 0.15 V across the sinks
 XMNX  NX   NX    VSS  VSS sg13_lv_nmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ booster NMOS cascode at 20 uA
 
 * booster PMOS cascode gate, 0.15 V below a matched diode
-XMNP  PCAS IBIAS VSS  VSS sg13_lv_nmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ 20 uA
+XMNP  PCAS IBIAS VSS  VSS sg13_lv_nmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ one NMOS unit, about 20 uA
 XRP   PX   PCAS  VSS  rppd w=0.5u l=14.6u                                                     $ 7.5 kohm
 XMPX  PX   PX    VDD  VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ booster PMOS cascode at 20 uA
 
