@@ -43,9 +43,9 @@ CD0 D0 0 5f
 * fall, where the held run is still the same as the normal one, so the one
 * transient carries both.
 .control
-* Newton finds no operating point for the whole stage (the latches give it
-* several), so the run starts from the initial conditions and the warm-up
-* brings up the rest.
+* Newton, gmin and source stepping find no operating point for the whole
+* stage, so the run starts from the initial conditions and the warm-up brings
+* up the rest.
 tran 100p $&clock_stop 0 400p uic
 let vdiff = v(outp) - v(outn)
 

@@ -40,9 +40,9 @@ CD0 D0 0 5f
 * ----------------------------------------------------------------------------
 
 .control
-* Newton finds no operating point for the whole stage (the latches give it
-* several), so the run starts from the initial conditions and the warm-up
-* brings up the rest.
+* Newton, gmin and source stepping find no operating point for the whole
+* stage, so the run starts from the initial conditions and the warm-up brings
+* up the rest.
 tran 100p $&clock_stop 0 400p uic
 
 let supply_power = -v(vdd) * i(v.xsupply.vsupply)
