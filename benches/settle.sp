@@ -56,7 +56,7 @@ foreach conversion 2 4
     set sign = -1
   end
   let rise = clock_rise_$conversion
-  foreach after 9.5 10.0 10.5 11.2
+  foreach after 11.2 11.7 12.2 12.7
     let at = rise + $after * 1e-9
     meas tran settle_read find vdiff at=$&at
     echo "settle_row $sign $after $&settle_read"

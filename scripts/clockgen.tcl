@@ -7,10 +7,10 @@
 
 namespace eval clockgen {
     variable period_ns  25.0
-    variable ph1e_fall  11.2
-    variable ph1_fall   11.5
-    variable ph2_rise   12.5
-    variable ph2_high   11.5
+    variable ph1e_fall  9.7
+    variable ph1_fall   10.0
+    variable ph2_rise   11.0
+    variable ph2_high   13.0
     variable gap_ns     1.0
     variable edge_ns    0.1
     variable input_move 12.0

@@ -197,7 +197,7 @@ proc measure::settle {text} {
         if {$settled * $sign <= 0} {
             error "settled residue $settled V has the wrong sign for a step of sign $sign"
         }
-        foreach t_ns {9.5 10.0 10.5 11.2} {
+        foreach t_ns {11.2 11.7 12.2 12.7} {
             set reads {}
             foreach row $rows {
                 lassign $row row_sign row_t value
@@ -215,7 +215,7 @@ proc measure::settle {text} {
             }
         }
     }
-    dict set result error_mv [dict get $result error_11p2_mv]
+    dict set result error_mv [dict get $result error_12p7_mv]
     return $result
 }
 

@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set figures {
     stage      {residue_error_mv code_errors repeat_delta_mv cm_error_mv}
-    settle     {error_mv error_9p5_mv error_10p0_mv error_10p5_mv}
+    settle     {error_mv error_11p2_mv error_11p7_mv error_12p2_mv}
     gain       {dc_gain_db gain_400_db gain_drift_db}
     thresholds {error_mv error_1_mv error_2_mv error_3_mv error_4_mv error_5_mv error_6_mv}
     startup    {settle_ns settled_at_ns final_mv}

@@ -103,7 +103,7 @@ test bits-undecided {a bit at mid supply is no code} -body {
 proc settle_log {{sign_swap 0}} {
     set lines {}
     foreach sign {1 -1} {
-        foreach t {9.5 10.0 10.5 11.2} {
+        foreach t {11.2 11.7 12.2 12.7} {
             set v [expr {$sign * 0.3 * (1.0 - exp(-$t))}]
             lappend lines "settle_row $sign $t $v"
         }
@@ -118,20 +118,20 @@ proc settle_log {{sign_swap 0}} {
 
 test settle-known-step {error of a known exponential step at the read point} -body {
     format %.5f [dict get [measure::settle [settle_log]] error_mv]
-} -result [format %.5f [expr {300.0 * exp(-11.2)}]]
+} -result [format %.5f [expr {300.0 * exp(-12.7)}]]
 
-test settle-earlier-read {the 10 ns read is larger by exp(1.2)} -body {
+test settle-earlier-read {the 11.7 ns read is larger by exp(1.0)} -body {
     set result [measure::settle [settle_log]]
-    format %.4f [expr {[dict get $result error_10p0_mv] / [dict get $result error_11p2_mv]}]
-} -result [format %.4f [expr {exp(1.2)}]]
+    format %.4f [expr {[dict get $result error_11p7_mv] / [dict get $result error_12p7_mv]}]
+} -result [format %.4f [expr {exp(1.0)}]]
 
 test settle-swapped-sign {a reference of the wrong sign fails} -body {
     measure::settle [settle_log 1]
 } -returnCodes error -match glob -result {*wrong sign*}
 
 test settle-worse-side {the worse of the two steps is reported, in both orders} -body {
-    set a "settle_row 1 9.5 0.299\nsettle_row 1 10.0 0.2995\nsettle_row 1 10.5 0.2999\nsettle_row 1 11.2 0.2998\nsettle_ref 1 0.3"
-    set b "settle_row -1 9.5 -0.299\nsettle_row -1 10.0 -0.2995\nsettle_row -1 10.5 -0.2999\nsettle_row -1 11.2 -0.2999\nsettle_ref -1 -0.3"
+    set a "settle_row 1 11.2 0.299\nsettle_row 1 11.7 0.2995\nsettle_row 1 12.2 0.2999\nsettle_row 1 12.7 0.2998\nsettle_ref 1 0.3"
+    set b "settle_row -1 11.2 -0.299\nsettle_row -1 11.7 -0.2995\nsettle_row -1 12.2 -0.2999\nsettle_row -1 12.7 -0.2999\nsettle_ref -1 -0.3"
     list [format %.3f [dict get [measure::settle "$a\n$b"] error_mv]] \
          [format %.3f [dict get [measure::settle "$b\n$a"] error_mv]]
 } -result {0.200 0.200}
