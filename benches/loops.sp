@@ -108,6 +108,9 @@ let cm_pm_ph2 = 1e3
 let main_pm = 1e3
 let boost_n_pm = 1e3
 let boost_p_pm = 1e3
+let main_fu = 0
+let boost_n_fu = 0
+let boost_p_fu = 0
 
 * ----------------------------------------------------------------------------
 * Configurations
@@ -210,7 +213,7 @@ foreach phase 2 1
     let gain = (tv * ti - 1) / (tv + ti + 2)
     let gain_mag = mag(gain)
     let gain_phase = cph(gain) * 180 / pi
-    let f = frequency
+    let f = real(frequency)
     alter $ip acmag = 0
     alter $in acmag = 0
 
@@ -244,7 +247,8 @@ foreach phase 2 1
     let low_gain = db(gain_mag[0])
     setplot const
     let margin_$slot = {$current_plot}.margin
-    let unity = {$current_plot}.unity
+    let unity_$slot = {$current_plot}.unity
+    let unity = unity_$slot
     let low_gain = {$current_plot}.low_gain
     let margin = margin_$slot
     echo "loop_row ph$phase $name $&low_gain $&unity $&margin"
@@ -258,6 +262,9 @@ foreach phase 2 1
     let boost_n_pm = min(margin_2, margin_3)
     let boost_p_pm = min(margin_4, margin_5)
     let cm_pm_ph2 = margin_6
+    let main_fu = unity_1
+    let boost_n_fu = min(unity_2, unity_3)
+    let boost_p_fu = min(unity_4, unity_5)
   else
     let cm_pm_ph1 = margin_6
   end
@@ -276,6 +283,19 @@ if boost_n_pm < 999
 end
 if boost_p_pm < 999
   echo "boost_p_pm_deg = $&boost_p_pm"
+end
+* crossings in MHz; the boosters must stay above the main loop's beta fu
+if main_fu > 0
+  let main_fu_mhz = main_fu / 1e6
+  let boost_n_fu_mhz = boost_n_fu / 1e6
+  let boost_p_fu_mhz = boost_p_fu / 1e6
+  echo "main_fu_mhz = $&main_fu_mhz"
+  if min(boost_n_fu, boost_p_fu) > 0
+    let boost_ratio = min(boost_n_fu, boost_p_fu) / main_fu
+    echo "boost_n_fu_mhz = $&boost_n_fu_mhz"
+    echo "boost_p_fu_mhz = $&boost_p_fu_mhz"
+    echo "boost_ratio = $&boost_ratio"
+  end
 end
 if cm_pm_ph1 < 999
   echo "cm_pm_ph1_deg = $&cm_pm_ph1"

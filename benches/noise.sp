@@ -183,6 +183,11 @@ foreach phase 1 2
   end
   alter vinp acmag = 0
   set noise_plot = $curplot
+  if $phase = 1
+    print all > noise_sampled.txt
+  else
+    print all > noise_amplifier.txt
+  end
   let total = onoise_total
   setplot const
   if $phase = 1

@@ -13,23 +13,23 @@
 * ----------------------------------------------------------------------------
 
 * tail and input pair
-XMT   S    IBIAS VSS  VSS sg13_lv_nmos w=280u l=1u   ng=56 as=54.7p ad=53.2p ps=312u  pd=301u   $ 28 bias units, 560 uA, long L so the mirror ratio holds at 0.15 V
-XM1   AN   INP   S    VSS sg13_lv_nmos w=60u  l=0.2u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u  $ 4.7 uA/um, gm/Id 15, gm 4 mS against 0.9 pF of effective load
-XM2   AP   INN   S    VSS sg13_lv_nmos w=60u  l=0.2u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u  $ matches XM1
+XMT   S    IBIAS VSS  VSS sg13_lv_nmos w=320u l=1u   ng=64 as=62.3p ad=60.8p ps=355u  pd=344u   $ 32 bias units, 640 uA for beta fu at ss_hot, long L so the mirror ratio holds at 0.15 V
+XM1   AN   INP   S    VSS sg13_lv_nmos w=70u  l=0.2u ng=14 as=14.8p ad=13.3p ps=85.9u pd=75.3u  $ 4.6 uA/um, gm/Id 15, gm 4.7 mS against 0.9 pF of effective load
+XM2   AP   INN   S    VSS sg13_lv_nmos w=70u  l=0.2u ng=14 as=14.8p ad=13.3p ps=85.9u pd=75.3u  $ matches XM1
 
 * NMOS cascodes, gates from boost_n
-XMCN  OUTN GNN   AN   VSS sg13_lv_nmos w=60u  l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u  $ 4.7 uA/um for Vdsat 0.14 V at the 0.45 V output
-XMCP  OUTP GNP   AP   VSS sg13_lv_nmos w=60u  l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u  $ matches XMCN
+XMCN  OUTN GNN   AN   VSS sg13_lv_nmos w=70u  l=0.3u ng=14 as=14.8p ad=13.3p ps=85.9u pd=75.3u  $ 4.6 uA/um for Vdsat 0.14 V at the 0.45 V output
+XMCP  OUTP GNP   AP   VSS sg13_lv_nmos w=70u  l=0.3u ng=14 as=14.8p ad=13.3p ps=85.9u pd=75.3u  $ matches XMCN
 
 * PMOS cascodes, gates from boost_p
-XMPCN OUTN GPN   CN   VDD sg13_lv_pmos w=100u l=0.2u ng=20 as=20.5p ad=19p   ps=118u  pd=108u   $ 2.8 uA/um for Vdsat 0.16 V at the 0.75 V output, no wider for the output load
-XMPCP OUTP GPP   CP   VDD sg13_lv_pmos w=100u l=0.2u ng=20 as=20.5p ad=19p   ps=118u  pd=108u   $ matches XMPCN
+XMPCN OUTN GPN   CN   VDD sg13_lv_pmos w=115u l=0.2u ng=23 as=22.6p ad=22.6p ps=129u  pd=129u   $ 2.8 uA/um for Vdsat 0.16 V at the 0.75 V output, no wider for the output load
+XMPCP OUTP GPP   CP   VDD sg13_lv_pmos w=115u l=0.2u ng=23 as=22.6p ad=22.6p ps=129u  pd=129u   $ matches XMPCN
 
 * PMOS loads, half on a fixed bias and half on the CMFB
-XMLNF CN   VBCM  VDD  VDD sg13_lv_pmos w=85u  l=0.5u ng=17 as=16.9p ad=16.9p ps=96.8u pd=96.8u  $ 1.65 uA/um, Vdsat 0.17 V inside the 0.21 V drop
-XMLNC CN   CMCTL VDD  VDD sg13_lv_pmos w=85u  l=0.5u ng=17 as=16.9p ad=16.9p ps=96.8u pd=96.8u  $ CMFB half, sets the cm loop gain
-XMLPF CP   VBCM  VDD  VDD sg13_lv_pmos w=85u  l=0.5u ng=17 as=16.9p ad=16.9p ps=96.8u pd=96.8u  $ matches XMLNF
-XMLPC CP   CMCTL VDD  VDD sg13_lv_pmos w=85u  l=0.5u ng=17 as=16.9p ad=16.9p ps=96.8u pd=96.8u  $ matches XMLNC
+XMLNF CN   VBCM  VDD  VDD sg13_lv_pmos w=100u l=0.5u ng=20 as=20.5p ad=19p   ps=118u  pd=108u   $ 1.6 uA/um, Vdsat 0.17 V inside the 0.21 V drop
+XMLNC CN   CMCTL VDD  VDD sg13_lv_pmos w=100u l=0.5u ng=20 as=20.5p ad=19p   ps=118u  pd=108u   $ CMFB half, sets the cm loop gain
+XMLPF CP   VBCM  VDD  VDD sg13_lv_pmos w=100u l=0.5u ng=20 as=20.5p ad=19p   ps=118u  pd=108u   $ matches XMLNF
+XMLPC CP   CMCTL VDD  VDD sg13_lv_pmos w=100u l=0.5u ng=20 as=20.5p ad=19p   ps=118u  pd=108u   $ matches XMLNC
 
 * ----------------------------------------------------------------------------
 * Current references

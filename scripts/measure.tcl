@@ -339,6 +339,100 @@ proc measure::startup {text} {
 }
 
 # ----------------------------------------------------------------------------
+# Noise bench
+# ----------------------------------------------------------------------------
+
+# Integrated noise of one .noise run, as written by 'print all': the total and
+# one rms value per noise source. A name that other names extend with _SUFFIX
+# is a device total and is skipped, because its sources are listed apart.
+proc measure::noise_sources {text} {
+    set values [dict create]
+    set total {}
+    foreach line [split $text \n] {
+        if {![regexp {^onoise_total(\S*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value] || $value < 0} {
+            error "noise value that is no number: $line"
+        }
+        if {$name eq ""} {
+            set total $value
+        } elseif {[string index $name 0] eq "_"} {
+            dict lappend values [string range $name 1 end] $value
+        }
+    }
+    if {$total eq {} || $total <= 0} {
+        error "no onoise_total in the noise listing"
+    }
+    set sources {}
+    set sum 0.0
+    foreach name [dict keys $values] {
+        if {[llength [dict filter $values key ${name}_*]] > 0} {
+            continue
+        }
+        set device $name
+        set kind thermal
+        if {[regexp {^(.+)_([a-z0-9]+)$} $name -> stem suffix] && [dict exists $values $stem]} {
+            set device $stem
+            if {$suffix in {flicker 1overf}} {
+                set kind flicker
+            }
+        }
+        foreach value [dict get $values $name] {
+            lappend sources [list $device $kind [expr {$value * $value}]]
+            set sum [expr {$sum + $value * $value}]
+        }
+    }
+    if {abs($sum - $total * $total) > 0.01 * $total * $total} {
+        error [format "noise sources add to %.4g V rms against a total of %.4g V rms" [expr {sqrt($sum)}] $total]
+    }
+    return [list $total $sources]
+}
+
+# Input-referred noise from the sampled listing (already at the input) and the
+# amplifier listing (output noise over the closed-loop gain), with the largest
+# contributors by device and kind.
+proc measure::noise {sampled_text amplifier_text {closed_loop_gain 4.0} {count 5}} {
+    lassign [noise_sources $sampled_text] sampled_v sampled
+    lassign [noise_sources $amplifier_text] amplifier_v amplifier
+    set scale [expr {1.0 / ($closed_loop_gain * $closed_loop_gain)}]
+    set shares [dict create]
+    foreach {sources factor} [list $sampled 1.0 $amplifier $scale] {
+        foreach source $sources {
+            lassign $source device kind power
+            set key [list [regsub {^[a-z]+\.} $device ""] $kind]
+            set before [expr {[dict exists $shares $key] ? [dict get $shares $key] : 0.0}]
+            dict set shares $key [expr {$before + $power * $factor}]
+        }
+    }
+    set total_power [expr {$sampled_v * $sampled_v + $amplifier_v * $amplifier_v * $scale}]
+    set ranked [lsort -real -decreasing -stride 2 -index 1 $shares]
+    set top {}
+    foreach {key power} $ranked {
+        if {$power <= 0 || [llength $top] == $count} {
+            break
+        }
+        lassign $key device kind
+        lappend top [list $device $kind [expr {100.0 * $power / $total_power}]]
+    }
+    return [dict create input_uv_rms [expr {1e6 * sqrt($total_power)}] \
+        sampled_uv_rms [expr {1e6 * $sampled_v}] \
+        amplifier_uv_rms [expr {1e6 * $amplifier_v / $closed_loop_gain}] top $top]
+}
+
+proc measure::noise_report {result} {
+    set lines {}
+    set rank 0
+    foreach entry [dict get $result top] {
+        lassign $entry device kind percent
+        lappend lines [format "noise contributor %d: %s %s, %.1f %% of the input-referred power" \
+            [incr rank] $device $kind $percent]
+    }
+    lappend lines [format_figure listed_uv_rms [dict get $result input_uv_rms]]
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
 # Entry for the post scripts
 # ----------------------------------------------------------------------------
 

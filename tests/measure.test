@@ -246,3 +246,55 @@ test post-script-fails-without-log {the post script exits non-zero without a log
 } -result {1 1}
 
 cleanupTests
+
+# ----------------------------------------------------------------------------
+# Noise listings
+# ----------------------------------------------------------------------------
+
+# Amplifier: 3e-4 V thermal from xm1 and 4e-4 V flicker from xm2 at the
+# output, 5e-4 V in all. Sampled: 2e-4 V thermal from one resistor.
+proc amplifier_listing {{total 5.0e-4}} {
+    return [join [list \
+        "onoise_total = $total" \
+        "onoise_total_n.xa.xm1.nsg13_lv_nmos = 123.0" \
+        "onoise_total_n.xa.xm1.nsg13_lv_nmos_flicker = 0.0" \
+        "onoise_total_n.xa.xm1.nsg13_lv_nmos_idid = 3.0e-4" \
+        "onoise_total_n.xa.xm2.nsg13_lv_nmos = 1.0" \
+        "onoise_total_n.xa.xm2.nsg13_lv_nmos_flicker = 4.0e-4" \
+        "onoise_total_n.xa.xm2.nsg13_lv_nmos_idid = 0.0"] \n]
+}
+
+proc sampled_listing {} {
+    return [join [list \
+        "onoise_total = 2.0e-4" \
+        "onoise_total_r.xs.r1 = 2.0e-4" \
+        "onoise_total_r.xs.r1_1overf = 0.0" \
+        "onoise_total_r.xs.r1_thermal = 2.0e-4"] \n]
+}
+
+test noise-known-total {sampled and amplifier parts add in power, the amplifier over the gain of 4} -body {
+    format %.2f [dict get [measure::noise [sampled_listing] [amplifier_listing]] input_uv_rms]
+} -result [format %.2f [expr {1e6 * sqrt(2.0e-4 ** 2 + (5.0e-4 / 4) ** 2)}]]
+
+test noise-ranking {contributors by device and kind, largest first} -body {
+    lmap entry [dict get [measure::noise [sampled_listing] [amplifier_listing]] top] {
+        format "%s %s %.1f" {*}$entry
+    }
+} -result {{xs.r1 thermal 71.9} {xa.xm2.nsg13_lv_nmos flicker 18.0} {xa.xm1.nsg13_lv_nmos thermal 10.1}}
+
+test noise-ranking-order {the ranking does not depend on the order of the listing} -body {
+    set reversed [join [lreverse [split [amplifier_listing] \n]] \n]
+    lmap entry [dict get [measure::noise [sampled_listing] $reversed] top] {lindex $entry 0}
+} -result {xs.r1 xa.xm2.nsg13_lv_nmos xa.xm1.nsg13_lv_nmos}
+
+test noise-sources-short {sources that do not add up to the total fail} -body {
+    measure::noise [sampled_listing] [amplifier_listing 1.0e-3]
+} -returnCodes error -match glob -result {noise sources add to*}
+
+test noise-missing-total {a listing without its total fails} -body {
+    measure::noise [sampled_listing] [join [lrange [split [amplifier_listing] \n] 1 end] \n]
+} -returnCodes error -match glob -result {no onoise_total*}
+
+test noise-garbled {a value that is no number fails} -body {
+    measure::noise [sampled_listing] "[amplifier_listing]\nonoise_total_n.xa.xm3.nsg13_lv_nmos_idid = 4.0e-4x"
+} -returnCodes error -match glob -result {noise value that is no number*}
