@@ -47,14 +47,4 @@ XSB6  BCP  CMCTL P1 P1B VDD VSS cmfb_tg
 XSB7  BON  OUTN  P1 P1B VDD VSS cmfb_tg
 XSB8  BCN  CMCTL P1 P1B VDD VSS cmfb_tg
 
-* ----------------------------------------------------------------------------
-* Wiring estimates
-* ----------------------------------------------------------------------------
-
-CWC   CMCTL VSS  5f   $ wiring estimate, run to the load gates
-CWAO  AOP   VSS  2f   $ wiring estimate, bottom plate
-CWAN  AON   VSS  2f   $ wiring estimate
-CWBO  BOP   VSS  2f   $ wiring estimate
-CWBN  BON   VSS  2f   $ wiring estimate
-
 .ends cmfb

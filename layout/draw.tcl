@@ -1,0 +1,379 @@
+# ============================================================================
+# draw.tcl  device placement and wiring for the block scripts
+# ============================================================================
+
+# Every device comes from the kit's generators. Each terminal is brought to
+# one access point: the source to a Metal1 bar under the device, the drain to
+# a Metal2 strap across it and the gate to a Metal1 stub above it. A net is a
+# horizontal Metal4 bus, reached from every access point by a vertical Metal3
+# jumper. Wires of different nets that come too close stop the draw.
+
+namespace eval draw {
+    variable cell ""
+    variable devices
+    variable shapes {}
+    variable tab 0.9
+    variable spacing
+    array set spacing {m1 0.22 m2 0.25 m3 0.25 m4 0.25 m5 0.25 m6 1.7}
+    variable pads
+    array set pads {m1 {0.18 0.18} m2 {0.18 0.21} m3 {0.18 0.21} m4 {0.21 0.18} m5 {0.21 0.21}}
+}
+
+# ----------------------------------------------------------------------------
+# Basics
+# ----------------------------------------------------------------------------
+
+proc draw::snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc draw::rect {layer x1 y1 x2 y2 {net ""}} {
+    variable shapes
+    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
+    if {$x2 < $x1} {lassign [list $x2 $x1] x1 x2}
+    if {$y2 < $y1} {lassign [list $y2 $y1] y1 y2}
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    if {$net ne ""} {
+        lappend shapes [list $layer $x1 $y1 $x2 $y2 $net]
+    }
+}
+
+proc draw::start {name} {
+    variable cell $name
+    variable shapes {}
+    variable devices
+    array unset devices
+    random seed 20261223
+    load $name -silent
+    select top cell
+    delete
+}
+
+# Via from metal N to metal N+1 at a point, with pads on both layers. Pads
+# are as wide as the wire that leaves them (Metal3 jumpers run north, Metal4
+# buses east), so that no notch is left beside a via.
+proc draw::via {level x y net} {
+    variable pads
+    foreach layer [list m$level m[expr {$level + 1}]] {
+        lassign $pads($layer) dx dy
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}] $net
+    }
+    rect via$level [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc draw::stack {from to x y net} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y $net
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+# Places a generated cell with its lower-left corner at x y and returns the
+# offset of the cell's origin.
+proc draw::place {name x y} {
+    select cell $name
+    move to [snap $x]um [snap $y]um
+    select cell $name
+    return [box values]
+}
+
+proc draw::child_labels {instance labels} {
+    variable cell
+    select cell $instance
+    set child [lindex [what -list] 2 0 1]
+    load $child
+    select top cell
+    set result [list bbox [box values]]
+    set names {}
+    for {set index [port first]} {$index >= 0} {set index [port $index next]} {
+        lappend names [port $index name]
+    }
+    foreach label $labels {
+        if {$label ni $names} {continue}
+        findlabel $label
+        lassign [box values] x1 y1 x2 y2
+        dict set result $label [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+    load $cell
+    return $result
+}
+
+# MOS in nf fingers of width w each, lower-left corner at x y
+proc draw::mos {name type w l nf x y} {
+    variable devices
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf m 1 \
+        guard 0 viasrc 0 viadrn 100 viagate 0 topc 1 botc 0 \
+        conn_gates 1 full_metal 1 doports 1
+    set labels [child_labels $name {D0 S1 D S G}]
+    lassign [place $name $x $y] px1 py1 px2 py2
+    lassign [dict get $labels bbox] cx1 cy1
+    set ox [expr {$px1 - $cx1}]
+    set oy [expr {$py1 - $cy1}]
+    if {[dict exists $labels D0]} {
+        lassign [dict get $labels D0] dx dy
+        set pitch [expr {[lindex [dict get $labels S1] 0] - $dx}]
+    } else {
+        lassign [dict get $labels D] dx dy
+        set pitch [expr {[lindex [dict get $labels S] 0] - $dx}]
+    }
+    set stripes {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend stripes [expr {$ox + $dx + $k * $pitch}]
+    }
+    set yc [expr {$oy + $dy}]
+    set gy [expr {$oy + [lindex [dict get $labels G] 1]}]
+    set devices($name) [dict create kind mos type $type w $w nf $nf \
+        stripes $stripes yc $yc gy $gy bbox [list $px1 $py1 $px2 $py2]]
+    return $devices($name)
+}
+
+# Same device, drawn as a dummy: gate, source and drain all on one net
+proc draw::dummy {name type w l nf x y} {
+    mos $name $type $w $l $nf $x $y
+}
+
+proc draw::cap {name w l x y} {
+    variable devices
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
+    set bbox [place $name $x $y]
+    lassign $bbox x1 y1 x2 y2
+    set devices($name) [dict create kind cap w $w l $l bbox $bbox \
+        cx [expr {($x1 + $x2) / 2.0}] cy [expr {($y1 + $y2) / 2.0}]]
+    return $devices($name)
+}
+
+proc draw::res {name w l x y} {
+    variable devices
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0
+    set labels [child_labels $name {R1 R2 B}]
+    lassign [place $name $x $y] px1 py1 px2 py2
+    lassign [dict get $labels bbox] cx1 cy1
+    set ox [expr {$px1 - $cx1}]
+    set oy [expr {$py1 - $cy1}]
+    set devices($name) [dict create kind res bbox [list $px1 $py1 $px2 $py2]]
+    foreach label {R1 R2 B} {
+        lassign [dict get $labels $label] lx ly
+        dict set devices($name) $label [list [expr {$ox + $lx}] [expr {$oy + $ly}]]
+    }
+    return $devices($name)
+}
+
+# Row of devices, left to right with a fixed gap; each entry is
+# {name type w l nf}
+proc draw::row {x y gap entries} {
+    foreach entry $entries {
+        lassign $entry name type w l nf
+        set device [mos $name $type $w $l $nf $x $y]
+        set x [expr {[lindex [dict get $device bbox] 2] + $gap}]
+    }
+    return $x
+}
+
+# Substrate or well tie strip, Metal1 on top
+proc draw::tie {name type x1 y x2} {
+    variable devices
+    set y1 [expr {$y - 0.15}]
+    set y2 [expr {$y + 0.15}]
+    if {$type eq "p"} {
+        box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+        sg13g2::subconn_draw
+    } else {
+        rect nsd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+        rect nsc $x1 $y1 $x2 $y2
+        rect m1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
+    }
+    set devices($name) [dict create kind tie x1 $x1 x2 $x2 y $y \
+        bbox [list $x1 $y1 $x2 $y2]]
+}
+
+# ----------------------------------------------------------------------------
+# Terminals
+# ----------------------------------------------------------------------------
+
+# Draws the terminal's own wiring and returns its access point {x y layer}.
+# A terminal is DEVICE.s, .d, .g (MOS), .t, .b (capacitor top and bottom
+# plate), .1, .2, .b (resistor), or .x for a tie, each optionally with @X
+# to set the access point's x.
+proc draw::terminal {spec net} {
+    variable devices
+    variable tab
+    if {![regexp {^([^.]+)\.([a-z0-9]+)(@(-?[0-9.]+))?$} $spec -> name pin -> at]} {
+        error "bad terminal $spec"
+    }
+    if {![info exists devices($name)]} {
+        error "no device $name"
+    }
+    set device $devices($name)
+    lassign [dict get $device bbox] bx1 by1 bx2 by2
+    switch [dict get $device kind]:$pin {
+        mos:s {
+            set stripes [dict get $device stripes]
+            set bottom [expr {[dict get $device yc] - [dict get $device w] / 2.0}]
+            set ybar [expr {$bottom - 0.4}]
+            set sources {}
+            for {set k 1} {$k < [llength $stripes]} {incr k 2} {
+                lappend sources [lindex $stripes $k]
+            }
+            foreach xs $sources {
+                rect m1 [expr {$xs - 0.1}] [expr {$ybar}] [expr {$xs + 0.1}] [expr {$bottom + 0.12}] $net
+            }
+            set x [expr {$at ne "" ? $at : $bx2 + $tab - 0.2}]
+            set left [expr {min([lindex $sources 0] - 0.1, $x)}]
+            set right [expr {max($bx2 + $tab, $x + 0.2)}]
+            rect m1 $left [expr {$ybar - 0.15}] $right [expr {$ybar + 0.15}] $net
+            return [list $x $ybar 1]
+        }
+        mos:d {
+            set stripes [dict get $device stripes]
+            set yc [dict get $device yc]
+            set drains {}
+            for {set k 0} {$k < [llength $stripes]} {incr k 2} {
+                lappend drains [lindex $stripes $k]
+            }
+            set x [expr {$at ne "" ? $at : $bx1 - $tab + 0.2}]
+            set left [expr {min($bx1 - $tab, $x - 0.2)}]
+            set right [expr {max([lindex $drains end] + 0.1, $x + 0.2)}]
+            rect m2 $left [expr {$yc - 0.15}] $right [expr {$yc + 0.15}] $net
+            return [list $x $yc 2]
+        }
+        mos:g {
+            set stripes [dict get $device stripes]
+            set nf [dict get $device nf]
+            set k [expr {$nf / 2}]
+            set x [expr {([lindex $stripes $k] + [lindex $stripes [expr {$k + 1}]]) / 2.0}]
+            set gy [dict get $device gy]
+            if {$at ne ""} {
+                if {$nf == 1 && abs($at - $x) > 0.01} {
+                    error "$spec: a single finger has its gate at $x"
+                }
+                set x $at
+            }
+            rect m1 [expr {$x - 0.1}] $gy [expr {$x + 0.1}] [expr {$gy + 0.6}] $net
+            return [list $x [expr {$gy + 0.65}] 1]
+        }
+        cap:b {
+            set cy [dict get $device cy]
+            set x [expr {$at ne "" ? $at : $bx1 - 0.8}]
+            if {$x > $bx1 - 0.5} {error "$spec: access inside the plate"}
+            rect m5 [expr {$x - 0.3}] [expr {$cy - 0.4}] [expr {$bx1 + 0.3}] [expr {$cy + 0.4}] $net
+            return [list $x $cy 5]
+        }
+        cap:t {
+            set cy [dict get $device cy]
+            set x [expr {$at ne "" ? $at : $bx2 + 1.6}]
+            if {$x < $bx2 + 1.6} {error "$spec: access too near the bottom plate"}
+            rect m6 [expr {$bx2 - 1.5}] [expr {$cy - 0.82}] [expr {$x + 0.82}] [expr {$cy + 0.82}] $net
+            rect m5 [expr {$x - 0.6}] [expr {$cy - 0.6}] [expr {$x + 0.6}] [expr {$cy + 0.6}] $net
+            rect via5 [expr {$x - 0.45}] [expr {$cy - 0.45}] [expr {$x + 0.45}] [expr {$cy + 0.45}]
+            return [list $x $cy 5]
+        }
+        res:1 - res:2 {
+            lassign [dict get $device R$pin] x y
+            return [list $x $y 2]
+        }
+        res:b {
+            lassign [dict get $device B] x y
+            if {$at ne ""} {set x $at}
+            return [list $x $y 1]
+        }
+        tie:x {
+            set x [expr {$at ne "" ? $at : ([dict get $device x1] + [dict get $device x2]) / 2.0}]
+            return [list $x [dict get $device y] 1]
+        }
+        default {
+            error "terminal $spec does not exist"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Nets
+# ----------------------------------------------------------------------------
+
+# Joins the terminals of one net through a Metal4 bus at y
+proc draw::net {name y terminals} {
+    set xs {}
+    foreach spec $terminals {
+        lassign [terminal $spec $name] x ya layer
+        if {$layer < 3} {
+            stack $layer 3 $x $ya $name
+        } elseif {$layer > 3} {
+            for {set level [expr {$layer - 1}]} {$level >= 3} {incr level -1} {
+                via $level $x $ya $name
+            }
+        }
+        rect m3 [expr {$x - 0.18}] $ya [expr {$x + 0.18}] $y $name
+        via 3 $x $y $name
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    rect m4 [expr {[lindex $xs 0] - 0.21}] [expr {$y - 0.18}] [expr {[lindex $xs end] + 0.21}] [expr {$y + 0.18}] $name
+    return [list [lindex $xs 0] [lindex $xs end]]
+}
+
+# Port label on the net's bus, at x y on Metal4
+proc draw::pin {name x y} {
+    set x [snap [expr {$x - 0.17}]]; set y [snap $y]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c metal4
+    select area label
+    port make
+}
+
+# Well over a rectangle
+proc draw::well {x1 y1 x2 y2} {
+    rect nwell $x1 $y1 $x2 $y2
+}
+
+# ----------------------------------------------------------------------------
+# Checks and output
+# ----------------------------------------------------------------------------
+
+# Stops on any two wires of different nets on one layer closer than the
+# layer's spacing; the DRC deck would only see the short after extraction.
+proc draw::check {} {
+    variable shapes
+    variable spacing
+    set faults {}
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $shapes $i] layer ax1 ay1 ax2 ay2 anet
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $shapes $j] other bx1 by1 bx2 by2 bnet
+            if {$other ne $layer || $anet eq $bnet} {continue}
+            set gap $spacing($layer)
+            if {$bx1 < $ax2 + $gap && $ax1 < $bx2 + $gap && $by1 < $ay2 + $gap && $ay1 < $by2 + $gap} {
+                lappend faults "$layer $anet ($ax1 $ay1 $ax2 $ay2) against $bnet ($bx1 $by1 $bx2 $by2)"
+            }
+        }
+    }
+    if {[llength $faults] > 0} {
+        error "nets too close:\n[join $faults \n]"
+    }
+}
+
+proc draw::finish {folder} {
+    variable cell
+    check
+    select top cell
+    set area [box values]
+    drc check
+    drc catchup
+    set errors [drc listall why]
+    if {[llength $errors] > 0} {
+        foreach {why boxes} $errors {
+            puts stderr "magic drc: $why at [lindex $boxes 0] ([llength $boxes] places)"
+        }
+    }
+    file mkdir $folder
+    gds write [file join $folder $cell.gds]
+    lassign $area x1 y1 x2 y2
+    puts [format "%s: %.2f um x %.2f um" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
