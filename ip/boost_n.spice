@@ -20,7 +20,6 @@ XMPR  XR   PCAS  MR   VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4
 XMPO  OUT  PCAS  MO   VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ matches XMPR
 XMMR  MR   XR    VDD  VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ mirror, short L keeps its gate pole near 1 GHz
 XMMO  MO   XR    VDD  VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ matches XMMR
-CWO   OUT  VSS   5f                                                                    $ wiring estimate, run to the cascode gate
 XCC   OUT  VSS   cap_cmim w=9u l=9u                                                    $ 123 fF puts the booster unity gain near 150 MHz for 65 deg
 .ends boost_n_half
 

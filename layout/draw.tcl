@@ -165,17 +165,6 @@ proc draw::res {name w l x y} {
     return $devices($name)
 }
 
-# Row of devices, left to right with a fixed gap; each entry is
-# {name type w l nf}
-proc draw::row {x y gap entries} {
-    foreach entry $entries {
-        lassign $entry name type w l nf
-        set device [mos $name $type $w $l $nf $x $y]
-        set x [expr {[lindex [dict get $device bbox] 2] + $gap}]
-    }
-    return $x
-}
-
 # Substrate or well tie strip, Metal1 on top
 proc draw::tie {name type x1 y x2} {
     variable devices
@@ -301,6 +290,10 @@ proc draw::terminal {spec net} {
 proc draw::net {name y terminals} {
     set xs {}
     foreach spec $terminals {
+        if {[string index $spec 0] eq "@"} {
+            lappend xs [string range $spec 1 end]
+            continue
+        }
         lassign [terminal $spec $name] x ya layer
         if {$layer < 3} {
             stack $layer 3 $x $ya $name
@@ -318,6 +311,15 @@ proc draw::net {name y terminals} {
     return [list [lindex $xs 0] [lindex $xs end]]
 }
 
+# Vertical Metal3 between buses of one net, at a lane clear of devices
+proc draw::riser {name x ys} {
+    set ys [lsort -real $ys]
+    rect m3 [expr {$x - 0.18}] [lindex $ys 0] [expr {$x + 0.18}] [lindex $ys end] $name
+    foreach y $ys {
+        via 3 $x $y $name
+    }
+}
+
 # Port label on the net's bus, at x y on Metal4
 proc draw::pin {name x y} {
     set x [snap [expr {$x - 0.17}]]; set y [snap $y]
@@ -330,6 +332,195 @@ proc draw::pin {name x y} {
 # Well over a rectangle
 proc draw::well {x1 y1 x2 y2} {
     rect nwell $x1 $y1 $x2 $y2
+}
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+# Moves a placed MOS and its recorded geometry
+proc draw::shift {name dx} {
+    variable devices
+    select cell $name
+    lassign [box values] x1 y1
+    move to [snap [expr {$x1 + $dx}]]um [snap $y1]um
+    set stripes {}
+    foreach x [dict get $devices($name) stripes] {lappend stripes [expr {$x + $dx}]}
+    lassign [dict get $devices($name) bbox] x1 y1 x2 y2
+    dict set devices($name) stripes $stripes
+    dict set devices($name) bbox [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+}
+
+# Rows of MOS units, bottom to top, each {type down up units}: the nets that
+# the row reaches in the band of buses below it and above it, and its units
+# as name, size, gate, drain, source. The units are placed for every side
+# {prefix x direction}, from x to the right (1) or to the left (-1), so two
+# sides mirror each other; nets in local take the side's prefix. A row's
+# jumpers stay in its own bands, so jumpers of two rows never cross. Every
+# row has a tie strip under it, to the rail of its type.
+proc draw::rows {rows sides sizes local gap} {
+    variable devices
+    variable band
+    variable layout
+    array unset band
+    array unset layout
+    array set size $sizes
+    set cursor 0.0
+    set index 0
+    set layout(rows) {}
+    set layout(sides) $sides
+    set layout(local) $local
+    set left 1e9
+    set right -1e9
+    foreach {type down up units} $rows {
+        set active [expr {$cursor + 1.3 + max([llength $down] - 1, 0) * 0.7}]
+        set top $active
+        set extent {}
+        foreach {prefix x direction} $sides {
+            set first $x
+            foreach {unit kind gate drain source} $units {
+                lassign $size($kind) w l nf
+                set name $prefix$unit
+                set device [mos $name $type $w $l $nf $x [expr {$active - 0.18}]]
+                lassign [dict get $device bbox] x1 y1 x2 y2
+                if {$direction < 0} {
+                    shift $name [expr {$x - $x2 - ($x - $x1)}]
+                    set x [expr {$x - ($x2 - $x1) - $gap}]
+                } else {
+                    set x [expr {$x2 + $gap}]
+                }
+                set top [expr {max($top, [dict get $device gy] + 0.85)}]
+                foreach {pin net} [list g $gate d $drain s $source] {
+                    set bus [expr {$net in $local ? "$prefix$net" : $net}]
+                    if {$net in $down} {
+                        lappend members($index,down,$bus) $name.$pin
+                    } elseif {$net in $up} {
+                        lappend members($index,up,$bus) $name.$pin
+                    } else {
+                        error "row $index: net $net of $name is in neither band"
+                    }
+                }
+            }
+            set last [expr {$x - $direction * $gap}]
+            lappend extent $prefix [expr {min($first, $last)}] [expr {max($first, $last)}]
+            set left [expr {min($left, $first, $last)}]
+            set right [expr {max($right, $first, $last)}]
+        }
+        foreach {side nets} [list down $down up $up] {
+            set k 0
+            foreach net $nets {
+                if {$side eq "down"} {
+                    set y [expr {$active - 1.0 - $k * 0.7}]
+                } else {
+                    set y [expr {$top + 0.5 + $k * 0.7}]
+                }
+                set band($index,$side,$net) $y
+                foreach {prefix x direction} $sides {
+                    set band($index,$side,$prefix$net) $y
+                }
+                incr k
+            }
+        }
+        lappend layout(rows) [list $type $active $top $extent]
+        set cursor [expr {$top + 0.5 + max([llength $up] - 1, 0) * 0.7 + 0.4}]
+        incr index
+    }
+    set layout(members) [array get members]
+    return [list $left 0.0 $right $cursor]
+}
+
+# Wires the rows: ties, the buses of every band, and risers in lanes beside
+# each side for nets in several bands. Extra terminals (capacitors) come as
+# {index,side net terminal ...}, ports as {port net ...}.
+proc draw::wire_rows {extra ports} {
+    variable band
+    variable layout
+    array set members $layout(members)
+    foreach {key net terminal} $extra {
+        lappend members($key,$net) $terminal
+    }
+    set local $layout(local)
+
+    # bands of every net
+    set spans {}
+    foreach key [array names members] {
+        lassign [split $key ,] index side net
+        dict lappend spans $net $band($key)
+    }
+    set rails {}
+    foreach row $layout(rows) {
+        lappend rails [expr {[lindex $row 0] eq "nmos" ? "VSS" : "VDD"}]
+    }
+
+    # lanes outside each side's widest row
+    set prefixes {}
+    foreach {prefix x direction} $layout(sides) {lappend prefixes $prefix}
+    set lane {}
+    foreach {prefix x direction} $layout(sides) {
+        set edge $x
+        foreach row $layout(rows) {
+            foreach {owner x1 x2} [lindex $row 3] {
+                if {$owner ne $prefix} {continue}
+                set edge [expr {$direction < 0 ? min($edge, $x1) : max($edge, $x2)}]
+            }
+        }
+        set count 0
+        foreach net [lsort [dict keys $spans]] {
+            set owner ""
+            foreach other $prefixes {
+                if {[string match $other* $net] && [string range $net [string length $other] end] in $local} {
+                    set owner $other
+                }
+            }
+            set shared [expr {$owner eq "" && $prefix eq [lindex $prefixes 0]}]
+            set ys [lsort -unique -real [dict get $spans $net]]
+            if {($owner eq $prefix || $shared) && ([llength $ys] > 1 || $net in $rails)} {
+                dict set lane $net [expr {$edge + $direction * (0.6 + $count * 0.75)}]
+                incr count
+            }
+        }
+        set layout(lanes,$prefix) [expr {$edge + $direction * (0.6 + $count * 0.75)}]
+    }
+
+    # tie under every row, reaching the rail's lane
+    set index 0
+    foreach row $layout(rows) {
+        lassign $row type active top extent
+        set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
+        set xs [list [dict get $lane $rail]]
+        foreach {prefix x1 x2} $extent {lappend xs $x1 $x2}
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        tie TIE$index [expr {$type eq "nmos" ? "p" : "n"}] $x1 [expr {$active - 1.1}] $x2
+        set key $index,down,$rail
+        if {![info exists band($key)]} {
+            error "row $index has no $rail bus in the band below it"
+        }
+        lappend members($key) TIE$index.x@[dict get $lane $rail]
+        if {$type eq "pmos"} {
+            well [expr {$x1 - 0.5}] [expr {$active - 1.6}] [expr {$x2 + 0.5}] [expr {$top + 0.3}]
+        }
+        incr index
+    }
+
+    # buses, each reaching its net's lane
+    set place {}
+    foreach key [lsort [array names members]] {
+        lassign [split $key ,] index side net
+        set terminals $members($key)
+        if {[dict exists $lane $net]} {lappend terminals @[dict get $lane $net]}
+        set ends [net $net $band($key) $terminals]
+        if {![dict exists $place $net]} {
+            dict set place $net [list [lindex $ends 0] $band($key)]
+        }
+    }
+    dict for {net x} $lane {
+        riser $net $x [lsort -unique -real [dict get $spans $net]]
+    }
+
+    foreach {port net} $ports {
+        pin $port {*}[dict get $place $net]
+    }
 }
 
 # ----------------------------------------------------------------------------
