@@ -20,7 +20,6 @@ XMNR  XR   NCAS  MR   VSS sg13_lv_nmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7
 XMNO  OUT  NCAS  MO   VSS sg13_lv_nmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7u pd=10.7u $ matches XMNR
 XMMR  MR   XR    VSS  VSS sg13_lv_nmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7u pd=10.7u $ mirror, short L keeps its gate pole near 1 GHz
 XMMO  MO   XR    VSS  VSS sg13_lv_nmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7u pd=10.7u $ matches XMMR
-CWO   OUT  VSS   5f                                                                    $ wiring estimate, run to the cascode gate
 XCC   OUT  VSS   cap_cmim w=9u l=9u                                                    $ 123 fF puts the booster unity gain near 150 MHz for 65 deg
 .ends boost_p_half
 
