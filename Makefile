@@ -5,7 +5,11 @@
 CONFIG  := signoff/biopipestage.toml
 CORNER  ?= tt
 
-.PHONY: typ check tests bench lengths parts clean
+BLOCKS     := cmfb boost_n boost_p ota
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: typ check tests bench lengths parts clean layout kit-rules pictures $(addprefix layout-,$(BLOCKS))
 
 # Whole stage at typical: codes and residue errors
 typ:
@@ -28,6 +32,30 @@ lengths:
 	mkdir -p build/lengths
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/lengths/
 	cd build/lengths && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/vth_length.sp
+
+# Drawn blocks: GDS in build/layout
+layout: $(addprefix layout-,$(BLOCKS))
+
+# A script error or a Magic DRC error fails the draw; Magic leaves its exit
+# status at 0 in both cases, so the log is read.
+$(addprefix layout-,$(BLOCKS)): layout-%:
+	@mkdir -p build/layout
+	@rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
+	@if grep -q -e "^Error" -e "^magic drc:" build/layout/$*.log || [ ! -s build/layout/$*.gds ]; then \
+		grep -e "^Error" -e "^magic drc:" -e "too close" -A20 build/layout/$*.log | head -40; \
+		echo "layout of $* failed, see build/layout/$*.log"; exit 1; fi
+	$(PYTHON_EXE) scripts/gds_extblock.py build/layout/$*.gds
+	@grep "^$*: " build/layout/$*.log
+
+# Margins to the kit rules LU.b and wide-metal spacing, for the datasheet
+kit-rules: layout
+	$(PYTHON_EXE) scripts/kit_rules.py $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
+
+# Pictures of the drawn blocks in doc/
+pictures: layout
+	for block in $(BLOCKS); do \
+		$(PYTHON_EXE) scripts/layout_png.py build/layout/$$block.gds doc/layout_$$block.png 1000 || exit 1; done
 
 clean:
 	rm -rf build

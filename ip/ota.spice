@@ -81,16 +81,4 @@ XMNP  PCAS IBIAS VSS  VSS sg13_lv_nmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4
 XRP   PX   PCAS  VSS  rppd w=0.5u l=14.6u                                                     $ 7.5 kohm
 XMPX  PX   PX    VDD  VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ booster PMOS cascode at 20 uA
 
-* ----------------------------------------------------------------------------
-* Wiring estimates
-* ----------------------------------------------------------------------------
-
-CWS   S    VSS  10f   $ wiring estimate, tail node
-CWAP  AP   VSS  5f    $ wiring estimate
-CWAN  AN   VSS  5f    $ wiring estimate
-CWCP  CP   VSS  5f    $ wiring estimate
-CWCN  CN   VSS  5f    $ wiring estimate
-CWOP  OUTP VSS  10f   $ wiring estimate, output bus
-CWON  OUTN VSS  10f   $ wiring estimate, output bus
-
 .ends ota

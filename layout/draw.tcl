@@ -338,17 +338,34 @@ proc draw::well {x1 y1 x2 y2} {
 # Rows
 # ----------------------------------------------------------------------------
 
-# Moves a placed MOS and its recorded geometry
-proc draw::shift {name dx} {
+# Moves a placed device and its recorded geometry
+proc draw::shift {name dx {dy 0.0}} {
     variable devices
     select cell $name
     lassign [box values] x1 y1
-    move to [snap [expr {$x1 + $dx}]]um [snap $y1]um
-    set stripes {}
-    foreach x [dict get $devices($name) stripes] {lappend stripes [expr {$x + $dx}]}
-    lassign [dict get $devices($name) bbox] x1 y1 x2 y2
-    dict set devices($name) stripes $stripes
-    dict set devices($name) bbox [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+    move to [snap [expr {$x1 + $dx}]]um [snap [expr {$y1 + $dy}]]um
+    set device $devices($name)
+    lassign [dict get $device bbox] x1 y1 x2 y2
+    dict set device bbox [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    if {[dict exists $device stripes]} {
+        set stripes {}
+        foreach x [dict get $device stripes] {lappend stripes [expr {$x + $dx}]}
+        dict set device stripes $stripes
+        dict set device yc [expr {[dict get $device yc] + $dy}]
+        dict set device gy [expr {[dict get $device gy] + $dy}]
+    }
+    foreach key {R1 R2 B} {
+        if {[dict exists $device $key]} {
+            lassign [dict get $device $key] x y
+            dict set device $key [list [expr {$x + $dx}] [expr {$y + $dy}]]
+        }
+    }
+    foreach key {cx cy} delta [list $dx $dy] {
+        if {[dict exists $device $key]} {
+            dict set device $key [expr {[dict get $device $key] + $delta}]
+        }
+    }
+    set devices($name) $device
 }
 
 # Rows of MOS units, bottom to top, each {type down up units}: the nets that

@@ -1,0 +1,193 @@
+# ============================================================================
+# ota.tcl  telescopic OTA core and bias layout
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+# Finger width, length and fingers of one placed unit; each schematic device
+# is the sum of its units.
+set sizes {
+    TAIL  {5.0  1.0  14}
+    PAIR  {5.0  0.2   3}
+    NCAS  {5.0  0.3   6}
+    PCAS  {5.0  0.2  10}
+    LOAD  {5.0  0.5  17}
+    NU2   {5.0  1.0   2}
+    NU1   {5.0  1.0   1}
+    PU4   {5.0  1.0   4}
+    PU2   {5.0  1.0   2}
+    NREP  {5.0  0.2   1}
+    NDIO  {5.0  0.3   1}
+    PREP  {3.8  0.5   2}
+    PDIO  {5.0  0.3   2}
+}
+
+# Resistors (width, length, top end, bottom end) and capacitors (side, top
+# plate); every resistor ring and capacitor bottom plate is on VSS.
+set resistors {
+    XRA   {0.5  51.4  VA    VSS}
+    XRRS  {0.5  32.0  VRST  VSS}
+    XRS   {0.5  13.4  SR    VSS}
+    XRC   {0.5  31.8  VDD   VC}
+    XRN   {0.5  14.6  NCAS  NX}
+    XRP   {0.5  14.6  PX    PCAS}
+}
+set capacitors {
+    XCRS1  {20.0  VRST}
+    XCRS2  {20.0  VRST}
+    XCCMI  {12.0  VCMI}
+}
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+# Bottom to top: type, nets in the band below, nets in the band above, and
+# units as name, size, gate, drain, source. The input pair is split over two
+# rows in common centroid (ABBA over BAAB); cascodes and loads alternate
+# about the row centre; D units are dummies.
+set rows {
+    nmos {VSS} {IBIAS S} {
+        DT1   NU1   VSS    VSS   VSS
+        XMTa  TAIL  IBIAS  S     VSS
+        XMTb  TAIL  IBIAS  S     VSS
+        XMTc  TAIL  IBIAS  S     VSS
+        XMTd  TAIL  IBIAS  S     VSS
+        DT2   NU1   VSS    VSS   VSS
+    }
+    nmos {VSS S} {INP INN AN AP} {
+        DP1   PAIR  VSS    VSS   VSS
+        XM1a  PAIR  INP    AN    S
+        XM2a  PAIR  INN    AP    S
+        XM2b  PAIR  INN    AP    S
+        XM1b  PAIR  INP    AN    S
+        DP2   PAIR  VSS    VSS   VSS
+    }
+    nmos {VSS S} {INP INN AN AP} {
+        DP3   PAIR  VSS    VSS   VSS
+        XM2c  PAIR  INN    AP    S
+        XM1c  PAIR  INP    AN    S
+        XM1d  PAIR  INP    AN    S
+        XM2d  PAIR  INN    AP    S
+        DP4   PAIR  VSS    VSS   VSS
+    }
+    nmos {VSS AN AP} {GNN GNP OUTN OUTP} {
+        DN1   NCAS  VSS    VSS   VSS
+        XMCNa NCAS  GNN    OUTN  AN
+        XMCPa NCAS  GNP    OUTP  AP
+        XMCPb NCAS  GNP    OUTP  AP
+        XMCNb NCAS  GNN    OUTN  AN
+        DN2   NCAS  VSS    VSS   VSS
+    }
+    pmos {VDD OUTN OUTP} {GPN GPP CN CP} {
+        DC1   PU2   VDD    VDD   VDD
+        XMPCNa PCAS GPN    OUTN  CN
+        XMPCPa PCAS GPP    OUTP  CP
+        XMPCPb PCAS GPP    OUTP  CP
+        XMPCNb PCAS GPN    OUTN  CN
+        DC2   PU2   VDD    VDD   VDD
+    }
+    pmos {VDD CN CP} {VBCM CMCTL} {
+        DL1   PU2   VDD    VDD   VDD
+        XMLNF LOAD  VBCM   CN    VDD
+        XMLPF LOAD  VBCM   CP    VDD
+        XMLPC LOAD  CMCTL  CP    VDD
+        XMLNC LOAD  CMCTL  CN    VDD
+        DL2   PU2   VDD    VDD   VDD
+    }
+    nmos {VSS SR} {IBIAS PBIAS VC VBCM PCAS VCMI NX} {
+        DB1   NU1   VSS    VSS   VSS
+        XMNB  NU2   IBIAS  IBIAS VSS
+        XMNPB NU2   IBIAS  PBIAS VSS
+        XMNP  NU2   IBIAS  PCAS  VSS
+        XMNC  NU1   IBIAS  VC    VSS
+        XMNL  NU1   IBIAS  VBCM  VSS
+        XMIR  NREP  VCMI   VCMI  SR
+        XMNX  NDIO  NX     NX    VSS
+        DB2   NDIO  VSS    VSS   VSS
+    }
+    pmos {VDD PBIAS VCMI VA VRST NCAS VBCM PX} {} {
+        DQ1   PU2   VDD    VDD   VDD
+        XMPB  PU4   PBIAS  PBIAS VDD
+        XMPR  PU4   PBIAS  VCMI  VDD
+        XMPN  PU4   PBIAS  NCAS  VDD
+        XMPA  PU2   PBIAS  VA    VDD
+        XMPRS PU2   PBIAS  VRST  VDD
+        XMPL  PREP  VBCM   VBCM  VDD
+        XMPX  PDIO  PX     PX    VDD
+        DQ2   PDIO  VDD    VDD   VDD
+    }
+}
+
+set gap     2.4
+set margin  16.0
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+draw::start ota
+
+lassign [draw::rows $rows {"" 0.0 1} $sizes {} $gap] left bottom right top
+
+# band of every bus, by net, from the highest row down
+set home {}
+for {set index [expr {[llength $rows] / 4 - 1}]} {$index >= 0} {incr index -1} {
+    foreach side {up down} {
+        foreach key [array names draw::band $index,$side,*] {
+            set net [lindex [split $key ,] 2]
+            if {![dict exists $home $net]} {
+                dict set home $net [list $index,$side $draw::band($key)]
+            }
+        }
+    }
+}
+
+# Resistors in columns beside the lanes, each with its top end 1.5 um above
+# its top net's bus. The bottom end and the ring reach their net's highest
+# bus under that one, so the jumpers of the two ends never overlap.
+set extra {}
+set x [expr {$right + $margin}]
+foreach {name values} $resistors {
+    lassign $values w l upper lower
+    set device [draw::res $name $w $l $x 0.0]
+    lassign [dict get $device R1] xr yr
+    lassign [dict get $home $upper] key ytop
+    draw::shift $name 0.0 [expr {$ytop + 1.5 - $yr}]
+    lappend extra $key $upper $name.1
+    foreach {net terminal} [list $lower $name.2 VSS $name.b@[expr {$xr + 0.7}]] {
+        set best ""
+        foreach key [array names draw::band *,$net] {
+            set y $draw::band($key)
+            if {$y < $ytop - 0.8 && ($best eq "" || $y > [lindex $best 1])} {
+                set best [list [join [lrange [split $key ,] 0 1] ,] $y]
+            }
+        }
+        if {$best eq ""} {error "$name: no $net bus under $upper"}
+        lappend extra [lindex $best 0] $net $terminal
+    }
+    set x [expr {[lindex [dict get $draw::devices($name) bbox] 2] + 1.6}]
+}
+
+# capacitors stacked in one column, bottom plates to the lowest VSS bus
+set y 0.0
+set x [expr {$x + 2.0}]
+foreach {name values} $capacitors {
+    lassign $values side net
+    set device [draw::cap $name $side $side $x $y]
+    lappend extra [lindex [dict get $home $net] 0] $net $name.t 0,down VSS $name.b
+    set y [expr {[lindex [dict get $device bbox] 3] + 2.0}]
+}
+
+draw::wire_rows $extra {
+    INP INP  INN INN  OUTP OUTP  OUTN OUTN  CMCTL CMCTL
+    GNP GNP  GNN GNN  AP AP  AN AN  GPP GPP  GPN GPN  CP CP  CN CN
+    IBIAS IBIAS  VA VA  VC VC  VCMI VCMI  VRST VRST  VBCM VBCM
+    PBIAS PBIAS  NCAS NCAS  PCAS PCAS  VDD VDD  VSS VSS
+}
+
+draw::finish build/layout
