@@ -174,3 +174,56 @@ separated.
 An error inside a control loop of the loops deck skipped the comparison of
 the held nodes, and op_delta_mv was printed as 0. The figure now starts at
 1e6 and takes the worst difference only when every node was compared.
+
+17. Notches beside the via pads
+===============================
+
+The first CMFB draw had Metal3 spacing errors in Magic's check (M3.b, 8
+places). Each via pad was 0.40 um square on a 0.36 um jumper of the same net,
+and two pads 0.19 um apart on one jumper left a notch narrower than the
+spacing rule. Every pad is now exactly as wide as the wire that leaves it
+(0.36 um across a Metal3 jumper or a Metal4 bus).
+
+18. Terminal rows read from labels that do not exist
+====================================================
+
+Single-finger devices carry the labels D and S, not D0 and S1. The draw asked
+for D0 first, Magic's label search failed without an error and left the box
+where it was, so the source links of every single-finger device were drawn
+beside the stripes and Magic reported Metal1 spacing errors. The draw now
+reads the cell's port list and looks up only the labels that are on it.
+
+19. Jumpers of two rows on one track
+====================================
+
+In the first booster draw the rows of 5 um units lined up, so jumpers from
+one row to a bus beyond the next row ran on the same track as that row's own
+jumpers (the draw's own net check stopped with dozens of pairs closer than
+0.25 um). Every row now reaches only a band of buses directly above and below
+it, and a net in several bands is joined by a riser in a lane beside the
+rows.
+
+20. Tie of the wrong type under an NMOS row
+===========================================
+
+The first booster draw put an N+ tie under the NMOS row, because the tie type
+was taken from the first letter of the row type, and Magic's check reported
+NW.e. NMOS rows now get a substrate (P+) tie and PMOS rows a well (N+) tie.
+
+21. Load units of half the width
+================================
+
+LVS of the PMOS-cascode booster found XMSR and XMSO at W = 20 um against
+40 um in the schematic, and the extracted unity-gain frequency read 28 MHz at
+ss_hot (block_boost_p bench). Each of the two units per device had 2 fingers
+where the schematic's 8 fingers need 4. The unit is now 4 fingers of 5 um.
+
+22. Resistors without EXTBlock
+==============================
+
+The first OTA GDS failed LVS with no rppd found, and the extracted OTA read a
+transconductance of 0.06 mS at ff_cold against 3.4 mS from the schematic
+(block_ota bench), because every bias level hung on an open resistor. Magic
+writes the kit's rppd cells without EXTBlock (111/0), and its own reading of
+the GDS then finds no resistor. make layout now adds EXTBlock over every
+resistor body after the draw.

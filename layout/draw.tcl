@@ -372,7 +372,7 @@ proc draw::shift {name dx {dy 0.0}} {
 # the row reaches in the band of buses below it and above it, and its units
 # as name, size, gate, drain, source. The units are placed for every side
 # {prefix x direction}, from x to the right (1) or to the left (-1), so two
-# sides mirror each other; nets in local take the side's prefix. A row's
+# sides mirror each other, or centred on x (0); nets in local take the side's prefix. A row's
 # jumpers stay in its own bands, so jumpers of two rows never cross. Every
 # row has a tie strip under it, to the rail of its type.
 proc draw::rows {rows sides sizes local gap} {
@@ -418,7 +418,15 @@ proc draw::rows {rows sides sizes local gap} {
                     }
                 }
             }
-            set last [expr {$x - $direction * $gap}]
+            set last [expr {$x - ($direction < 0 ? -1 : 1) * $gap}]
+            if {$direction == 0} {
+                set offset [expr {$first - ($first + $last) / 2.0}]
+                foreach {unit kind gate drain source} $units {
+                    shift $prefix$unit $offset
+                }
+                set first [expr {$first + $offset}]
+                set last [expr {$last + $offset}]
+            }
             lappend extent $prefix [expr {min($first, $last)}] [expr {max($first, $last)}]
             set left [expr {min($left, $first, $last)}]
             set right [expr {max($right, $first, $last)}]
@@ -492,11 +500,10 @@ proc draw::wire_rows {extra ports} {
             set shared [expr {$owner eq "" && $prefix eq [lindex $prefixes 0]}]
             set ys [lsort -unique -real [dict get $spans $net]]
             if {($owner eq $prefix || $shared) && ([llength $ys] > 1 || $net in $rails)} {
-                dict set lane $net [expr {$edge + $direction * (0.6 + $count * 0.75)}]
+                dict set lane $net [expr {$edge + ($direction < 0 ? -1 : 1) * (0.6 + $count * 0.75)}]
                 incr count
             }
         }
-        set layout(lanes,$prefix) [expr {$edge + $direction * (0.6 + $count * 0.75)}]
     }
 
     # tie under every row, reaching the rail's lane

@@ -132,7 +132,7 @@ set margin  16.0
 
 draw::start ota
 
-lassign [draw::rows $rows {"" 0.0 1} $sizes {} $gap] left bottom right top
+lassign [draw::rows $rows {"" 0.0 0} $sizes {} $gap] left bottom right top
 
 # band of every bus, by net, from the highest row down
 set home {}
