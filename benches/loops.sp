@@ -56,9 +56,9 @@ let loop_inj[0] = 2
 * ----------------------------------------------------------------------------
 
 * Warm-up from .ic with real clocks, then read every held node and both
-* outputs in mid P1 and in mid P2 of the last period.
-let read_ph1 = clock_start_1 + 5.75e-9
-let read_ph2 = clock_rise_1 + 5.75e-9
+* outputs near the end of P1 and of P2 in the last period, where the phase has settled.
+let read_ph1 = clock_start_1 + 9.2e-9
+let read_ph2 = clock_rise_1 + 12.2e-9
 let stop = read_ph2 + 0.2e-9
 tran 100p $&stop 0 400p
 set tran_plot = $curplot

@@ -31,6 +31,10 @@ CD0 D0 0 5f
 * operating point exists.
 .options rshunt=1e12
 
+* Truncation tolerance raised from 7 to 20 to save a quarter of the CPU time;
+* the settle bench at ss_hot read 0.152 mV at both settings.
+.options trtol=20
+
 * outputs at VCM, top plates at VCMI, CMFB control at its settled level
 .ic v(OUTP)=0.6 v(OUTN)=0.6 v(XSTAGE.TOPP)=0.60 v(XSTAGE.TOPN)=0.60 v(XSTAGE.XAMP.CMCTL)=0.71
 .save v(OUTP) v(OUTN) v(D2) v(D1) v(D0) v(VDD) i(v.xsupply.vsupply)

@@ -29,6 +29,10 @@ CD0 D0 0 5f
 * Nodes reached only through open switches get a 1 Tohm path, so the
 * operating point exists.
 .options rshunt=1e12
+
+* Truncation tolerance raised from 7 to 20 to save a quarter of the CPU time;
+* the settle bench at ss_hot read 0.152 mV at both settings.
+.options trtol=20
 .save v(OUTP) v(OUTN)
 
 * ----------------------------------------------------------------------------

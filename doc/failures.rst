@@ -227,3 +227,42 @@ transconductance of 0.06 mS at ff_cold against 3.4 mS from the schematic
 writes the kit's rppd cells without EXTBlock (111/0), and its own reading of
 the GDS then finds no resistor. make layout now adds EXTBlock over every
 resistor body after the draw.
+
+23. Settling at ss_hot set by the main loop
+===========================================
+
+With the 13 ns amplification phase the settle bench at ss_hot read 0.291 mV
+at 12.7 ns against 0.29 mV, and the reads at 11.2, 11.7, 12.2 and 12.7 ns
+(0.736, 0.543, 0.397 and 0.291 mV) fell with one time constant of 1.6 ns. The
+loops bench at the same corner put the main loop's crossing at 96.5 MHz with
+92 degrees of margin, which is that time constant, while the boosters crossed
+at 115 and 130 MHz. The tail therefore went from 560 uA to 640 uA, with the
+pair, cascodes and loads widened at their current densities, and the
+unit capacitor from 110 fF to 120 fF for the noise (item 24). The settle bench
+at ss_hot then read 0.152 mV, falling with 1.46 ns (schematic).
+
+24. Noise at ss_hot
+===================
+
+The noise bench at ss_hot read 203.8 uV against 200 uV, 156 uV sampled and
+131 uV from the amplification phase. Its new contributor list showed that
+the sampled part is the kT/C of the sampling network (the top-plate switch
+is its largest resistor), and that a third of the amplifier part came from
+the NMOS-cascode booster: its noise at the cascode gate reaches the output
+through the capacitance of the cascode source node. A longer input pair
+(L = 0.25 um) made it worse (138 uV amplifier part). The unit capacitor went
+to 120 fF and the booster's input pair to 20 um, which gave 196.7 uV at
+ss_hot (149.7 uV sampled, 127.6 uV amplifier, schematic). The aim of 180 uV
+is not reached; the booster would need more current or a lower bandwidth.
+
+25. Booster margin against booster speed
+========================================
+
+With the faster main loop the boosters crossed only 1.08 times above it at
+ss_hot (loops bench, 123 fF on each booster output). Without the output
+capacitor they reached 2.15 times but kept only 56 and 54 degrees at ss_hot.
+With 80 fF the NMOS-cascode booster kept 60.3 degrees at ff_cold, and
+halving the mirror devices added 2 degrees, because the mirror node carries
+less gate capacitance. Its margin at ff_cold stays near 60 to 62 degrees
+whatever the capacitor, so the capacitor was set for the margin first: 97 fF
+on the NMOS-cascode booster and 80 fF on the PMOS-cascode booster.

@@ -13,13 +13,13 @@
 * ----------------------------------------------------------------------------
 
 * tail and input pair
-XMT   S    IBIAS VSS  VSS sg13_lv_nmos w=320u l=1u   ng=64 as=62.3p ad=60.8p ps=355u  pd=344u   $ 32 bias units, 640 uA for beta fu at ss_hot, long L so the mirror ratio holds at 0.15 V
+XMT   S    IBIAS VSS  VSS sg13_lv_nmos w=480u l=1u ng=96 as=92.7p ad=91.2p ps=527.1u pd=516.5u  $ 32 bias units, 640 uA for beta fu at ss_hot, 1.33 uA/um keeps Vdsat under the tail drain at ss_hot
 XM1   AN   INP   S    VSS sg13_lv_nmos w=70u  l=0.2u ng=14 as=14.8p ad=13.3p ps=85.9u pd=75.3u  $ 4.6 uA/um, gm/Id 15, gm 4.7 mS against 0.9 pF of effective load
 XM2   AP   INN   S    VSS sg13_lv_nmos w=70u  l=0.2u ng=14 as=14.8p ad=13.3p ps=85.9u pd=75.3u  $ matches XM1
 
 * NMOS cascodes, gates from boost_n
-XMCN  OUTN GNN   AN   VSS sg13_lv_nmos w=70u  l=0.3u ng=14 as=14.8p ad=13.3p ps=85.9u pd=75.3u  $ 4.6 uA/um for Vdsat 0.14 V at the 0.45 V output
-XMCP  OUTP GNP   AP   VSS sg13_lv_nmos w=70u  l=0.3u ng=14 as=14.8p ad=13.3p ps=85.9u pd=75.3u  $ matches XMCN
+XMCN  OUTN GNN   AN   VSS sg13_lv_nmos w=110u l=0.3u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u  $ 2.9 uA/um keeps Vdsat under Vds at the 0.45 V output, ss_hot
+XMCP  OUTP GNP   AP   VSS sg13_lv_nmos w=110u l=0.3u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u  $ matches XMCN
 
 * PMOS cascodes, gates from boost_p
 XMPCN OUTN GPN   CN   VDD sg13_lv_pmos w=115u l=0.2u ng=23 as=22.6p ad=22.6p ps=129u  pd=129u   $ 2.8 uA/um for Vdsat 0.16 V at the 0.75 V output, no wider for the output load
@@ -36,10 +36,10 @@ XMLPC CP   CMCTL VDD  VDD sg13_lv_pmos w=100u l=0.5u ng=20 as=20.5p ad=19p   ps=
 * ----------------------------------------------------------------------------
 
 * NMOS unit 10u/1u at 20 uA
-XMNB  IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ bias unit, 2 uA/um
+XMNB  IBIAS IBIAS VSS VSS sg13_lv_nmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  $ bias unit, 1.33 uA/um so every NMOS copy keeps a low Vdsat
 
 * PMOS unit 20u/1u at 20 uA
-XMNPB PBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ one NMOS unit
+XMNPB PBIAS IBIAS VSS VSS sg13_lv_nmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  $ one NMOS unit
 XMPB  PBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ PMOS unit, 1 uA/um
 
 * ----------------------------------------------------------------------------
@@ -58,8 +58,8 @@ XMPA  VA   PBIAS VDD  VDD sg13_lv_pmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4
 XRA   VA   VSS   VSS  rppd w=0.5u l=51.4u                                                     $ 26.5 kohm at the 12 uA the mirror gives
 
 * PMOS cascode source level VC = VDD - 0.21 V
-XMNC  VC   IBIAS VSS  VSS sg13_lv_nmos w=5u  l=1u        as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ half unit, about 12.8 uA at this drain voltage
-XRC   VDD  VC    VSS  rppd w=0.5u l=31.8u                                                     $ 16.4 kohm, 0.21 V
+XMNC  VC   IBIAS VSS  VSS sg13_lv_nmos w=7.5u l=1u ng=2 as=2.55p ad=1.43p ps=16.36u pd=8.26u  $ half unit, about 12.8 uA at this drain voltage
+XRC   VDD  VC    VSS  rppd w=0.5u l=30.3u                                                     $ 15.6 kohm, 0.20 V keeps the PMOS cascode in saturation at ss_hot
 
 * comparator reset level, 0.2 V
 XMPRS VRST PBIAS VDD  VDD sg13_lv_pmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ half unit, about 12 uA at this drain voltage
@@ -68,7 +68,7 @@ XCRS1 VRST VSS   cap_cmim w=20u l=20u                                           
 XCRS2 VRST VSS   cap_cmim w=20u l=20u                                                         $ second 0.6 pF
 
 * PMOS load replica for the CMFB reference
-XMNL  VBCM IBIAS VSS  VSS sg13_lv_nmos w=5u  l=1u        as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ half unit, about 12 uA at this drain voltage
+XMNL  VBCM IBIAS VSS  VSS sg13_lv_nmos w=7.5u l=1u ng=2 as=2.55p ad=1.43p ps=16.36u pd=8.26u  $ half unit, about 12 uA at this drain voltage
 XMPL  VBCM VBCM  VDD  VDD sg13_lv_pmos w=7.6u l=0.5u ng=2 as=2.58p ad=1.44p ps=16.6u pd=8.36u  $ 1.6 uA/um, the load density with its lower Vds taken into account
 
 * booster NMOS cascode gate, 0.15 V above a matched diode
@@ -77,7 +77,7 @@ XRN   NCAS NX    VSS  rppd w=0.5u l=14.6u                                       
 XMNX  NX   NX    VSS  VSS sg13_lv_nmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7u pd=10.7u  $ booster NMOS cascode at 20 uA
 
 * booster PMOS cascode gate, 0.15 V below a matched diode
-XMNP  PCAS IBIAS VSS  VSS sg13_lv_nmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ one NMOS unit, about 20 uA
+XMNP  PCAS IBIAS VSS  VSS sg13_lv_nmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  $ one NMOS unit, about 20 uA
 XRP   PX   PCAS  VSS  rppd w=0.5u l=14.6u                                                     $ 7.5 kohm
 XMPX  PX   PX    VDD  VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  $ booster PMOS cascode at 20 uA
 
