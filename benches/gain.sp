@@ -55,9 +55,9 @@ CD0 D0 0 5f
 * ----------------------------------------------------------------------------
 
 * The OTA input moves about 30 uV between neighbouring levels. Runs at tt with
-* reltol 1e-5 and 1e-4 (vntol 1e-8) gave the same least gain within
-* 0.001 dB, while a period at 1e-6 costs four times the CPU time of one at
-* 1e-4, so the bench keeps the stage's reltol and tightens vntol only. The operating point does not
+* reltol 1e-6, 1e-5 and 1e-4 (vntol 1e-8) gave 84.998, 84.997 and 84.997 dB,
+* while a period at 1e-6 costs four times the CPU time of one at 1e-4, so the
+* bench keeps the stage's reltol and tightens vntol only. The operating point does not
 * converge, so the run starts from the initial conditions above (uic) and
 * the warm-up brings up the rest.
 .control

@@ -266,3 +266,29 @@ halving the mirror devices added 2 degrees, because the mirror node carries
 less gate capacitance. Its margin at ff_cold stays near 60 to 62 degrees
 whatever the capacitor, so the capacitor was set for the margin first: 97 fF
 on the NMOS-cascode booster and 80 fF on the PMOS-cascode booster.
+
+26. Gain bench past its time limit
+==================================
+
+After the clock split the gain bench at tt did not finish within its 20
+minutes. At reltol 1e-6 one period of the whole stage took 96 s of CPU time
+against 22 s at 1e-4, and the bench runs 15 periods besides its holds. Runs
+of the same deck at tt with reltol 1e-6, 1e-5 and 1e-4 (vntol 1e-8 in all)
+gave a least gain of 84.998, 84.997 and 84.997 dB and a drift of 0.005 dB,
+so the bench now keeps the stage's reltol of 1e-4 and took 470 s at tt.
+
+27. Output common mode over corners
+===================================
+
+The switched-capacitor CMFB leaves the output common mode off VCM by exactly
+the difference between CMCTL and VBCM, because its sense capacitors hold
+VOCM - VBCM. With the diode-connected load replica the loops bench read the
+PH2 output common mode 17 mV low at ss_hot and 3 mV low at ff_cold
+(schematic). Giving the replica load the loads' own Vds (a replica cascode
+on the booster outputs, so its drain sits at VC) moved the offset but kept a
+spread of 16 mV over tt, ss_hot and ff_cold. The rest came from the replica's
+NMOS sink, which ran at 0.7 V of drain voltage while the tail runs at 0.15 V.
+With the sink held at the tail drain level by a cascode on VCMI the spread
+fell to 0.6 mV, and the replica load width was then set from three widths
+(6.25, 5.3 and 5.55 um) to 5.5 um, for about -1 to +2 mV at tt and ss_hot
+and -4 mV at ff_cold (loops bench, schematic).

@@ -68,8 +68,14 @@ XCRS1 VRST VSS   cap_cmim w=20u l=20u                                           
 XCRS2 VRST VSS   cap_cmim w=20u l=20u                                                         $ second 0.6 pF
 
 * PMOS load replica for the CMFB reference
-XMNL  VBCM IBIAS VSS  VSS sg13_lv_nmos w=7.5u l=1u ng=2 as=2.55p ad=1.43p ps=16.36u pd=8.26u  $ half unit, about 12 uA at this drain voltage
-XMPL  VBCM VBCM  VDD  VDD sg13_lv_pmos w=7.6u l=0.5u ng=2 as=2.58p ad=1.44p ps=16.6u pd=8.36u  $ 1.6 uA/um, the load density with its lower Vds taken into account
+* The sink's drain sits at the tail drain level and the load's drain at VC, as
+* in the stack, so VBCM follows the loads over corners. The replica cascodes
+* take their gates from the booster outputs for that reason.
+XMNL  ND   IBIAS VSS  VSS sg13_lv_nmos w=7.5u l=1u ng=2 as=2.55p ad=1.43p ps=16.36u pd=8.26u  $ half unit, 10 uA with its drain at the tail drain level
+XMNLC VBCM VCMI  ND   VSS sg13_lv_nmos w=2.6u l=0.2u as=0.88p ad=0.88p ps=6.28u pd=6.28u    $ input-pair density on VCMI holds ND at S, so the sink matches the tail
+XMPL  RD   VBCM  VDD  VDD sg13_lv_pmos w=5.5u l=0.5u ng=2 as=1.87p ad=1.05p ps=12.4u pd=6.26u  $ set for CMCTL at VBCM, output common mode within 5 mV of VCM
+XMRC1 VBCM GPP   RD   VDD sg13_lv_pmos w=2.2u l=0.2u as=0.75p ad=0.75p ps=5.08u pd=5.08u    $ on the P-side booster output at the PMOS cascode density
+XMRC2 VBCM GPN   RD   VDD sg13_lv_pmos w=2.2u l=0.2u as=0.75p ad=0.75p ps=5.08u pd=5.08u    $ N side, so RD sits at VC as CP and CN do
 
 * booster NMOS cascode gate, 0.15 V above a matched diode
 XMPN  NCAS PBIAS VDD  VDD sg13_lv_pmos w=20u l=1u   ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ one PMOS unit, about 20 uA
