@@ -349,7 +349,7 @@ proc measure::noise_sources {text} {
     set values [dict create]
     set total {}
     foreach line [split $text \n] {
-        if {![regexp {^onoise_total(\S*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        if {![regexp {^onoise_total(.*?)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
         if {![string is double -strict $value] || $value < 0} {
@@ -364,6 +364,9 @@ proc measure::noise_sources {text} {
     if {$total eq {} || $total <= 0} {
         error "no onoise_total in the noise listing"
     }
+
+    # Source names may hold spaces (the kit's resistor lists "body thermal
+    # noise"), so the device is the longest listed name that prefixes it.
     set sources {}
     set sum 0.0
     foreach name [dict keys $values] {
@@ -371,12 +374,18 @@ proc measure::noise_sources {text} {
             continue
         }
         set device $name
-        set kind thermal
-        if {[regexp {^(.+)_([a-z0-9]+)$} $name -> stem suffix] && [dict exists $values $stem]} {
-            set device $stem
-            if {$suffix in {flicker 1overf}} {
-                set kind flicker
+        set suffix ""
+        set cut [string length $name]
+        while {[set cut [string last _ $name [expr {$cut - 1}]]] > 0} {
+            if {[dict exists $values [string range $name 0 [expr {$cut - 1}]]]} {
+                set device [string range $name 0 [expr {$cut - 1}]]
+                set suffix [string range $name [expr {$cut + 1}] end]
+                break
             }
+        }
+        set kind thermal
+        if {[regexp {flicker|1overf|1/f} $suffix]} {
+            set kind flicker
         }
         foreach value [dict get $values $name] {
             lappend sources [list $device $kind [expr {$value * $value}]]

@@ -287,6 +287,18 @@ test noise-ranking-order {the ranking does not depend on the order of the listin
     lmap entry [dict get [measure::noise [sampled_listing] $reversed] top] {lindex $entry 0}
 } -result {xs.r1 xa.xm2.nsg13_lv_nmos xa.xm1.nsg13_lv_nmos}
 
+test noise-spaced-names {resistor sources with spaces in their names belong to their device} -body {
+    set listing [join [list \
+        "onoise_total = 5.0e-4" \
+        "onoise_total_n.xb.xr1.nr1 = 9.0e-3" \
+        "onoise_total_n.xb.xr1.nr1_body 1/f noise = 3.0e-4" \
+        "onoise_total_n.xb.xr1.nr1_body thermal noise = 4.0e-4" \
+        "onoise_total_n.xb.xr1.nr1_end 1 resistance thermal noise = 0.0"] \n]
+    lmap entry [dict get [measure::noise [sampled_listing] $listing] top] {
+        format "%s %s %.1f" {*}$entry
+    }
+} -result {{xs.r1 thermal 71.9} {xb.xr1.nr1 thermal 18.0} {xb.xr1.nr1 flicker 10.1}}
+
 test noise-sources-short {sources that do not add up to the total fail} -body {
     measure::noise [sampled_listing] [amplifier_listing 1.0e-3]
 } -returnCodes error -match glob -result {noise sources add to*}
