@@ -292,3 +292,30 @@ With the sink held at the tail drain level by a cascode on VCMI the spread
 fell to 0.6 mV, and the replica load width was then set from three widths
 (6.25, 5.3 and 5.55 um) to 5.5 um, for about -1 to +2 mV at tt and ss_hot
 and -4 mV at ff_cold (loops bench, schematic).
+
+28. Stack margin at the output extremes, three attempts
+=======================================================
+
+The gain bench reads Vds - Vdsat (the model's vdss) of the nine stack devices
+at -0.3 and +0.3 V of differential output. At ss_hot the NMOS cascode on the
+low side read -60 mV, the tail -11 mV and the PMOS cascode on the high side
+-4 mV (640 uA tail, schematic). Three attempts were recorded, each with the
+gain bench at ss_hot (reltol 1e-4):
+
+1. NMOS bias unit at 1.33 uA/um with the tail at 480 um, NMOS cascodes at
+   110 um and VC at VDD - 0.20 V: tail +7 mV, PMOS cascode +23 mV, NMOS
+   cascode -72 mV, because the output common mode sat 17 mV low.
+2. The load replica of item 27, which brought the common mode to VCM: NMOS
+   cascode -46 mV, PMOS cascode -4 mV, tail +8 mV, pair +15 mV. This is the
+   design kept.
+3. Cascodes and loads at twice the width (replica scaled with them): the
+   cascode's Vdsat fell only from 0.156 to 0.145 V, the main loop's crossing
+   fell from 102 to 84 MHz, which the settling row cannot spare, and the
+   margin read -72 mV with the common mode moved.
+
+At ss_hot the Vdsat of tail, pair, NMOS cascode, PMOS cascode and load add to
+0.84 V (0.160, 0.157, 0.156, 0.181 and 0.185 V), which is all that the
+1.14 V supply leaves beside the 0.3 V swing of each output, and the weak
+inversion floor near 0.14 V at 85 C leaves little to gain from width. The
+row stays open with -46 mV at ss_hot. The gain row still holds (79.6 dB at
+ss_hot), because the boosters hold the cascode sources.
