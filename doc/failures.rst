@@ -319,3 +319,18 @@ At ss_hot the Vdsat of tail, pair, NMOS cascode, PMOS cascode and load add to
 inversion floor near 0.14 V at 85 C leaves little to gain from width. The
 row stays open with -46 mV at ss_hot. The gain row still holds (79.6 dB at
 ss_hot), because the boosters hold the cascode sources.
+
+29. Operating point of the AC and noise decks at ss_hot
+=======================================================
+
+The loops and noise decks missed their 2 mV bound at the slow corners (3.2 mV
+at ss_hot). Reading the transient near the end of each phase (9.2 ns into
+P1 and 12.2 ns into P2) in place of mid-phase brought it to 2.7 mV, and the
+worst node is still the top plate in P1. A scratch run of the loops deck at
+ss_hot printed VCMI at 0.6267 V in the transient and 0.6296 V in the DC
+solution, with the top plate equal to VCMI in both, so the difference is a
+DC shift of VCMI in operation: VCMI leaves the replica through about
+9.4 kohm (the diode and its 6.9 kohm source resistor), and each period the
+top plates return charge to it (switch injection and the pair's gate
+capacitance to the moving tail node). Lowering that impedance costs replica
+current the power row cannot spare, so the row stays open.
