@@ -331,6 +331,7 @@ ss_hot printed VCMI at 0.6267 V in the transient and 0.6296 V in the DC
 solution, with the top plate equal to VCMI in both, so the difference is a
 DC shift of VCMI in operation: VCMI leaves the replica through about
 9.4 kohm (the diode and its 6.9 kohm source resistor), and each period the
-top plates return charge to it (switch injection and the pair's gate
-capacitance to the moving tail node). Lowering that impedance costs replica
-current the power row cannot spare, so the row stays open.
+top plates return some charge to it. Whether switch injection or the pair's
+gate capacitance to the tail node carries most of it was not separated.
+Lowering that impedance costs replica current that the power row cannot
+spare, so the row stays open.
