@@ -12,12 +12,12 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # is the sum of its units.
 set sizes {
     MT  {5.0  1.0  8}
-    MR  {5.0  0.3  1}
-    MS  {5.0  1.0  2}
+    MR  {5.0  0.3  2}
+    MS  {5.0  1.0  3}
     MC  {5.0  0.3  1}
     MP  {5.0  0.3  1}
     MM  {5.0  0.3  1}
-    CC  {9.0  9.0}
+    CC  {8.0  8.0}
 }
 
 # ----------------------------------------------------------------------------
@@ -53,10 +53,8 @@ set rows {
     pmos {VDD BS MR MO} {XR PBIAS} {
         DA1  MM  VDD    VDD  VDD
         MT   MT  PBIAS  BS   VDD
-        MMR1 MM  XR     MR   VDD
-        MMO1 MM  XR     MO   VDD
-        MMO2 MM  XR     MO   VDD
-        MMR2 MM  XR     MR   VDD
+        MMR  MM  XR     MR   VDD
+        MMO  MM  XR     MO   VDD
         DA2  MM  VDD    VDD  VDD
     }
 }
@@ -66,7 +64,7 @@ set local {IN OUT BS FR FO XR MR MO}
 
 set gap     2.4
 set middle  6.0
-set margin  9.5
+set margin  6.0
 
 # ----------------------------------------------------------------------------
 # Drawing

@@ -11,13 +11,13 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # Finger width, length and fingers of one placed unit; each schematic device
 # is the sum of its units.
 set sizes {
-    MT  {5.0  1.0  4}
+    MT  {5.0  1.0  6}
     MR  {5.0  0.3  1}
     MS  {5.0  1.0  4}
     MC  {5.0  0.3  1}
     MN  {5.0  0.3  1}
-    MM  {5.0  0.3  1}
-    CC  {9.0  9.0}
+    MM  {2.5  0.3  1}
+    CC  {7.3  7.3}
 }
 
 # ----------------------------------------------------------------------------
@@ -64,7 +64,7 @@ set local {IN OUT BS FR FO XR MR MO}
 
 set gap     2.4
 set middle  6.0
-set margin  9.5
+set margin  5.0
 
 # ----------------------------------------------------------------------------
 # Drawing

@@ -446,8 +446,9 @@ proc draw::rows {rows sides sizes local gap} {
                 incr k
             }
         }
-        lappend layout(rows) [list $type $active $top $extent]
+        set floor $cursor
         set cursor [expr {$top + 0.5 + max([llength $up] - 1, 0) * 0.7 + 0.4}]
+        lappend layout(rows) [list $type $active $top $extent $floor $cursor]
         incr index
     }
     set layout(members) [array get members]
@@ -477,20 +478,17 @@ proc draw::wire_rows {extra ports} {
         lappend rails [expr {[lindex $row 0] eq "nmos" ? "VSS" : "VDD"}]
     }
 
-    # lanes outside each side's widest row
+    # Lanes beside each side, on a grid of 0.75 um from the side's axis. A
+    # riser takes the first free lane clear of the rows it passes, so a net
+    # that joins two neighbouring rows stays beside them and its buses stay
+    # short; risers share a lane where their spans do not overlap.
     set prefixes {}
     foreach {prefix x direction} $layout(sides) {lappend prefixes $prefix}
     set lane {}
-    foreach {prefix x direction} $layout(sides) {
-        set edge $x
-        foreach row $layout(rows) {
-            foreach {owner x1 x2} [lindex $row 3] {
-                if {$owner ne $prefix} {continue}
-                set edge [expr {$direction < 0 ? min($edge, $x1) : max($edge, $x2)}]
-            }
-        }
-        set count 0
-        foreach net [lsort [dict keys $spans]] {
+    foreach {prefix origin direction} $layout(sides) {
+        set sense [expr {$direction < 0 ? -1 : 1}]
+        set wanted {}
+        foreach net [dict keys $spans] {
             set owner ""
             foreach other $prefixes {
                 if {[string match $other* $net] && [string range $net [string length $other] end] in $local} {
@@ -500,16 +498,48 @@ proc draw::wire_rows {extra ports} {
             set shared [expr {$owner eq "" && $prefix eq [lindex $prefixes 0]}]
             set ys [lsort -unique -real [dict get $spans $net]]
             if {($owner eq $prefix || $shared) && ([llength $ys] > 1 || $net in $rails)} {
-                dict set lane $net [expr {$edge + ($direction < 0 ? -1 : 1) * (0.6 + $count * 0.75)}]
-                incr count
+                if {$net in $rails} {
+                    set ys [list [lindex $ys 0] [lindex $ys end]]
+                }
+                lappend wanted [list $net [lindex $ys 0] [lindex $ys end]]
             }
+        }
+        set wanted [lsort -command [list apply {{a b} {
+            set da [expr {[lindex $a 2] - [lindex $a 1]}]
+            set db [expr {[lindex $b 2] - [lindex $b 1]}]
+            expr {$da < $db ? 1 : ($da > $db ? -1 : [string compare [lindex $a 0] [lindex $b 0]])}
+        }}] $wanted]
+        set taken {}
+        foreach item $wanted {
+            lassign $item net ylow yhigh
+            set edge $origin
+            foreach row $layout(rows) {
+                lassign $row type active top extent floor ceiling
+                if {$ceiling < $ylow - 0.3 || $floor > $yhigh + 0.3} {continue}
+                foreach {owner x1 x2} $extent {
+                    if {$owner ne $prefix} {continue}
+                    set edge [expr {$sense < 0 ? min($edge, $x1) : max($edge, $x2)}]
+                }
+            }
+            set first [expr {int(ceil((($edge - $origin) * $sense + 1.4) / 0.75))}]
+            for {set k $first} {1} {incr k} {
+                set free 1
+                if {[dict exists $taken $k]} {
+                    foreach {low high} [dict get $taken $k] {
+                        if {$ylow < $high + 1.0 && $low < $yhigh + 1.0} {set free 0}
+                    }
+                }
+                if {$free} {break}
+            }
+            dict lappend taken $k $ylow $yhigh
+            dict set lane $net [expr {$origin + $sense * $k * 0.75}]
         }
     }
 
     # tie under every row, reaching the rail's lane
     set index 0
     foreach row $layout(rows) {
-        lassign $row type active top extent
+        lassign $row type active top extent floor ceiling
         set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
         set xs [list [dict get $lane $rail]]
         foreach {prefix x1 x2} $extent {lappend xs $x1 $x2}

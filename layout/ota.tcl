@@ -11,19 +11,25 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # Finger width, length and fingers of one placed unit; each schematic device
 # is the sum of its units.
 set sizes {
-    TAIL  {5.0  1.0  14}
-    PAIR  {5.0  0.2   3}
-    NCAS  {5.0  0.3   6}
-    PCAS  {5.0  0.2  10}
-    LOAD  {5.0  0.5  17}
-    NU2   {5.0  1.0   2}
-    NU1   {5.0  1.0   1}
-    PU4   {5.0  1.0   4}
-    PU2   {5.0  1.0   2}
-    NREP  {5.0  0.2   1}
-    NDIO  {5.0  0.3   1}
-    PREP  {3.8  0.5   2}
-    PDIO  {5.0  0.3   2}
+    TAIL   {5.0   1.0  12}
+    TD     {5.0   1.0   1}
+    PAIR   {5.0   0.2   7}
+    PD     {5.0   0.2   1}
+    NCAS   {5.0   0.3  11}
+    ND     {5.0   0.3   1}
+    PCAS12 {5.0   0.2  12}
+    PCAS11 {5.0   0.2  11}
+    LOAD   {5.0   0.5  10}
+    LD     {5.0   0.5   1}
+    NU3    {5.0   1.0   3}
+    NH2    {3.75  1.0   2}
+    NU1    {5.0   1.0   1}
+    PU4    {5.0   1.0   4}
+    PU2    {5.0   1.0   2}
+    NREP   {5.0   0.2   1}
+    NDIO   {5.0   0.3   1}
+    PREP   {3.8   0.5   2}
+    PDIO   {5.0   0.3   2}
 }
 
 # Resistors (width, length, top end, bottom end) and capacitors (side, top
@@ -32,7 +38,7 @@ set resistors {
     XRA   {0.5  51.4  VA    VSS}
     XRRS  {0.5  32.0  VRST  VSS}
     XRS   {0.5  13.4  SR    VSS}
-    XRC   {0.5  31.8  VDD   VC}
+    XRC   {0.5  30.3  VDD   VC}
     XRN   {0.5  14.6  NCAS  NX}
     XRP   {0.5  14.6  PX    PCAS}
 }
@@ -47,84 +53,94 @@ set capacitors {
 # ----------------------------------------------------------------------------
 
 # Bottom to top: type, nets in the band below, nets in the band above, and
-# units as name, size, gate, drain, source. The input pair is split over two
-# rows in common centroid (ABBA over BAAB); cascodes and loads alternate
-# about the row centre; D units are dummies.
+# units as name, size, gate, drain, source. The tail is split over two rows
+# with the bias unit XMNB at the centre of the upper one. The input pair is
+# a cross-quad of 7-finger units over two rows; cascodes and loads are
+# interdigitated about the row centre, and the PMOS cascodes, at 23 fingers
+# each, take one unit of 12 and one of 11. D units are dummies.
 set rows {
     nmos {VSS} {IBIAS S} {
-        DT1   NU1   VSS    VSS   VSS
-        XMTa  TAIL  IBIAS  S     VSS
-        XMTb  TAIL  IBIAS  S     VSS
-        XMTc  TAIL  IBIAS  S     VSS
-        XMTd  TAIL  IBIAS  S     VSS
-        DT2   NU1   VSS    VSS   VSS
+        DT1    TD     VSS    VSS   VSS
+        XMTa   TAIL   IBIAS  S     VSS
+        XMTb   TAIL   IBIAS  S     VSS
+        XMTc   TAIL   IBIAS  S     VSS
+        XMTd   TAIL   IBIAS  S     VSS
+        DT2    TD     VSS    VSS   VSS
+    }
+    nmos {VSS} {IBIAS S} {
+        DT3    TD     VSS    VSS   VSS
+        XMTe   TAIL   IBIAS  S     VSS
+        XMTf   TAIL   IBIAS  S     VSS
+        XMNB   NU3    IBIAS  IBIAS VSS
+        XMTg   TAIL   IBIAS  S     VSS
+        XMTh   TAIL   IBIAS  S     VSS
+        DT4    TD     VSS    VSS   VSS
     }
     nmos {VSS S} {INP INN AN AP} {
-        DP1   PAIR  VSS    VSS   VSS
-        XM1a  PAIR  INP    AN    S
-        XM2a  PAIR  INN    AP    S
-        XM2b  PAIR  INN    AP    S
-        XM1b  PAIR  INP    AN    S
-        DP2   PAIR  VSS    VSS   VSS
+        DP1    PD     VSS    VSS   VSS
+        XM1a   PAIR   INP    AN    S
+        XM2a   PAIR   INN    AP    S
+        DP2    PD     VSS    VSS   VSS
     }
     nmos {VSS S} {INP INN AN AP} {
-        DP3   PAIR  VSS    VSS   VSS
-        XM2c  PAIR  INN    AP    S
-        XM1c  PAIR  INP    AN    S
-        XM1d  PAIR  INP    AN    S
-        XM2d  PAIR  INN    AP    S
-        DP4   PAIR  VSS    VSS   VSS
+        DP3    PD     VSS    VSS   VSS
+        XM2b   PAIR   INN    AP    S
+        XM1b   PAIR   INP    AN    S
+        DP4    PD     VSS    VSS   VSS
     }
     nmos {VSS AN AP} {GNN GNP OUTN OUTP} {
-        DN1   NCAS  VSS    VSS   VSS
-        XMCNa NCAS  GNN    OUTN  AN
-        XMCPa NCAS  GNP    OUTP  AP
-        XMCPb NCAS  GNP    OUTP  AP
-        XMCNb NCAS  GNN    OUTN  AN
-        DN2   NCAS  VSS    VSS   VSS
+        DN1    ND     VSS    VSS   VSS
+        XMCNa  NCAS   GNN    OUTN  AN
+        XMCPa  NCAS   GNP    OUTP  AP
+        XMCPb  NCAS   GNP    OUTP  AP
+        XMCNb  NCAS   GNN    OUTN  AN
+        DN2    ND     VSS    VSS   VSS
     }
     pmos {VDD OUTN OUTP} {GPN GPP CN CP} {
-        DC1   PU2   VDD    VDD   VDD
-        XMPCNa PCAS GPN    OUTN  CN
-        XMPCPa PCAS GPP    OUTP  CP
-        XMPCPb PCAS GPP    OUTP  CP
-        XMPCNb PCAS GPN    OUTN  CN
-        DC2   PU2   VDD    VDD   VDD
+        DC1    PD     VDD    VDD   VDD
+        XMPCNa PCAS12 GPN    OUTN  CN
+        XMPCPa PCAS11 GPP    OUTP  CP
+        XMPCPb PCAS12 GPP    OUTP  CP
+        XMPCNb PCAS11 GPN    OUTN  CN
+        DC2    PD     VDD    VDD   VDD
     }
     pmos {VDD CN CP} {VBCM CMCTL} {
-        DL1   PU2   VDD    VDD   VDD
-        XMLNF LOAD  VBCM   CN    VDD
-        XMLPF LOAD  VBCM   CP    VDD
-        XMLPC LOAD  CMCTL  CP    VDD
-        XMLNC LOAD  CMCTL  CN    VDD
-        DL2   PU2   VDD    VDD   VDD
+        DL1    LD     VDD    VDD   VDD
+        XMLNFa LOAD   VBCM   CN    VDD
+        XMLPFa LOAD   VBCM   CP    VDD
+        XMLNCa LOAD   CMCTL  CN    VDD
+        XMLPCa LOAD   CMCTL  CP    VDD
+        XMLPCb LOAD   CMCTL  CP    VDD
+        XMLNCb LOAD   CMCTL  CN    VDD
+        XMLPFb LOAD   VBCM   CP    VDD
+        XMLNFb LOAD   VBCM   CN    VDD
+        DL2    LD     VDD    VDD   VDD
     }
     nmos {VSS SR} {IBIAS PBIAS VC VBCM PCAS VCMI NX} {
-        DB1   NU1   VSS    VSS   VSS
-        XMNB  NU2   IBIAS  IBIAS VSS
-        XMNPB NU2   IBIAS  PBIAS VSS
-        XMNP  NU2   IBIAS  PCAS  VSS
-        XMNC  NU1   IBIAS  VC    VSS
-        XMNL  NU1   IBIAS  VBCM  VSS
-        XMIR  NREP  VCMI   VCMI  SR
-        XMNX  NDIO  NX     NX    VSS
-        DB2   NDIO  VSS    VSS   VSS
+        DB1    NU1    VSS    VSS   VSS
+        XMNPB  NU3    IBIAS  PBIAS VSS
+        XMNP   NU3    IBIAS  PCAS  VSS
+        XMNC   NH2    IBIAS  VC    VSS
+        XMNL   NH2    IBIAS  VBCM  VSS
+        XMIR   NREP   VCMI   VCMI  SR
+        XMNX   NDIO   NX     NX    VSS
+        DB2    NDIO   VSS    VSS   VSS
     }
     pmos {VDD PBIAS VCMI VA VRST NCAS VBCM PX} {} {
-        DQ1   PU2   VDD    VDD   VDD
-        XMPB  PU4   PBIAS  PBIAS VDD
-        XMPR  PU4   PBIAS  VCMI  VDD
-        XMPN  PU4   PBIAS  NCAS  VDD
-        XMPA  PU2   PBIAS  VA    VDD
-        XMPRS PU2   PBIAS  VRST  VDD
-        XMPL  PREP  VBCM   VBCM  VDD
-        XMPX  PDIO  PX     PX    VDD
-        DQ2   PDIO  VDD    VDD   VDD
+        DQ1    PU2    VDD    VDD   VDD
+        XMPB   PU4    PBIAS  PBIAS VDD
+        XMPR   PU4    PBIAS  VCMI  VDD
+        XMPN   PU4    PBIAS  NCAS  VDD
+        XMPA   PU2    PBIAS  VA    VDD
+        XMPRS  PU2    PBIAS  VRST  VDD
+        XMPL   PREP   VBCM   VBCM  VDD
+        XMPX   PDIO   PX     PX    VDD
+        DQ2    PDIO   VDD    VDD   VDD
     }
 }
 
 set gap     2.4
-set margin  16.0
+set margin  6.0
 
 # ----------------------------------------------------------------------------
 # Drawing
