@@ -266,3 +266,27 @@ halving the mirror devices added 2 degrees, because the mirror node carries
 less gate capacitance. Its margin at ff_cold stays near 60 to 62 degrees
 whatever the capacitor, so the capacitor was set for the margin first: 97 fF
 on the NMOS-cascode booster and 80 fF on the PMOS-cascode booster.
+
+26. Buses that ran out to the widest row
+========================================
+
+The OTA redrawn at the new sizes passed DRC and LVS, but its extracted
+netlist (signoff extract) carried 40.1 fF of wiring on INN against 26.7 fF
+on INP, 25 fF between AN and AP and 15 fF between AN and INN. Every riser
+lane lay beyond the widest row (the tail), so each bus of the narrow input
+pair rows ran about 80 um out to it, beside the other buses of its band.
+Each riser now takes the first free lane beside the rows it passes, which
+gave 10.9 fF on INP, 13.1 fF on INN and 12.7 fF between AN and AP, and
+850 fF of wiring in all against 950 fF.
+
+27. Noise listing read wrong on the extracted core
+==================================================
+
+The noise bench at ss_hot on the stage with the extracted OTA stopped in its
+post script with noise sources adding to 1400 V rms against a total of
+0.47 mV rms. The kit's rppd resistors name their noise sources with spaces
+("body thermal noise"), which the listing's reader skipped, and the value
+that 'print all' gives a resistor's device total is not its total, so the
+reader counted that value instead. In the schematic run these values were
+near 10 uV and passed unseen. The reader now takes a name up to the equals
+sign, so every resistor source is counted and its device total is skipped.

@@ -345,11 +345,14 @@ proc measure::startup {text} {
 # Integrated noise of one .noise run, as written by 'print all': the total and
 # one rms value per noise source. A name that other names extend with _SUFFIX
 # is a device total and is skipped, because its sources are listed apart.
+# The kit's resistors name their sources with spaces ("body thermal noise"),
+# and the value that 'print all' gives a device total is not that total, so
+# a name is read up to the equals sign.
 proc measure::noise_sources {text} {
     set values [dict create]
     set total {}
     foreach line [split $text \n] {
-        if {![regexp {^onoise_total(\S*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        if {![regexp {^onoise_total(.*?)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
         if {![string is double -strict $value] || $value < 0} {
@@ -372,9 +375,9 @@ proc measure::noise_sources {text} {
         }
         set device $name
         set kind thermal
-        if {[regexp {^(.+)_([a-z0-9]+)$} $name -> stem suffix] && [dict exists $values $stem]} {
+        if {[regexp {^(.+)_([^_]+)$} $name -> stem suffix] && [dict exists $values $stem]} {
             set device $stem
-            if {$suffix in {flicker 1overf}} {
+            if {$suffix in {flicker 1overf} || [string match "*1/f*" $suffix]} {
                 set kind flicker
             }
         }

@@ -295,6 +295,20 @@ test noise-missing-total {a listing without its total fails} -body {
     measure::noise [sampled_listing] [join [lrange [split [amplifier_listing] \n] 1 end] \n]
 } -returnCodes error -match glob -result {no onoise_total*}
 
+# A kit resistor: sources named with spaces, and a device total that does
+# not match its sources.
+test noise-resistor-sources {sources of a kit resistor count, its device total does not} -body {
+    set listing [join [list \
+        "onoise_total = 5.0e-4" \
+        "onoise_total_n.xa.x15.nr1 = 1.4e+03" \
+        "onoise_total_n.xa.x15.nr1_body 1/f noise = 3.0e-4" \
+        "onoise_total_n.xa.x15.nr1_body thermal noise = 4.0e-4" \
+        "onoise_total_n.xa.x15.nr1_end 1 parasitic shot noise = 0.0"] \n]
+    lmap entry [dict get [measure::noise [sampled_listing] $listing] top] {
+        format "%s %s %.1f" {*}$entry
+    }
+} -result {{xs.r1 thermal 71.9} {xa.x15.nr1 thermal 18.0} {xa.x15.nr1 flicker 10.1}}
+
 test noise-garbled {a value that is no number fails} -body {
     measure::noise [sampled_listing] "[amplifier_listing]\nonoise_total_n.xa.xm3.nsg13_lv_nmos_idid = 4.0e-4x"
 } -returnCodes error -match glob -result {noise value that is no number*}
