@@ -12,6 +12,7 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # is the sum of its units.
 set sizes {
     MT  {5.0  1.0  8}
+    MD  {5.0  1.0  1}
     MR  {5.0  0.3  2}
     MS  {5.0  1.0  3}
     MC  {5.0  0.3  1}
@@ -25,11 +26,25 @@ set sizes {
 # ----------------------------------------------------------------------------
 
 # Bottom to top: type, nets in the band below, nets in the band above, and
-# units as name, size, gate, drain, source. Reference (R) and output (O)
-# units of each pair alternate about the pair's centre; D units are dummies.
+# units as name, size, gate, drain, source. The sinks and NMOS cascodes sit
+# in the middle row, so the folding nodes reach the input pair above and the
+# mirror node and output reach the mirror below without passing a row.
+# Reference (R) and output (O) units of each pair alternate about the pair's
+# centre; D units are dummies. The two folding nodes, and the mirror node
+# and the output, never run side by side, because both pairs swing apart.
 set rows {
-    nmos {VSS} {IBIAS NCAS FR FO XR OUT} {
-        DC1  MS  VSS    VSS  VSS
+    pmos {VDD} {OUT PCAS MR MO XR} {
+        DA1  MM  VDD    VDD  VDD
+        MMR  MM  XR     MR   VDD
+        MMO  MM  XR     MO   VDD
+        MPR1 MP  PCAS   XR   MR
+        MPO1 MP  PCAS   OUT  MO
+        MPO2 MP  PCAS   OUT  MO
+        MPR2 MP  PCAS   XR   MR
+        DA2  MP  VDD    VDD  VDD
+    }
+    nmos {OUT VSS XR} {FO IBIAS NCAS FR} {
+        DC1  MD  VSS    VSS  VSS
         MSR1 MS  IBIAS  FR   VSS
         MSO1 MS  IBIAS  FO   VSS
         MSO2 MS  IBIAS  FO   VSS
@@ -38,24 +53,14 @@ set rows {
         MCO  MC  NCAS   OUT  FO
         DC2  MC  VSS    VSS  VSS
     }
-    pmos {VDD FR FO XR OUT} {VREF IN PCAS BS MR MO} {
+    pmos {FO VDD FR} {VREF IN PBIAS BS} {
         DB1  MR  VDD    VDD  VDD
         MR1  MR  VREF   FR   BS
         MI1  MR  IN     FO   BS
         MI2  MR  IN     FO   BS
         MR2  MR  VREF   FR   BS
-        MPR1 MP  PCAS   XR   MR
-        MPO1 MP  PCAS   OUT  MO
-        MPO2 MP  PCAS   OUT  MO
-        MPR2 MP  PCAS   XR   MR
-        DB2  MP  VDD    VDD  VDD
-    }
-    pmos {VDD BS MR MO} {XR PBIAS} {
-        DA1  MM  VDD    VDD  VDD
         MT   MT  PBIAS  BS   VDD
-        MMR  MM  XR     MR   VDD
-        MMO  MM  XR     MO   VDD
-        DA2  MM  VDD    VDD  VDD
+        DB2  MD  VDD    VDD  VDD
     }
 }
 
@@ -82,8 +87,8 @@ draw::cap XPCC $w $l [expr {$left - $margin - $w - 1.2}] $ycap
 draw::cap XNCC $w $l [expr {$right + $margin}] $ycap
 
 draw::wire_rows {
-    0,down VSS   XPCC.b
-    0,down VSS   XNCC.b
+    1,down VSS   XPCC.b
+    1,down VSS   XNCC.b
     0,up   XPOUT XPCC.t
     0,up   XNOUT XNCC.t
 } {

@@ -12,6 +12,7 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # is the sum of its units.
 set sizes {
     MT  {5.0  1.0  6}
+    MD  {5.0  1.0  1}
     MR  {5.0  0.3  1}
     MS  {5.0  1.0  4}
     MC  {5.0  0.3  1}
@@ -25,28 +26,23 @@ set sizes {
 # ----------------------------------------------------------------------------
 
 # Bottom to top: type, nets in the band below, nets in the band above, and
-# units as name, size, gate, drain, source. Reference (R) and output (O)
-# units of each pair alternate about the pair's centre; D units are dummies.
+# units as name, size, gate, drain, source. The PMOS sinks and cascodes sit
+# in the middle row, so the folding nodes reach the input pair above and the
+# mirror node and output reach the mirror below without passing a row.
+# Reference (R) and output (O) units of each pair alternate about the pair's
+# centre; D units are dummies. The two folding nodes, and the mirror node
+# and the output, never run side by side, because both pairs swing apart.
 set rows {
-    nmos {VSS} {IBIAS BS NCAS XR OUT MR MO} {
+    nmos {VSS} {OUT NCAS MR MO XR} {
         DA1  MM  VSS    VSS  VSS
-        MT   MT  IBIAS  BS   VSS
         MMR  MM  XR     MR   VSS
         MMO  MM  XR     MO   VSS
         MNR  MN  NCAS   XR   MR
         MNO  MN  NCAS   OUT  MO
         DA2  MN  VSS    VSS  VSS
     }
-    nmos {VSS BS} {VREF IN FR FO} {
-        DB1  MR  VSS    VSS  VSS
-        MR1  MR  VREF   FR   BS
-        MI1  MR  IN     FO   BS
-        MI2  MR  IN     FO   BS
-        MR2  MR  VREF   FR   BS
-        DB2  MR  VSS    VSS  VSS
-    }
-    pmos {VDD FR FO XR OUT} {PCAS PBIAS} {
-        DC1  MS  VDD    VDD  VDD
+    pmos {OUT VDD XR} {FO PBIAS PCAS FR} {
+        DC1  MD  VDD    VDD  VDD
         MSR1 MS  PBIAS  FR   VDD
         MSO1 MS  PBIAS  FO   VDD
         MSO2 MS  PBIAS  FO   VDD
@@ -57,6 +53,15 @@ set rows {
         MCR2 MC  PCAS   XR   FR
         DC2  MC  VDD    VDD  VDD
     }
+    nmos {FO VSS FR} {VREF IN IBIAS BS} {
+        DB1  MR  VSS    VSS  VSS
+        MR1  MR  VREF   FR   BS
+        MI1  MR  IN     FO   BS
+        MI2  MR  IN     FO   BS
+        MR2  MR  VREF   FR   BS
+        MT   MT  IBIAS  BS   VSS
+        DB2  MD  VSS    VSS  VSS
+    }
 }
 
 # Nets of one side, which take the side's prefix
@@ -64,7 +69,7 @@ set local {IN OUT BS FR FO XR MR MO}
 
 set gap     2.4
 set middle  6.0
-set margin  5.0
+set margin  7.0
 
 # ----------------------------------------------------------------------------
 # Drawing

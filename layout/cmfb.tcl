@@ -115,7 +115,7 @@ set buses {
     P2B   high 1
     VDD   high 2
 }
-set middle {AOP ACP AON ACN BOP BCP BON BCN OUTP OUTN CMCTL VOCM VBCM}
+set middle {AOP ACP AON ACN BOP BCP BON BCN VOCM OUTP CMCTL OUTN VBCM}
 foreach {net side slot} $buses {
     set y [expr {$side eq "low" ? $low - $slot * 0.8 : $high + $slot * 0.8}]
     set ends [draw::net $net $y $members($net)]

@@ -57,7 +57,9 @@ set capacitors {
 # with the bias unit XMNB at the centre of the upper one. The input pair is
 # a cross-quad of 7-finger units over two rows; cascodes and loads are
 # interdigitated about the row centre, and the PMOS cascodes, at 23 fingers
-# each, take one unit of 12 and one of 11. D units are dummies.
+# each, take one unit of 12 and one of 11. D units are dummies. The two
+# buses of a differential pair never run side by side, and each has a
+# neighbour of the same kind, so the halves carry equal wiring.
 set rows {
     nmos {VSS} {IBIAS S} {
         DT1    TD     VSS    VSS   VSS
@@ -76,19 +78,19 @@ set rows {
         XMTh   TAIL   IBIAS  S     VSS
         DT4    TD     VSS    VSS   VSS
     }
-    nmos {VSS S} {INP INN AN AP} {
+    nmos {VSS S} {AN INP INN AP} {
         DP1    PD     VSS    VSS   VSS
         XM1a   PAIR   INP    AN    S
         XM2a   PAIR   INN    AP    S
         DP2    PD     VSS    VSS   VSS
     }
-    nmos {VSS S} {INP INN AN AP} {
+    nmos {VSS S} {AN INP INN AP} {
         DP3    PD     VSS    VSS   VSS
         XM2b   PAIR   INN    AP    S
         XM1b   PAIR   INP    AN    S
         DP4    PD     VSS    VSS   VSS
     }
-    nmos {VSS AN AP} {GNN GNP OUTN OUTP} {
+    nmos {AN VSS AP} {OUTN GNN GNP OUTP} {
         DN1    ND     VSS    VSS   VSS
         XMCNa  NCAS   GNN    OUTN  AN
         XMCPa  NCAS   GNP    OUTP  AP
@@ -96,7 +98,7 @@ set rows {
         XMCNb  NCAS   GNN    OUTN  AN
         DN2    ND     VSS    VSS   VSS
     }
-    pmos {VDD OUTN OUTP} {GPN GPP CN CP} {
+    pmos {OUTN VDD OUTP} {CN GPN GPP CP} {
         DC1    PD     VDD    VDD   VDD
         XMPCNa PCAS12 GPN    OUTN  CN
         XMPCPa PCAS11 GPP    OUTP  CP
@@ -104,7 +106,7 @@ set rows {
         XMPCNb PCAS11 GPN    OUTN  CN
         DC2    PD     VDD    VDD   VDD
     }
-    pmos {VDD CN CP} {VBCM CMCTL} {
+    pmos {CN VDD CP} {VBCM CMCTL} {
         DL1    LD     VDD    VDD   VDD
         XMLNFa LOAD   VBCM   CN    VDD
         XMLPFa LOAD   VBCM   CP    VDD
