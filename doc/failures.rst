@@ -290,3 +290,45 @@ that 'print all' gives a resistor's device total is not its total, so the
 reader counted that value instead. In the schematic run these values were
 near 10 uV and passed unseen. The reader now takes a name up to the equals
 sign, so every resistor source is counted and its device total is skipped.
+
+28. Booster margins at ff_cold on the extracted core
+====================================================
+
+With the extracted OTA, boosters and CMFB in the stage, the loops bench at
+ff_cold read 57.7 degrees for the NMOS-cascode booster and 54.6 degrees for
+the PMOS-cascode booster, against 62.4 and 61.9 degrees on the schematic, and
+the booster crossings fell from 188 and 255 MHz to 166 and 213 MHz. In both
+boosters the two folding nodes ran as neighbouring buses in two bands (14.8 fF
+between them in the PMOS-cascode booster, 9.6 fF in the other), and the
+mirror node ran beside the output (9.4 fF). Both pairs swing apart, so each
+coupling loads its nodes twice over. The sinks and cascodes now sit in the
+middle row, so the folding nodes and the mirror node each join two
+neighbouring rows, and no such pair of buses runs side by side. The folding
+node of the PMOS-cascode booster went from 44 fF to 30 fF and its mirror node
+from 23 fF to 15.5 fF. The loops bench at ff_cold then read 60.6 and 57.9
+degrees, so the PMOS-cascode booster still misses by 2.1 degrees. The
+largest wiring left in its loop is on CP and CN in the OTA (71 fF and 78 fF,
+about half of it to VDD along the load row), which was not traced further.
+
+29. Settling at ss_hot on the extracted core
+============================================
+
+The settle bench at ss_hot with the extracted core read 0.949 mV against
+0.29 mV (0.152 mV on the schematic). Of the error at 12.7 ns, 0.65 mV changed
+sign with the step and fell with a time constant of about 1.9 ns, and 0.30 mV
+kept its sign and hardly fell between the reads. Scratch reruns with the
+wiring capacitors of one block removed put the constant part on the CMFB
+(0.004 mV without its wiring, 0.29 mV without the OTA's, 0.29 mV without the
+boosters'). In the CMFB the OUTN bus ran beside CMCTL (9.1 fF) while OUTP ran
+beside a capacitor node, so the common-mode correction reached the two
+outputs unequally. Each output now lies between CMCTL and a reference bus
+(10.4 fF and 9.2 fF to CMCTL), and the constant part fell to 0.06 mV.
+
+The part that follows the step is the main loop. Without the OTA's wiring it
+was 0.42 mV, without the CMFB's 0.47 mV. The loops bench at ss_hot puts the
+main loop's crossing at 90.1 MHz against 102 MHz on the schematic, because
+each output carries about 75 fF of wiring (53 fF in the OTA, 23 fF in the
+CMFB). The settle bench at ss_hot now reads 0.695 mV. The schematic's
+0.152 mV leaves room for only about 6 % more time constant, so the row needs
+a faster amplifier or an output node with far less wiring than this row
+style gives.
