@@ -12,12 +12,13 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # is the sum of its units.
 set sizes {
     MT  {5.0  1.0  8}
-    MR  {5.0  0.3  1}
-    MS  {5.0  1.0  2}
+    MD  {5.0  1.0  1}
+    MR  {5.0  0.3  2}
+    MS  {5.0  1.0  3}
     MC  {5.0  0.3  1}
     MP  {5.0  0.3  1}
     MM  {5.0  0.3  1}
-    CC  {9.0  9.0}
+    CC  {8.0  8.0}
 }
 
 # ----------------------------------------------------------------------------
@@ -25,11 +26,25 @@ set sizes {
 # ----------------------------------------------------------------------------
 
 # Bottom to top: type, nets in the band below, nets in the band above, and
-# units as name, size, gate, drain, source. Reference (R) and output (O)
-# units of each pair alternate about the pair's centre; D units are dummies.
+# units as name, size, gate, drain, source. The sinks and NMOS cascodes sit
+# in the middle row, so the folding nodes reach the input pair above and the
+# mirror node and output reach the mirror below without passing a row.
+# Reference (R) and output (O) units of each pair alternate about the pair's
+# centre; D units are dummies. The two folding nodes, and the mirror node
+# and the output, never run side by side, because both pairs swing apart.
 set rows {
-    nmos {VSS} {IBIAS NCAS FR FO XR OUT} {
-        DC1  MS  VSS    VSS  VSS
+    pmos {VDD} {OUT PCAS MR MO XR} {
+        DA1  MM  VDD    VDD  VDD
+        MMR  MM  XR     MR   VDD
+        MMO  MM  XR     MO   VDD
+        MPR1 MP  PCAS   XR   MR
+        MPO1 MP  PCAS   OUT  MO
+        MPO2 MP  PCAS   OUT  MO
+        MPR2 MP  PCAS   XR   MR
+        DA2  MP  VDD    VDD  VDD
+    }
+    nmos {OUT VSS XR} {FO IBIAS NCAS FR} {
+        DC1  MD  VSS    VSS  VSS
         MSR1 MS  IBIAS  FR   VSS
         MSO1 MS  IBIAS  FO   VSS
         MSO2 MS  IBIAS  FO   VSS
@@ -38,26 +53,14 @@ set rows {
         MCO  MC  NCAS   OUT  FO
         DC2  MC  VSS    VSS  VSS
     }
-    pmos {VDD FR FO XR OUT} {VREF IN PCAS BS MR MO} {
+    pmos {FO VDD FR} {VREF IN PBIAS BS} {
         DB1  MR  VDD    VDD  VDD
         MR1  MR  VREF   FR   BS
         MI1  MR  IN     FO   BS
         MI2  MR  IN     FO   BS
         MR2  MR  VREF   FR   BS
-        MPR1 MP  PCAS   XR   MR
-        MPO1 MP  PCAS   OUT  MO
-        MPO2 MP  PCAS   OUT  MO
-        MPR2 MP  PCAS   XR   MR
-        DB2  MP  VDD    VDD  VDD
-    }
-    pmos {VDD BS MR MO} {XR PBIAS} {
-        DA1  MM  VDD    VDD  VDD
         MT   MT  PBIAS  BS   VDD
-        MMR1 MM  XR     MR   VDD
-        MMO1 MM  XR     MO   VDD
-        MMO2 MM  XR     MO   VDD
-        MMR2 MM  XR     MR   VDD
-        DA2  MM  VDD    VDD  VDD
+        DB2  MD  VDD    VDD  VDD
     }
 }
 
@@ -66,7 +69,7 @@ set local {IN OUT BS FR FO XR MR MO}
 
 set gap     2.4
 set middle  6.0
-set margin  9.5
+set margin  6.0
 
 # ----------------------------------------------------------------------------
 # Drawing
@@ -84,8 +87,8 @@ draw::cap XPCC $w $l [expr {$left - $margin - $w - 1.2}] $ycap
 draw::cap XNCC $w $l [expr {$right + $margin}] $ycap
 
 draw::wire_rows {
-    0,down VSS   XPCC.b
-    0,down VSS   XNCC.b
+    1,down VSS   XPCC.b
+    1,down VSS   XNCC.b
     0,up   XPOUT XPCC.t
     0,up   XNOUT XNCC.t
 } {
