@@ -270,8 +270,18 @@ proc measure::gain {text} {
 # Thresholds bench
 # ----------------------------------------------------------------------------
 
+# A search whose result lies within one resolution step of its bracket edge
+# cannot tell the edge from a threshold outside the bracket, so it fails.
 proc measure::thresholds {text} {
     variable thresholds
+    set brackets [records $text thr_bracket {half_width_mv resolution_mv}]
+    if {[llength $brackets] != 1} {
+        error "expected one thr_bracket line, found [llength $brackets]"
+    }
+    lassign [lindex $brackets 0] half_width_mv resolution_mv
+    if {$resolution_mv <= 0 || $half_width_mv <= $resolution_mv} {
+        error "thr_bracket of +-$half_width_mv mV at $resolution_mv mV resolution is no search"
+    }
     set rows [records $text thr_result {index threshold_mv}]
     set seen [dict create]
     foreach row $rows {
@@ -292,6 +302,9 @@ proc measure::thresholds {text} {
     foreach index {1 2 3 4 5 6} {
         set ideal [lindex $thresholds [expr {$index - 1}]]
         set error_mv [expr {[dict get $seen $index] - $ideal}]
+        if {abs($error_mv) >= $half_width_mv - $resolution_mv} {
+            error "comparator $index ends at the edge of its +-$half_width_mv mV bracket ($error_mv mV)"
+        }
         dict set result error_${index}_mv $error_mv
         if {abs($error_mv) > [dict get $result error_mv]} {
             dict set result error_mv [expr {abs($error_mv)}]

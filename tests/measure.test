@@ -191,14 +191,31 @@ test gain-one-point {one level is no gain} -body {
 # ----------------------------------------------------------------------------
 
 test thresholds-worst-magnitude {a negative error larger than the positive ones wins, in both orders} -body {
-    set up "thr_result 1 -187.5\nthr_result 2 -112.5\nthr_result 3 -45.5\nthr_result 4 40.5\nthr_result 5 112.5\nthr_result 6 187.5"
+    set up "thr_bracket 51.2 0.1\nthr_result 1 -187.5\nthr_result 2 -112.5\nthr_result 3 -45.5\nthr_result 4 40.5\nthr_result 5 112.5\nthr_result 6 187.5"
     set down [join [lreverse [split $up \n]] \n]
     list [dict get [measure::thresholds $up] error_mv] [dict get [measure::thresholds $down] error_mv]
 } -result {8.0 8.0}
 
 test thresholds-missing {five comparators fail} -body {
-    measure::thresholds "thr_result 1 -187.5\nthr_result 2 -112.5\nthr_result 3 -37.5\nthr_result 4 37.5\nthr_result 5 112.5"
+    measure::thresholds "thr_bracket 51.2 0.1\nthr_result 1 -187.5\nthr_result 2 -112.5\nthr_result 3 -37.5\nthr_result 4 37.5\nthr_result 5 112.5"
 } -returnCodes error -match glob -result {expected six*}
+
+test thresholds-bracket-edge {a threshold at the bracket edge fails} -body {
+    measure::thresholds [case_text thresholds_bracket_edge.log]
+} -returnCodes error -match glob -result {comparator 4 ends at the edge*}
+
+test thresholds-bracket-edge-low {the lower edge fails too} -body {
+    measure::thresholds "thr_bracket 51.2 0.1\nthr_result 1 -238.65\nthr_result 2 -112.5\nthr_result 3 -37.5\nthr_result 4 37.5\nthr_result 5 112.5\nthr_result 6 187.5"
+} -returnCodes error -match glob -result {comparator 1 ends at the edge*}
+
+test thresholds-inside-bracket {an error one step inside the edge is a figure} -body {
+    set text "thr_bracket 51.2 0.1\nthr_result 1 -187.5\nthr_result 2 -112.5\nthr_result 3 -37.5\nthr_result 4 88.55\nthr_result 5 112.5\nthr_result 6 187.5"
+    format %.2f [dict get [measure::thresholds $text] error_mv]
+} -result 51.05
+
+test thresholds-no-bracket {a log without its bracket fails} -body {
+    measure::thresholds "thr_result 1 -187.5\nthr_result 2 -112.5\nthr_result 3 -37.5\nthr_result 4 37.5\nthr_result 5 112.5\nthr_result 6 187.5"
+} -returnCodes error -match glob -result {expected one thr_bracket*}
 
 test thresholds-twice {a comparator reported twice fails} -body {
     measure::thresholds [case_text thresholds_twice.log]
