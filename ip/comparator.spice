@@ -1,5 +1,5 @@
 * ============================================================================
-* comparator.spice  switched-capacitor threshold StrongARM with frozen outputs
+* comparator.spice  threshold network, preamplifier and StrongARM latch
 * ============================================================================
 
 .subckt comparator INP INN VCM VRST R1P R2P R3P R1N R2N R3N P1 P1B P2 P2B
@@ -10,6 +10,8 @@
 * ----------------------------------------------------------------------------
 
 * input units
+* The 3 um units lie below the 7 um to 75 um side that the kit's cap_cmim
+* model states, so their value and mismatch are extrapolated.
 XCI1P  TP  BIP  cap_cmim w=3u l=3u mm_ok=1   $ 4 units = Ci, sets the 4:3 input to reference ratio
 XCI2P  TP  BIP  cap_cmim w=3u l=3u mm_ok=1
 XCI3P  TP  BIP  cap_cmim w=3u l=3u mm_ok=1
@@ -28,22 +30,23 @@ XCR2N  TN  B2N  cap_cmim w=3u l=3u mm_ok=1
 XCR3N  TN  B3N  cap_cmim w=3u l=3u mm_ok=1
 
 * input unit switches
-* The input TG opens while the comparator is still integrating, so its
-* channel charge is kept small and half of it is taken back by the dummies.
-XSIPN  BIP  P1   INP  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ L = 0.3 um lowers Vth by 0.1 V against the 0.6 V dead band at ss_cold
-XSIPP  BIP  P1B  INP  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u  $ tracks 62 fF within the phase at mid-level, ss_cold
+* The input TG stays closed through the strobe and opens about 0.25 ns after
+* LAT, so its channel charge is kept small and half of it is taken back by
+* the dummies.
+XSIPN  BIP  P1   INP  VSS  sg13_lv_nmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u  $ L = 0.3 um lowers Vth by 0.1 V against the 0.6 V dead band at ss_cold
+XSIPP  BIP  P1B  INP  VDD  sg13_lv_pmos w=2.4u l=0.3u as=0.82p ad=0.82p ps=5.48u pd=5.48u  $ wide for a small lag at mid-level, ss_cold, so the flash samples with the MDAC
 XSCPN  BIP  P2D  VCM  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ same as the input TG
 XSCPP  BIP  P2DB VCM  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-XSINN  BIN  P1   INN  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XSINP  BIN  P1B  INN  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XSINN  BIN  P1   INN  VSS  sg13_lv_nmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XSINP  BIN  P1B  INN  VDD  sg13_lv_pmos w=2.4u l=0.3u as=0.82p ad=0.82p ps=5.48u pd=5.48u
 XSCNN  BIN  P2D  VCM  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XSCNP  BIN  P2DB VCM  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 
 * injection dummies, source and drain shorted
-XDIPN  BIP  P1B  BIP  VSS  sg13_lv_nmos w=0.3u l=0.3u as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ half the switch channel
-XDIPP  BIP  P1   BIP  VDD  sg13_lv_pmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ half the switch channel
-XDINN  BIN  P1B  BIN  VSS  sg13_lv_nmos w=0.3u l=0.3u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XDINP  BIN  P1   BIN  VDD  sg13_lv_pmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XDIPN  BIP  P1B  BIP  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ half the switch channel
+XDIPP  BIP  P1   BIP  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u  $ half the switch channel
+XDINN  BIN  P1B  BIN  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XDINP  BIN  P1   BIN  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 
 * reference unit switches, reference in P2 and VCM in P1
 XS1PRN B1P  P2D  R1P  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ quarter of the input TG for one unit
@@ -73,7 +76,7 @@ XS3NCP B3N  P1B  VCM  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u p
 
 * top-plate reset
 * NMOS only, because VRST sits near 0.2 V where the PMOS would be off.
-XRTP   TP   P2   VRST VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 1 kohm, resets 0.2 pF in a few ns, small injection
+XRTP   TP   P2   VRST VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 1 kohm, resets 0.15 pF in a few ns, small injection
 XRTN   TN   P2   VRST VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * late bottom-plate phase
@@ -90,62 +93,77 @@ XPD4N  P2D  P2DB VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 XPD4P  P2D  P2DB VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ----------------------------------------------------------------------------
-* Comparator core
+* Preamplifier
 * ----------------------------------------------------------------------------
 
-* The PMOS pair integrates onto FDN and FUP, which release the output latch.
-* A stacked StrongARM latch was tried first and stalled at ss_cold, because
-* |Vtp| + Vtn of the stack leaves almost no overdrive at 1.14 V.
+* Static, so the strobe never kicks the top plates and the latch offset is
+* divided by its gain. The cascode gates sit at VSS and need no bias line.
+XRPT   VDD  PS   VSS  rppd w=0.5u l=49u                                                     $ 25 kohm, 21 uA tail at tt
+XPA1   CP   TP   PS   VDD  sg13_lv_pmos w=16u l=0.25u ng=4 as=4.08p ad=2.72p ps=9.36u pd=1.36u  $ 4 um2 for 1.1 mV sigma, wide for weak inversion
+XPA2   CN   TN   PS   VDD  sg13_lv_pmos w=16u l=0.25u ng=4 as=4.08p ad=2.72p ps=9.36u pd=1.36u  $ matches XPA1
+XPC1   AP   VSS  CP   VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=9.36u pd=0.68u   $ no Miller charge on the top plate, isolates the latch kick
+XPC2   AN   VSS  CN   VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=9.36u pd=0.68u   $ matches XPC1
+XRLP   AP   VSS  VSS  rppd w=0.5u l=49u                                                     $ 25 kohm, 0.26 V output level at tt, tau about 0.35 ns
+XRLN   AN   VSS  VSS  rppd w=0.5u l=49u                                                     $ matches XRLP
 
-* strobe gate
-* The core evaluates only from LAT until shortly after PH2 rises, when the
-* decision is already frozen. It is reset while the top plates are still held
-* at VRST, so the channel charge of the input pair never lands on a floating
-* top plate.
-XLIN1  LATB LAT  LATM VSS  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ series pair as strong as a 2 um device
-XLIN2  LATM P2DB VSS  VSS  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLIP1  LATB LAT  VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ tail and two resets, 30 ps edge
-XLIP2  LATB P2DB VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLSN   LATS LATB VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ latch strobe follows the tail by one stage
-XLSP   LATS LATB VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ----------------------------------------------------------------------------
+* StrongARM latch
+* ----------------------------------------------------------------------------
+
+* strobe
+* The latch evaluates from LAT until LAT falls at the start of the next
+* sample, so it evaluates once a period. It holds its decision through PH2
+* with no static current, and the output latches freeze it at FRZ. When PH1
+* rises, the output latches open about 0.1 ns before the reset reaches QP and
+* QN, so UP or DN can repeat the last decision briefly. Nothing reads them
+* then, because the DAC selects are gated by P2.
+XLIN   LATB LAT  VSS  VSS  sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ tail and two resets, 20 fF, 70 ps at ss_cold
+XLIP   LATB LAT  VDD  VDD  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * tail and input pair
-XMT    TAIL LATB VDD  VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  $ 30 mV drop at the pair current
-XM1    FDN  TP   TAIL VDD  sg13_lv_pmos w=20u l=0.5u ng=8 as=4.56p ad=3.80p ps=12.4u pd=9.04u  $ 10 um2 for 1 mV pair sigma, short L for gm
-XM2    FUP  TN   TAIL VDD  sg13_lv_pmos w=20u l=0.5u ng=8 as=4.56p ad=3.80p ps=12.4u pd=9.04u  $ matches XM1
+XST    ST   LATB VDD  VDD  sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ small drop, the pair sets the current
+XS1    SP   AP   ST   VDD  sg13_lv_pmos w=5u l=0.13u as=1.70p ad=1.70p ps=10.68u pd=10.68u  $ 2.7 mV sigma, divided by the preamplifier gain at the top plate
+XS2    SN   AN   ST   VDD  sg13_lv_pmos w=5u l=0.13u as=1.70p ad=1.70p ps=10.68u pd=10.68u  $ matches XS1
 
-* integrator reset
-XR1    FDN  LATB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ clears 15 fF well inside the reset phase
-XR2    FUP  LATB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cross-coupled pair
+XS3    QP   QN   SP   VDD  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ regenerates once its source passes |Vtp|
+XS4    QN   QP   SN   VDD  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ matches XS3
+XS5    QP   QN   VSS  VSS  sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ NMOS half of the regeneration, wide because it starts near Vtn at ss_cold
+XS6    QN   QP   VSS  VSS  sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ matches XS5
 
-* output latch, both sides high in reset
-XLT    LTAIL LATS VSS VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ far weaker than the release pair, so both sides stay high until released
-XM3    QDNB QUPB VDD  VDD  sg13_lv_pmos w=4.4u l=0.3u as=1.50p ad=1.50p ps=9.48u pd=9.48u  $ 1.3 um2 for offset, L = 0.3 um for low Vth
-XM4    QUPB QDNB VDD  VDD  sg13_lv_pmos w=4.4u l=0.3u as=1.50p ad=1.50p ps=9.48u pd=9.48u  $ matches XM3
-XM5    QDNB QUPB LTAIL VSS sg13_lv_nmos w=4.4u l=0.3u as=1.50p ad=1.50p ps=9.48u pd=9.48u  $ 1.3 um2 for offset, L = 0.3 um for low Vth
-XM6    QUPB QDNB LTAIL VSS sg13_lv_nmos w=4.4u l=0.3u as=1.50p ad=1.50p ps=9.48u pd=9.48u  $ matches XM5
-XMR1   QDNB FDN  VDD  VDD  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u    $ holds the side high until its integrator passes VDD - |Vtp|
-XMR2   QUPB FUP  VDD  VDD  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u    $ matches XMR1
+* reset
+* SP and SN are not pulled to VSS. They settle near |Vtp| through the
+* cross-coupled pair, so the latch starts regenerating about 50 ps sooner at
+* ss_cold. They are shorted together instead, because the idle pair would
+* otherwise store a difference from the preamplifier outputs of the last few
+* nanoseconds and move the flash's sampling instant 0.4 ns earlier.
+XR1    QP   LATB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ clears the output well inside the reset
+XR2    QN   LATB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XEQ    SP   LATB SN   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ equal on both sides, so its charge is common mode
 
 * ----------------------------------------------------------------------------
 * Output latches, transparent while FRZ is low
 * ----------------------------------------------------------------------------
 
 * UP
-XTUN   LUP  FRZB QUPB VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ minimum TG, only gate load behind it
-XTUP   LUP  FRZ  QUPB VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XOUN   UP   LUP  VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ drives encoder, DAC gating and wire, 50 ps
-XOUP   UP   LUP  VDD  VDD  sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XIUN   QUPB QP   VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ low threshold, trips early on the rising side
+XIUP   QUPB QP   VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XTUN   LUP  FRZB QUPB VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ drives the output inverter within 40 ps
+XTUP   LUP  FRZ  QUPB VDD  sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XOUN   UP   LUP  VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives encoder, DAC gating and wire, 40 ps
+XOUP   UP   LUP  VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKUP1  KUP  UP   VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ keeper, on only while frozen
 XKUP2  LUP  FRZB KUP  VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XKUN2  LUP  FRZ  KUN  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XKUN1  KUN  UP   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * DN
-XTDN   LDN  FRZB QDNB VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ same as the UP latch
-XTDP   LDN  FRZ  QDNB VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XODN   DN   LDN  VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XODP   DN   LDN  VDD  VDD  sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XIDN   QDNB QN   VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ same as the UP latch
+XIDP   QDNB QN   VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XTDN   LDN  FRZB QDNB VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XTDP   LDN  FRZ  QDNB VDD  sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XODN   DN   LDN  VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XODP   DN   LDN  VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKDP1  KDP  DN   VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XKDP2  LDN  FRZB KDP  VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XKDN2  LDN  FRZ  KDN  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
@@ -168,10 +186,10 @@ CB3N   B3N  VSS  1.4f   $ wiring estimate
 * routing
 CTP    TP   VSS  3f     $ wiring estimate, top plate to pair gate
 CTN    TN   VSS  3f     $ wiring estimate
-CFDN   FDN  VSS  1f     $ wiring estimate
-CFUP   FUP  VSS  1f     $ wiring estimate
-CQDNB  QDNB VSS  1.5f   $ wiring estimate
-CQUPB  QUPB VSS  1.5f   $ wiring estimate
+CAP    AP   VSS  1.5f   $ wiring estimate, preamplifier to latch
+CAN    AN   VSS  1.5f   $ wiring estimate
+CQP    QP   VSS  1f     $ wiring estimate
+CQN    QN   VSS  1f     $ wiring estimate
 CUP    UP   VSS  5f     $ wiring estimate, run to encoder and MDAC
 CDN    DN   VSS  5f     $ wiring estimate, run to encoder and MDAC
 

@@ -87,8 +87,8 @@ XSN2 INN BN2 P1 P1B VDD VSS mdac_tg wn=4u wp=8u $ same as XSP0
 XSN3 INN BN3 P1 P1B VDD VSS mdac_tg wn=4u wp=8u $ same as XSP0
 
 * top plates to VCMI, opened first on P1E
-XTP TOPP VCMI P1E P1EB VDD VSS mdac_tg wn=6u wp=12u  $ 1.9 kohm worst, top node tau 0.9 ns, equal on both sides for CM-only injection
-XTN TOPN VCMI P1E P1EB VDD VSS mdac_tg wn=6u wp=12u  $ same as XTP
+XTP TOPP VCMI P1E P1EB VDD VSS mdac_tg wn=12u wp=24u $ 1 kohm worst, so the held charge lags the input no more than the flash, equal on both sides for CM-only injection
+XTN TOPN VCMI P1E P1EB VDD VSS mdac_tg wn=12u wp=24u $ same as XTP
 
 * output reset on P1
 XRST OUTP OUTN P1 P1B VDD VSS mdac_tg wn=4u wp=8u    $ clears the residue within 2 ns into 0.7 pF
