@@ -27,9 +27,9 @@ RRST   RSTS   VRST   200
 
 * A short PH2 clears the comparators, one full sample follows, and the frozen
 * decisions are read 1 ns after PH2 rises and again 0.5 ns before it falls.
-VPH1   PH1S   0      PWL(0 0  5.0n 0  5.1n {vdd}  16.5n {vdd}  16.6n 0)
-VPH1E  PH1ES  0      PWL(0 0  5.0n 0  5.1n {vdd}  16.2n {vdd}  16.3n 0)
-VPH2   PH2S   0      PWL(0 {vdd}  4.0n {vdd}  4.1n 0  17.5n 0  17.6n {vdd}  29.0n {vdd}  29.1n 0)
+VPH1   PH1S   0      PWL(0 0  5.0n 0  5.1n {vdd}  15.0n {vdd}  15.1n 0)
+VPH1E  PH1ES  0      PWL(0 0  5.0n 0  5.1n {vdd}  14.7n {vdd}  14.8n 0)
+VPH2   PH2S   0      PWL(0 {vdd}  4.0n {vdd}  4.1n 0  16.0n 0  16.1n {vdd}  29.0n {vdd}  29.1n 0)
 RPH1   PH1S   PH1    100
 RPH1E  PH1ES  PH1E   100
 RPH2   PH2S   PH2    100
@@ -129,7 +129,7 @@ let ideal[3] =  0.0375
 let ideal[4] =  0.1125
 let ideal[5] =  0.1875
 let reads      = vector(2)
-let reads[0]   = 18.5e-9
+let reads[0]   = 17.0e-9
 let reads[1]   = 28.5e-9
 let weights    = vector(3)
 let weights[0] = 4

@@ -12,11 +12,25 @@ VDD    VDD    0      {vdd}
 VREFPS REFPS  0      0.75
 VREFNS REFNS  0      0.45
 VCMS   CMS    0      0.60
-VRSTS  RSTS   0      0.20
 RREFP  REFPS  VREFP  50
 RREFN  REFNS  VREFN  50
 RCM    CMS    VCM    50
-RRST   RSTS   VRST   200
+
+* ----------------------------------------------------------------------------
+* Reset level from the amplifier bias
+* ----------------------------------------------------------------------------
+
+* VRST comes from the same bias branch as in the stage (16.5 kohm, 1.2 pF).
+* The core's inputs sit on its own VCMI, its cascode gates on fixed levels,
+* and its outputs are held near VCM, so only the bias matters here.
+IBIAS  VDD    BIAS   20u
+VGN    GN     0      0.85
+VGP    GP     0      {vdd-0.55}
+VOUT   OUTS   0      0.6
+ROUTP  OUTS   OUTP   10k
+ROUTN  OUTS   OUTN   10k
+XOTA   VCMI VCMI OUTP OUTN VBCM GN GN AP AN GP GP CP CN BIAS
++      VA VC VCMI VRST VBCM PBIAS NCAS PCAS VDD 0 ota
 
 * ----------------------------------------------------------------------------
 * Clocks
@@ -24,9 +38,9 @@ RRST   RSTS   VRST   200
 
 * The run starts in PH2, as a conversion does in the stage. One full-length
 * sample follows, and the frozen decisions are read 1 ns after PH2 rises.
-VPH1   PH1S   0      PWL(0 0  5.0n 0  5.1n {vdd}  16.5n {vdd}  16.6n 0)
-VPH1E  PH1ES  0      PWL(0 0  5.0n 0  5.1n {vdd}  16.2n {vdd}  16.3n 0)
-VPH2   PH2S   0      PWL(0 {vdd}  4.0n {vdd}  4.1n 0  17.5n 0  17.6n {vdd})
+VPH1   PH1S   0      PWL(0 0  5.0n 0  5.1n {vdd}  15.0n {vdd}  15.1n 0)
+VPH1E  PH1ES  0      PWL(0 0  5.0n 0  5.1n {vdd}  14.7n {vdd}  14.8n 0)
+VPH2   PH2S   0      PWL(0 {vdd}  4.0n {vdd}  4.1n 0  16.0n 0  16.1n {vdd})
 RPH1   PH1S   PH1    100
 RPH1E  PH1ES  PH1E   100
 RPH2   PH2S   PH2    100
@@ -88,10 +102,11 @@ CSEL6  UP6    0      4f
 * ----------------------------------------------------------------------------
 
 .control
-save v(VDD) v(LAT) v(UP1) v(DN1) v(UP2) v(DN2) v(UP3) v(DN3) v(UP4) v(DN4)
+save v(VDD) v(LAT) v(xc4.tp) v(xc4.tn) v(xc4.ap) v(xc4.an) v(UP1) v(DN1) v(UP2) v(DN2) v(UP3) v(DN3) v(UP4) v(DN4)
 + v(UP5) v(DN5) v(UP6) v(DN6)
 
 * bracket of +-51.2 mV around each ideal threshold, 0.1 mV after ten steps
+echo thr_bracket 51.2 0.1
 let ideal    = vector(6)
 let ideal[0] = -0.1875
 let ideal[1] = -0.1125
@@ -122,10 +137,10 @@ while step < steps
 
   setplot const
   let stop = 0
-  tran 100p 18.5n
+  tran 100p 17n
   let last = length(time) - 1
   let stop = time[last]
-  if stop < 18.4e-9
+  if stop < 16.9e-9
     let failed = 1
   end
 
@@ -150,11 +165,11 @@ while step < steps
 * const plot so that destroy does not remove it
   setplot const
   if step = 0
-    let delvto_first = @n.xc4.xm1.nsg13_lv_pmos[delvto]
+    let delvto_first = @n.xc4.xpa1.nsg13_lv_pmos[delvto]
     echo delvto_first = $&delvto_first
   end
   if step = steps - 1
-    let delvto_last = @n.xc4.xm1.nsg13_lv_pmos[delvto]
+    let delvto_last = @n.xc4.xpa1.nsg13_lv_pmos[delvto]
     echo delvto_last = $&delvto_last
   end
   destroy all
@@ -179,10 +194,14 @@ let mismatch_drift_uv = 1e6 * abs(delvto_last - delvto_first)
 print mismatch_drift_uv
 
 * ----------------------------------------------------------------------------
-* Decision delay at 1 mV overdrive, +1/8 comparator
+* Decision delay and first-stage gain at 1 mV overdrive, +1/8 comparator
 * ----------------------------------------------------------------------------
 
-let delays = vector(2)
+* The top plates and the preamplifier outputs are read at the strobe in both
+* runs, so their differences over the 2 mV step hold no offset.
+let delays   = vector(2)
+let top_diff = vector(2)
+let out_diff = vector(2)
 let sense  = vector(2)
 let sense[0] = 1
 let sense[1] = -1
@@ -193,17 +212,19 @@ while i < 2
   let minus = 0.6 - level / 2
   alter vip4 dc = $&plus
   alter vin4 dc = $&minus
-  tran 100p 18.5n
+  tran 100p 17n
 
 * A failed measure keeps its old value, so both start below zero.
   let strobe  = -1
   let decided = -1
   let half = v(VDD)[0] / 2
   meas tran strobe when v(LAT)=$&half rise=1
+* The latch still holds the clearing period's decision until LAT falls, so
+* only an edge after the strobe counts.
   if i = 0
-    meas tran decided when v(UP4)=$&half rise=1
+    meas tran decided when v(UP4)=$&half rise=1 td=$&strobe
   else
-    meas tran decided when v(DN4)=$&half rise=1
+    meas tran decided when v(DN4)=$&half rise=1 td=$&strobe
   end
   if strobe < 0
     let failed = 1
@@ -212,13 +233,41 @@ while i < 2
     let failed = 1
   end
   let delays[i] = decided - strobe
+
+  let tpv = 99
+  let tnv = 99
+  let apv = 99
+  let anv = 99
+  meas tran tpv find v(xc4.tp) at=$&strobe
+  meas tran tnv find v(xc4.tn) at=$&strobe
+  meas tran apv find v(xc4.ap) at=$&strobe
+  meas tran anv find v(xc4.an) at=$&strobe
+  if tpv > 50
+    let failed = 1
+  end
+  if tnv > 50
+    let failed = 1
+  end
+  if apv > 50
+    let failed = 1
+  end
+  if anv > 50
+    let failed = 1
+  end
+  let top_diff[i] = tpv - tnv
+  let out_diff[i] = apv - anv
   destroy all
   let i = i + 1
 end
 
+* The preamplifier inverts, so its gain is printed as a magnitude.
 if failed = 0
   let delay_ns = 1e9 * vecmax(delays)
   print delay_ns
+  let top_plate_gain   = (top_diff[0] - top_diff[1]) / 0.002
+  let first_stage_gain = -(out_diff[0] - out_diff[1]) / (top_diff[0] - top_diff[1])
+  print top_plate_gain
+  print first_stage_gain
 end
 .endc
 
