@@ -98,12 +98,12 @@ XPD4P  P2D  P2DB VDD  VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 
 * Static, so the strobe never kicks the top plates and the latch offset is
 * divided by its gain. The cascode gates sit at VSS and need no bias line.
-XRPT   VDD  PS   VSS  rppd w=0.5u l=49u                                                     $ 25 kohm, 21 uA tail at tt
+XRPT   VDD  PS   VSS  rppd w=0.5u l=49u                                                     $ 25 kohm, 20 uA tail at tt, 24 uW
 XPA1   CP   TP   PS   VDD  sg13_lv_pmos w=16u l=0.25u ng=4 as=4.08p ad=2.72p ps=9.36u pd=1.36u  $ 4 um2 for 1.1 mV sigma, wide for weak inversion
 XPA2   CN   TN   PS   VDD  sg13_lv_pmos w=16u l=0.25u ng=4 as=4.08p ad=2.72p ps=9.36u pd=1.36u  $ matches XPA1
 XPC1   AP   VSS  CP   VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=9.36u pd=0.68u   $ no Miller charge on the top plate, isolates the latch kick
 XPC2   AN   VSS  CN   VDD  sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=9.36u pd=0.68u   $ matches XPC1
-XRLP   AP   VSS  VSS  rppd w=0.5u l=49u                                                     $ 25 kohm, 0.26 V output level at tt, tau about 0.35 ns
+XRLP   AP   VSS  VSS  rppd w=0.5u l=49u                                                     $ 25 kohm, 0.25 V output level at tt, tau about 0.35 ns
 XRLN   AN   VSS  VSS  rppd w=0.5u l=49u                                                     $ matches XRLP
 
 * ----------------------------------------------------------------------------
@@ -117,7 +117,7 @@ XRLN   AN   VSS  VSS  rppd w=0.5u l=49u                                         
 * rises, the output latches open about 0.1 ns before the reset reaches QP and
 * QN, so UP or DN can repeat the last decision briefly. Nothing reads them
 * then, because the DAC selects are gated by P2.
-XLIN   LATB LAT  VSS  VSS  sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ tail and two resets, 20 fF, 70 ps at ss_cold
+XLIN   LATB LAT  VSS  VSS  sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ tail, resets and equalizer, 20 fF, 70 ps at ss_cold
 XLIP   LATB LAT  VDD  VDD  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * tail and input pair
