@@ -174,3 +174,107 @@ separated.
 An error inside a control loop of the loops deck skipped the comparison of
 the held nodes, and op_delta_mv was printed as 0. The figure now starts at
 1e6 and takes the worst difference only when every node was compared.
+
+17. Comparator spread traced to the output latch
+=================================================
+
+The threshold spread of the double-tail comparator was traced on one sample
+(thresholds bench, tt, seed 13, schematic) by rerunning scratch copies of the
+run's netlist with the mismatch draw kept on one device group and removed from
+every other device. With every draw on, the +37.5 mV threshold sat at -2.05 mV
+and the worst error was 39.55 mV. The output latch pair and its tail alone
+moved the thresholds by up to 28.1 mV, the input pair and its tail alone by
+up to 14.7 mV, and the input switches with their dummies by up to 2.2 mV. The
+latch decided while its release devices were near cut-off, after a first-stage
+gain of only about 3.5, so its own offset reached the input almost undivided.
+The core was replaced by a static preamplifier (PMOS pair with cascodes and
+kit resistor loads) in front of a PMOS-input StrongARM latch, so the strobe no
+longer kicks the top plates and the latch offset is divided by the
+preamplifier gain of 3.8 to 5.6. The thresholds bench now prints that gain
+(first_stage_gain) and the input-to-top-plate gain (top_plate_gain) at the
+strobe, and takes VRST from the amplifier's bias branch. With the final sizes
+the worst threshold error over 20 samples at tt is 16.55 mV (sigma 6.4 mV)
+and the error without mismatch is at most 0.55 mV at every corner.
+
+18. Crossed preamplifier outputs
+================================
+
+The first run of the new comparator (thresholds bench, tt, schematic) put all
+six thresholds at the edge of the search bracket, 51.15 mV from ideal, because
+the cascodes crossed the preamplifier outputs and every decision had the wrong
+sign. Such a result is now refused by the measurement, which fails a search
+that ends within one step of its bracket. The cascode drains now go to the
+output of their own side.
+
+19. Decision delay at the slow corners
+======================================
+
+The first preamplifier and StrongARM design decided in 0.60 ns at tt, 0.97 ns
+at ss_cold, 0.87 ns at ss_hot and 0.42 ns at ff_cold (thresholds bench,
+schematic, 1 mV overdrive) against 0.8 ns. One strobe at ss_cold showed where
+the time went: 74 ps to the latch tail gate, 90 ps to charge the pair drains,
+about 200 ps for QP and QN to climb together to the latch trip point near
+0.5 V, then regeneration with a time constant of about 95 ps from a
+difference of about 7 mV, and about 150 ps through the output latch. The
+strobe also kicked the preamplifier outputs up by 0.1 to 0.2 V through the
+latch pair's gate capacitance, which cut the latch pair's drive. At ss_cold
+Vtn + |Vtp| is within about 0.1 V of the supply, and the regeneration time
+constant did not move with the width (1 um to 3 um) or length (0.13 um to
+0.25 um) of the cross-coupled pair, nor with a larger latch pair or a higher
+preamplifier output level. The delay was brought down by the parts around the
+regeneration: an upsized output path (0.89 ns at ss_cold), then a strobe
+inverter in place of the freeze-gated NAND, pair drains that are not reset
+but settle near |Vtp| through the cross-coupled pair, an 8 um tail and 3 um
+cross-coupled PMOS. The latch now evaluates once a period and holds its
+decision until LAT falls. Shorting the pair drains in reset (item 20) cost
+about 20 ps at ss_cold (0.803 ns), which a 5 um latch pair won back. The
+delay is now 0.78 ns at ss_cold, with little margin.
+
+The first ff_cold run of this version printed a negative delay, because the
+latch still held a decision from the clearing period when the output latches
+opened at the rise of PH1, and the bench took that edge. The bench now counts
+only an edge after the strobe.
+
+20. Aperture skew at ss_cold
+============================
+
+The first aperture bench put the MDAC's effective sampling instant 0.47 ns
+before the PH1E edge at tt and 1.30 ns before it at ss_cold, against 0.69 ns
+and 0.84 to 1.15 ns for the flash (skew 0.23 ns and 0.48 ns, schematic). The
+flash's inner comparators lagged the outer ones by 0.3 ns at ss_cold, because
+their input switches sit near mid-level, where the transmission gates have
+least drive. The flash input switches were doubled and the preamplifier loads
+cut from 38 kohm to 25 kohm, which brought the flash to 0.30 to 0.47 ns at
+ss_cold, and the MDAC's top-plate switch was doubled.
+
+The MDAC figures of that bench were wrong at tt. The amplifier core that
+loads the top plates had its outputs held through 10 kohm each, so its
+differential gain of about 40 multiplied its gate-drain capacitance onto the
+top plates. Its outputs are now the MDAC's, shorted in PH1 as in the stage,
+which gave 0.30 ns for the MDAC and 0.31 ns for the flash at tt (skew
+0.02 ns).
+
+At ss_cold the MDAC still lags by 1.36 ns, and the skew is 1.06 ns. A ramp run
+showed the top plates 13 mV from VCMI on each side while tracking, because
+VCMI sits at 0.67 V at ss_cold, where the top-plate NMOS is off and the PMOS
+has about 0.1 V of overdrive (about 1.5 kohm at the doubled width), and the
+bottom plates 7.7 mV behind the source (input switch time constant about
+0.4 ns). The top-plate switch alone cannot close this, and the MDAC's input
+switches and the level of VCMI were left as they are. The row stays open at
+ss_cold.
+
+The bench now ramps the MDAC through each threshold in turn, so each
+comparator is compared with the MDAC at its own level. A change to the
+latch that left its pair drains floating in reset moved the flash to 0.71 ns
+at tt (aperture bench), because the idle pair kept a difference from the
+preamplifier outputs of the last few nanoseconds. The drains are now shorted
+together in reset.
+
+21. Aperture bench start-up and reads
+=====================================
+
+The first aperture runs found no operating point (gmin and source stepping
+failed at tt), because the MDAC top plates float at t = 0. They now have
+1 Gohm to VCMI. A measure of the top plates with find at 18.9 ns failed as
+out of interval in later steps of the search, so the held charge is read at
+the last time point of each run.
