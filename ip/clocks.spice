@@ -30,9 +30,9 @@ XI1B PH1D P1   VDD VSS clocks_inv wn=6u   wp=12u    $ about 0.4 pF of TG and CMF
 XI1C PH1  P1B  VDD VSS clocks_inv wn=6u   wp=12u    $ same load as P1, one stage, leads P1 by 45 ps at tt
 
 * early sampling phase
-XI2A PH1E PH1ED VDD VSS clocks_inv wn=1u wp=2u      $ fan-out 4 into the P1E driver
-XI2B PH1ED P1E  VDD VSS clocks_inv wn=3u wp=6u      $ two top-plate TGs, 40 ps edge
-XI2C PH1E  P1EB VDD VSS clocks_inv wn=3u wp=6u      $ matches P1E
+XI2A PH1E PH1ED VDD VSS clocks_inv wn=1.5u wp=3u  $ fan-out 4 into the P1E driver
+XI2B PH1ED P1E  VDD VSS clocks_inv wn=6u wp=12u    $ two doubled top-plate TGs, 40 ps edge
+XI2C PH1E  P1EB VDD VSS clocks_inv wn=6u wp=12u    $ matches P1E
 
 * comparator strobe
 * LAT is inverted from PH1E through three stages, so the StrongARMs fire

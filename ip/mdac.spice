@@ -67,14 +67,14 @@ XSM  SMB SM   VDD VSS mdac_inv   wn=2u   wp=4u           $ drives two NMOS gates
 .subckt mdac INP INN VCM VCMI VREFP VREFN TOPP TOPN OUTP OUTN P1 P1B P1E P1EB P2 P2B UP4 UP5 UP6 DN1 DN2 DN3 VDD VSS
 
 * unit capacitors, top plate to the OTA
-XCP0 TOPP BP0 cap_cmim w=8.5u l=8.5u mm_ok=1    $ Cu = 110 fF, the sampled kT/C against the settling at ss_hot
-XCP1 TOPP BP1 cap_cmim w=8.5u l=8.5u mm_ok=1    $ Cu
-XCP2 TOPP BP2 cap_cmim w=8.5u l=8.5u mm_ok=1    $ Cu
-XCP3 TOPP BP3 cap_cmim w=8.5u l=8.5u mm_ok=1    $ Cu
-XCN0 TOPN BN0 cap_cmim w=8.5u l=8.5u mm_ok=1    $ Cu
-XCN1 TOPN BN1 cap_cmim w=8.5u l=8.5u mm_ok=1    $ Cu
-XCN2 TOPN BN2 cap_cmim w=8.5u l=8.5u mm_ok=1    $ Cu
-XCN3 TOPN BN3 cap_cmim w=8.5u l=8.5u mm_ok=1    $ Cu
+XCP0 TOPP BP0 cap_cmim w=8.9u l=8.9u mm_ok=1    $ Cu = 120 fF, sets the sampled kT/C at ss_hot
+XCP1 TOPP BP1 cap_cmim w=8.9u l=8.9u mm_ok=1    $ Cu
+XCP2 TOPP BP2 cap_cmim w=8.9u l=8.9u mm_ok=1    $ Cu
+XCP3 TOPP BP3 cap_cmim w=8.9u l=8.9u mm_ok=1    $ Cu
+XCN0 TOPN BN0 cap_cmim w=8.9u l=8.9u mm_ok=1    $ Cu
+XCN1 TOPN BN1 cap_cmim w=8.9u l=8.9u mm_ok=1    $ Cu
+XCN2 TOPN BN2 cap_cmim w=8.9u l=8.9u mm_ok=1    $ Cu
+XCN3 TOPN BN3 cap_cmim w=8.9u l=8.9u mm_ok=1    $ Cu
 
 * input sampling on P1
 XSP0 INP BP0 P1 P1B VDD VSS mdac_tg wn=4u wp=8u $ 2.9 kohm worst, tau 0.33 ns against 11 ns of tracking
@@ -130,14 +130,14 @@ XRN3M BN3 VCM   SM3 SMB3 VDD VSS mdac_tg wn=8u wp=16u $ same as XRP1H
 
 * The kit's cap_cmim carries no bottom-plate parasitic, so 10% of the unit is
 * placed on every bottom plate here.
-CBP0 BP0 VSS 11f    $ wiring estimate, bottom-plate parasitic
-CBP1 BP1 VSS 11f    $ wiring estimate, bottom-plate parasitic
-CBP2 BP2 VSS 11f    $ wiring estimate, bottom-plate parasitic
-CBP3 BP3 VSS 11f    $ wiring estimate, bottom-plate parasitic
-CBN0 BN0 VSS 11f    $ wiring estimate, bottom-plate parasitic
-CBN1 BN1 VSS 11f    $ wiring estimate, bottom-plate parasitic
-CBN2 BN2 VSS 11f    $ wiring estimate, bottom-plate parasitic
-CBN3 BN3 VSS 11f    $ wiring estimate, bottom-plate parasitic
+CBP0 BP0 VSS 12f    $ wiring estimate, bottom-plate parasitic
+CBP1 BP1 VSS 12f    $ wiring estimate, bottom-plate parasitic
+CBP2 BP2 VSS 12f    $ wiring estimate, bottom-plate parasitic
+CBP3 BP3 VSS 12f    $ wiring estimate, bottom-plate parasitic
+CBN0 BN0 VSS 12f    $ wiring estimate, bottom-plate parasitic
+CBN1 BN1 VSS 12f    $ wiring estimate, bottom-plate parasitic
+CBN2 BN2 VSS 12f    $ wiring estimate, bottom-plate parasitic
+CBN3 BN3 VSS 12f    $ wiring estimate, bottom-plate parasitic
 CTP  TOPP VSS 8f    $ wiring estimate, top-plate run to the OTA gate
 CTN  TOPN VSS 8f    $ wiring estimate, top-plate run to the OTA gate
 COP  OUTP VSS 10f   $ wiring estimate, output run to Cf and the next stage

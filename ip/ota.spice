@@ -18,8 +18,8 @@ XM1   AN   INP   S    VSS sg13_lv_nmos w=80u l=0.2u ng=16 as=16.7p ad=15.2p ps=9
 XM2   AP   INN   S    VSS sg13_lv_nmos w=80u l=0.2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u  $ matches XM1
 
 * NMOS cascodes, gates from boost_n
-XMCN  OUTN GNN   AN   VSS sg13_lv_nmos w=110u l=0.3u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u  $ 2.9 uA/um keeps Vdsat under Vds at the 0.45 V output, ss_hot
-XMCP  OUTP GNP   AP   VSS sg13_lv_nmos w=110u l=0.3u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u  $ matches XMCN
+XMCN  OUTN GNN   AN   VSS sg13_lv_nmos w=70u l=0.3u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u  $ 5.1 uA/um, narrow for a light output and cascode source; the stack margin is lost anyway at ss_hot
+XMCP  OUTP GNP   AP   VSS sg13_lv_nmos w=70u l=0.3u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u  $ matches XMCN
 
 * PMOS cascodes, gates from boost_p
 XMPCN OUTN GPN   CN   VDD sg13_lv_pmos w=130u l=0.2u ng=26 as=26.2p ad=24.7p ps=150.5u pd=139.9u  $ 2.8 uA/um for Vdsat 0.16 V at the 0.75 V output, no wider for the output load

@@ -24,10 +24,10 @@ XSU1 IN  BU1 P2 P2B VDD VSS nextload_tg wn=2u wp=4u  $ half of this stage's samp
 XSU2 IN  BU2 P2 P2B VDD VSS nextload_tg wn=2u wp=4u  $ same as XSU1
 XSU3 IN  BU3 P2 P2B VDD VSS nextload_tg wn=2u wp=4u  $ same as XSU1
 XSU4 IN  BU4 P2 P2B VDD VSS nextload_tg wn=2u wp=4u  $ same as XSU1
-XCU1 TOP BU1 cap_cmim w=6u l=6u mm_ok=1               $ Cu/2 = 55 fF
-XCU2 TOP BU2 cap_cmim w=6u l=6u mm_ok=1               $ Cu/2
-XCU3 TOP BU3 cap_cmim w=6u l=6u mm_ok=1               $ Cu/2
-XCU4 TOP BU4 cap_cmim w=6u l=6u mm_ok=1               $ Cu/2
+XCU1 TOP BU1 cap_cmim w=6.3u l=6.3u mm_ok=1             $ Cu/2 = 60 fF
+XCU2 TOP BU2 cap_cmim w=6.3u l=6.3u mm_ok=1             $ Cu/2
+XCU3 TOP BU3 cap_cmim w=6.3u l=6.3u mm_ok=1             $ Cu/2
+XCU4 TOP BU4 cap_cmim w=6.3u l=6.3u mm_ok=1             $ Cu/2
 XST  TOP VCM P2 P2B VDD VSS nextload_tg wn=3u wp=6u  $ half of this stage's top-plate TG
 
 * bottom-plate parasitics, 10% of the unit
