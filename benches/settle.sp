@@ -36,8 +36,9 @@ CD0 D0 0 5f
 .options trtol=20
 * outputs at VCM, top plates at VCMI, CMFB control at its settled level
 .ic v(OUTP)=0.6 v(OUTN)=0.6 v(XSTAGE.TOPP)=0.60 v(XSTAGE.TOPN)=0.60 v(XSTAGE.XAMP.CMCTL)=0.71
-* CMFB banks at VOCM and VBCM, which the loop would otherwise take some
-* 16 periods to reach from 0 V
+* CMFB banks at VOCM and VBCM, and VBCM itself, whose 10 uA would take some
+* 200 ns to charge the load gates from 0 V
+.ic v(XSTAGE.XAMP.VBCM)=0.70
 .ic v(XSTAGE.XAMP.XCMFB.AOP)=0.6 v(XSTAGE.XAMP.XCMFB.AON)=0.6 v(XSTAGE.XAMP.XCMFB.BOP)=0.6 v(XSTAGE.XAMP.XCMFB.BON)=0.6
 .ic v(XSTAGE.XAMP.XCMFB.ACP)=0.71 v(XSTAGE.XAMP.XCMFB.ACN)=0.71 v(XSTAGE.XAMP.XCMFB.BCP)=0.71 v(XSTAGE.XAMP.XCMFB.BCN)=0.71
 .save v(OUTP) v(OUTN)

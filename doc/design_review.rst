@@ -138,7 +138,118 @@ The findings are listed in the order of the review.
        lower margin is reported.
      - loops bench, cm_pm_deg.
 
-3. Runs
+3. Review of the first transistor-level stage
+=============================================
+
+The first stage at transistor level was reviewed again, with its netlists,
+benches and the logs of one sign-off run. The comparator's spread was traced
+by rerunning one sample with the mismatch draw kept on one device group. The
+findings and what answered them are listed below. Runs are `signoff sim` of
+one bench at one corner unless the text says otherwise, and every figure is
+from the schematic unless it says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - T1
+     - Random threshold error of 51 mV worst over 20 samples, set by the
+       output latch pair behind a first stage with a gain of 3.5.
+     - blocker
+     - Static preamplifier (PMOS pair, cascodes, kit resistor loads) in
+       front of a StrongARM latch.
+     - thresholds bench, 20 samples at tt: 16.55 mV worst, first-stage
+       gain 4.6. The seed-13 trace is in doc/failures.rst.
+   * - T2
+     - Systematic threshold error up to 21 mV at the slow corners from the
+       strobe kick through input-dependent switches.
+     - major
+     - The static preamplifier gives no strobe kick on the top plates; the
+       input switches stay closed through the strobe.
+     - thresholds bench without mismatch: at most 0.55 mV at every corner.
+   * - T3
+     - The regenerating stage was a double-tail latch, not a StrongARM.
+     - major
+     - PMOS-input StrongARM latch behind the preamplifier.
+     - decision delay 0.48, 0.78, 0.69 and 0.33 ns at tt, ss_cold, ss_hot
+       and ff_cold (row decision_delay).
+   * - T4
+     - Settling 0.733 mV at ss_hot, set by the main loop at 1.7 ns with
+       boosters no faster than the closed loop.
+     - major
+     - 13 ns amplification, 720 uA tail with lighter cascodes, booster
+       capacitors set for margin first.
+     - settle bench every corner; loops bench prints main_fu_mhz,
+       boost_n_fu_mhz, boost_p_fu_mhz and boost_ratio (row booster_speed).
+   * - T5
+     - Noise 203.9 uV at ss_hot with no breakdown.
+     - major
+     - The noise bench lists its five largest contributors; 120 fF units
+       and a quieter NMOS-cascode booster.
+     - noise bench every corner (section 4).
+   * - T6
+     - A threshold search that ends at its bracket printed the bracket.
+     - minor
+     - The measurement fails a search that ends within one step of its
+       bracket.
+     - tcltest thresholds-bracket-edge on tests/cases/.
+   * - T7
+     - Stack devices out of saturation at the output extremes.
+     - major
+     - Project row stack_margin; three attempts in doc/failures.rst.
+     - Open: the five saturation voltages add to the whole headroom at
+       ss_hot (section 4).
+   * - T8
+     - AC and noise operating points 3 to 4.5 mV from the transient.
+     - minor
+     - Reads near the end of each phase; the remaining 2.7 mV is a DC
+       shift of VCMI in operation.
+     - Open, rows loops_operating_point and noise_operating_point.
+   * - T9
+     - Output common mode 3.5 to 11.4 mV off VCM.
+     - minor
+     - Load replica with the stack's own drain voltages.
+     - Project row output_common_mode, at most 5 mV (section 4).
+   * - T10
+     - CI took 229 CPU minutes.
+     - major
+     - Start-up run cut to 16 conversions, gain bench at the stage's
+       reltol, truncation tolerance 20 in the transient decks.
+     - .ci/run timed on a clean clone (section 4).
+   * - T11
+     - Comparator units of 3 um lie below the capacitor model's range.
+     - minor
+     - Kept, and stated at the units and in the datasheet.
+     - None; a caveat.
+   * - T12
+     - The thresholds bench took VRST from an ideal source.
+     - minor
+     - The bench takes VRST from the amplifier's bias branch.
+     - thresholds bench, every corner.
+   * - T13
+     - MDAC and flash sample up to 1.1 ns apart.
+     - major
+     - Top-plate switch doubled, its clock driver with it.
+     - aperture bench, row aperture_skew: 0.09 ns at tt, 1.07 ns at
+       ss_cold, where VCMI sits at 0.67 V with little switch drive. Open.
+   * - T14
+     - Opening the flash input switches first stores input-dependent
+       charge.
+     - major
+     - Input switches stay closed through the strobe.
+     - thresholds bench without mismatch, as T2.
+   * - T15
+     - The CPU estimate was four times too low.
+     - major
+     - Each bench timed; the budget is tracked in signoff/pending.
+     - Section 4.
+
+4. Runs
 =======
 
 The runs below are schematic simulations of the first transistor-level stage,

@@ -73,7 +73,7 @@ XCRS2 VRST VSS   cap_cmim w=20u l=20u                                           
 * take their gates from the booster outputs for that reason.
 XMNL  ND   IBIAS VSS  VSS sg13_lv_nmos w=7.5u l=1u ng=2 as=2.55p ad=1.43p ps=16.36u pd=8.26u  $ half unit, 10 uA with its drain at the tail drain level
 XMNLC VBCM VCMI  ND   VSS sg13_lv_nmos w=2.6u l=0.2u as=0.88p ad=0.88p ps=6.28u pd=6.28u    $ input-pair density on VCMI holds ND at S, so the sink matches the tail
-XMPL  RD   VBCM  VDD  VDD sg13_lv_pmos w=5.38u l=0.5u ng=2 as=1.83p ad=1.02p ps=12.12u pd=6.14u  $ set for CMCTL at VBCM, output common mode within 5 mV of VCM
+XMPL  RD   VBCM  VDD  VDD sg13_lv_pmos w=5.29u l=0.5u ng=2 as=1.8p ad=1.01p ps=11.94u pd=6.05u  $ set for CMCTL at VBCM, output common mode within 5 mV of VCM
 XMRC1 VBCM GPP   RD   VDD sg13_lv_pmos w=2.2u l=0.2u as=0.75p ad=0.75p ps=5.08u pd=5.08u    $ on the P-side booster output at the PMOS cascode density
 XMRC2 VBCM GPN   RD   VDD sg13_lv_pmos w=2.2u l=0.2u as=0.75p ad=0.75p ps=5.08u pd=5.08u    $ N side, so RD sits at VC as CP and CN do
 

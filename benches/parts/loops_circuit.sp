@@ -133,6 +133,7 @@ XHUNT    xload.xln.top        loops_hold
 
 * outputs at VCM, top plates at VCMI, CMFB control at its settled level
 .ic v(OUTP)=0.6 v(OUTN)=0.6 v(TOPP)=0.63 v(TOPN)=0.63 v(CMCTL)=0.70
-* CMFB banks at VOCM and VBCM
+* CMFB banks at VOCM and VBCM, and VBCM itself
+.ic v(VBCM)=0.70
 .ic v(XCMFB.AOP)=0.6 v(XCMFB.AON)=0.6 v(XCMFB.BOP)=0.6 v(XCMFB.BON)=0.6
 .ic v(XCMFB.ACP)=0.70 v(XCMFB.ACN)=0.70 v(XCMFB.BCP)=0.70 v(XCMFB.BCN)=0.70
