@@ -15,16 +15,18 @@ set switch_p {1.0  0.2   1}
 set sense    {5.0  5.0}
 set bank     {3.6  3.6}
 
-# Switches in column order: drain side, source side, gate
+# Switches in column order: drain side, source side, gate. The output and
+# CMCTL switches take the columns next to the capacitors, so the output buses
+# stay short; the reference switches run out to the left.
 set switches {
-    SA1 AOP VOCM  P1   SA5 AOP OUTP  P2
-    SA2 ACP VBCM  P1   SA6 ACP CMCTL P2
-    SA3 AON VOCM  P1   SA7 AON OUTN  P2
-    SA4 ACN VBCM  P1   SA8 ACN CMCTL P2
-    SB5 BOP OUTP  P1   SB1 BOP VOCM  P2
-    SB6 BCP CMCTL P1   SB2 BCP VBCM  P2
-    SB7 BON OUTN  P1   SB3 BON VOCM  P2
-    SB8 BCN CMCTL P1   SB4 BCN VBCM  P2
+    SA1 AOP VOCM  P1   SB1 BOP VOCM  P2
+    SA3 AON VOCM  P1   SB3 BON VOCM  P2
+    SA2 ACP VBCM  P1   SB2 BCP VBCM  P2
+    SA4 ACN VBCM  P1   SB4 BCN VBCM  P2
+    SA6 ACP CMCTL P2   SB6 BCP CMCTL P1
+    SA8 ACN CMCTL P2   SB8 BCN CMCTL P1
+    SA5 AOP OUTP  P2   SA7 AON OUTN  P2
+    SB5 BOP OUTP  P1   SB7 BON OUTN  P1
 }
 
 # Capacitors by row: name, size, top plate, bottom plate
@@ -115,7 +117,7 @@ set buses {
     P2B   high 1
     VDD   high 2
 }
-set middle {AOP ACP AON ACN BOP BCP BON BCN VOCM OUTP CMCTL OUTN VBCM}
+set middle {AOP ACP AON ACN BOP BCP BON BCN VOCM VBCM - OUTP CMCTL OUTN}
 foreach {net side slot} $buses {
     set y [expr {$side eq "low" ? $low - $slot * 0.8 : $high + $slot * 0.8}]
     set ends [draw::net $net $y $members($net)]
@@ -123,6 +125,10 @@ foreach {net side slot} $buses {
 }
 set slot 0
 foreach net $middle {
+    if {$net eq "-"} {
+        incr slot
+        continue
+    }
     set y [expr {$nbottom - 0.6 + $slot * 0.7}]
     set ends [draw::net $net $y $members($net)]
     set place($net) [list [lindex $ends 0] $y]

@@ -213,9 +213,10 @@ proc draw::terminal {spec net} {
             foreach xs $sources {
                 rect m1 [expr {$xs - 0.1}] [expr {$ybar}] [expr {$xs + 0.1}] [expr {$bottom + 0.12}] $net
             }
-            set x [expr {$at ne "" ? $at : $bx2 + $tab - 0.2}]
-            set left [expr {min([lindex $sources 0] - 0.1, $x)}]
-            set right [expr {max($bx2 + $tab, $x + 0.2)}]
+            set flip [expr {[dict exists $device flip] && [dict get $device flip]}]
+            set x [expr {$at ne "" ? $at : ($flip ? $bx1 - $tab + 0.2 : $bx2 + $tab - 0.2)}]
+            set left [expr {min([lindex $sources 0] - 0.1, $x - 0.2)}]
+            set right [expr {max([lindex $sources end] + 0.1, $x + 0.2)}]
             rect m1 $left [expr {$ybar - 0.15}] $right [expr {$ybar + 0.15}] $net
             return [list $x $ybar 1]
         }
@@ -226,8 +227,9 @@ proc draw::terminal {spec net} {
             for {set k 0} {$k < [llength $stripes]} {incr k 2} {
                 lappend drains [lindex $stripes $k]
             }
-            set x [expr {$at ne "" ? $at : $bx1 - $tab + 0.2}]
-            set left [expr {min($bx1 - $tab, $x - 0.2)}]
+            set flip [expr {[dict exists $device flip] && [dict get $device flip]}]
+            set x [expr {$at ne "" ? $at : ($flip ? $bx2 + $tab - 0.2 : $bx1 - $tab + 0.2)}]
+            set left [expr {min([lindex $drains 0] - 0.1, $x - 0.2)}]
             set right [expr {max([lindex $drains end] + 0.1, $x + 0.2)}]
             rect m2 $left [expr {$yc - 0.15}] $right [expr {$yc + 0.15}] $net
             return [list $x $yc 2]
@@ -375,7 +377,14 @@ proc draw::shift {name dx {dy 0.0}} {
 # sides mirror each other, or centred on x (0); nets in local take the side's prefix. A row's
 # jumpers stay in its own bands, so jumpers of two rows never cross. Every
 # row has a tie strip under it, to the rail of its type.
-proc draw::rows {rows sides sizes local gap} {
+#
+# A band lists tracks from the row outwards. Nets joined as A|B share one
+# track and must not overlap in x, and a track named - is left empty. A
+# track marked ^ in the band above is taken from the next row's band below,
+# so both rows reach one bus and the net needs no riser. Units named in
+# mirrored have their drain access on the right and their source on the
+# left, so the two halves of a row mirror each other.
+proc draw::rows {rows sides sizes local gap {mirrored {}}} {
     variable devices
     variable band
     variable layout
@@ -390,6 +399,17 @@ proc draw::rows {rows sides sizes local gap} {
     set left 1e9
     set right -1e9
     foreach {type down up units} $rows {
+        set reach {}
+        set upper {}
+        foreach track $up {
+            if {[string index $track 0] eq "^"} {
+                lappend reach {*}[split [string range $track 1 end] |]
+            } else {
+                lappend upper $track
+            }
+        }
+        set nets(down) [split [join $down |] |]
+        set nets(up) [split [join $upper |] |]
         set active [expr {$cursor + 1.3 + max([llength $down] - 1, 0) * 0.7}]
         set top $active
         set extent {}
@@ -399,6 +419,9 @@ proc draw::rows {rows sides sizes local gap} {
                 lassign $size($kind) w l nf
                 set name $prefix$unit
                 set device [mos $name $type $w $l $nf $x [expr {$active - 0.18}]]
+                if {$unit in $mirrored} {
+                    dict set devices($name) flip 1
+                }
                 lassign [dict get $device bbox] x1 y1 x2 y2
                 if {$direction < 0} {
                     shift $name [expr {$x - $x2 - ($x - $x1)}]
@@ -409,10 +432,12 @@ proc draw::rows {rows sides sizes local gap} {
                 set top [expr {max($top, [dict get $device gy] + 0.85)}]
                 foreach {pin net} [list g $gate d $drain s $source] {
                     set bus [expr {$net in $local ? "$prefix$net" : $net}]
-                    if {$net in $down} {
+                    if {$net in $nets(down)} {
                         lappend members($index,down,$bus) $name.$pin
-                    } elseif {$net in $up} {
+                    } elseif {$net in $nets(up)} {
                         lappend members($index,up,$bus) $name.$pin
+                    } elseif {$net in $reach} {
+                        lappend members([expr {$index + 1}],down,$bus) $name.$pin
                     } else {
                         error "row $index: net $net of $name is in neither band"
                     }
@@ -431,25 +456,33 @@ proc draw::rows {rows sides sizes local gap} {
             set left [expr {min($left, $first, $last)}]
             set right [expr {max($right, $first, $last)}]
         }
-        foreach {side nets} [list down $down up $up] {
+        foreach {side tracks} [list down $down up $upper] {
             set k 0
-            foreach net $nets {
+            foreach track $tracks {
                 if {$side eq "down"} {
                     set y [expr {$active - 1.0 - $k * 0.7}]
                 } else {
                     set y [expr {$top + 0.5 + $k * 0.7}]
                 }
-                set band($index,$side,$net) $y
-                foreach {prefix x direction} $sides {
-                    set band($index,$side,$prefix$net) $y
+                foreach net [split $track |] {
+                    if {$net eq "-"} {continue}
+                    set band($index,$side,$net) $y
+                    foreach {prefix x direction} $sides {
+                        set band($index,$side,$prefix$net) $y
+                    }
                 }
                 incr k
             }
         }
         set floor $cursor
-        set cursor [expr {$top + 0.5 + max([llength $up] - 1, 0) * 0.7 + 0.4}]
+        set cursor [expr {$top + 0.5 + max([llength $upper] - 1, 0) * 0.7 + 0.4}]
         lappend layout(rows) [list $type $active $top $extent $floor $cursor]
         incr index
+    }
+    foreach key [array names members] {
+        if {![info exists band($key)]} {
+            error "no bus for [join [lrange [split $key ,] 1 2] { }] of row [lindex [split $key ,] 0]"
+        }
     }
     set layout(members) [array get members]
     return [list $left 0.0 $right $cursor]

@@ -11,15 +11,14 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # Finger width, length and fingers of one placed unit; each schematic device
 # is the sum of its units.
 set sizes {
-    TAIL   {5.0   1.0  12}
+    TAIL   {5.0   1.0   9}
     TD     {5.0   1.0   1}
-    PAIR   {5.0   0.2   7}
+    PAIR   {5.0   0.2   8}
     PD     {5.0   0.2   1}
     NCAS   {5.0   0.3  11}
     ND     {5.0   0.3   1}
-    PCAS12 {5.0   0.2  12}
-    PCAS11 {5.0   0.2  11}
-    LOAD   {5.0   0.5  10}
+    PCAS   {5.0   0.2  13}
+    LOAD   {5.0   0.5  11}
     LD     {5.0   0.5   1}
     NU3    {5.0   1.0   3}
     NH2    {3.75  1.0   2}
@@ -27,9 +26,12 @@ set sizes {
     PU4    {5.0   1.0   4}
     PU2    {5.0   1.0   2}
     NREP   {5.0   0.2   1}
-    NDIO   {5.0   0.3   1}
-    PREP   {3.8   0.5   2}
-    PDIO   {5.0   0.3   2}
+    NLC    {2.6   0.2   1}
+    NDIO   {2.5   0.3   1}
+    NDD    {5.0   0.3   1}
+    PREP   {2.69  0.5   2}
+    PRC    {2.2   0.2   1}
+    PDIO   {5.0   0.3   1}
 }
 
 # Resistors (width, length, top end, bottom end) and capacitors (side, top
@@ -39,8 +41,8 @@ set resistors {
     XRRS  {0.5  32.0  VRST  VSS}
     XRS   {0.5  13.4  SR    VSS}
     XRC   {0.5  30.3  VDD   VC}
-    XRN   {0.5  14.6  NCAS  NX}
-    XRP   {0.5  14.6  PX    PCAS}
+    XRN   {0.5  29.2  NCAS  NX}
+    XRP   {0.5  29.2  PX    PCAS}
 }
 set capacitors {
     XCRS1  {20.0  VRST}
@@ -52,14 +54,18 @@ set capacitors {
 # Rows
 # ----------------------------------------------------------------------------
 
-# Bottom to top: type, nets in the band below, nets in the band above, and
-# units as name, size, gate, drain, source. The tail is split over two rows
-# with the bias unit XMNB at the centre of the upper one. The input pair is
-# a cross-quad of 7-finger units over two rows; cascodes and loads are
-# interdigitated about the row centre, and the PMOS cascodes, at 23 fingers
-# each, take one unit of 12 and one of 11. D units are dummies. The two
-# buses of a differential pair never run side by side, and each has a
-# neighbour of the same kind, so the halves carry equal wiring.
+# Bottom to top: type, tracks in the band below, tracks in the band above,
+# and units as name, size, gate, drain, source. The tail is split over two
+# rows with the bias unit XMNB at the centre of the upper one. The input pair
+# is a cross-quad of 8-finger units over two rows. D units are dummies.
+#
+# The cascode and load rows put the N half on the left and the P half on the
+# right, mirrored about the centre, so OUTN and OUTP, CN and CP, and GNN and
+# GNP each share one track without meeting. The cascode rows reach one output
+# bus between them and the PMOS cascode sources reach the load row's bus, so
+# none of these nets has a riser. Empty tracks keep the output and cascode
+# source buses off their neighbours. The load halves lose their common
+# centroid, which only shifts the stage offset that the redundancy absorbs.
 set rows {
     nmos {VSS} {IBIAS S} {
         DT1    TD     VSS    VSS   VSS
@@ -67,15 +73,19 @@ set rows {
         XMTb   TAIL   IBIAS  S     VSS
         XMTc   TAIL   IBIAS  S     VSS
         XMTd   TAIL   IBIAS  S     VSS
+        XMTe   TAIL   IBIAS  S     VSS
+        XMTf   TAIL   IBIAS  S     VSS
         DT2    TD     VSS    VSS   VSS
     }
     nmos {VSS} {IBIAS S} {
         DT3    TD     VSS    VSS   VSS
-        XMTe   TAIL   IBIAS  S     VSS
-        XMTf   TAIL   IBIAS  S     VSS
-        XMNB   NU3    IBIAS  IBIAS VSS
         XMTg   TAIL   IBIAS  S     VSS
         XMTh   TAIL   IBIAS  S     VSS
+        XMTi   TAIL   IBIAS  S     VSS
+        XMNB   NU3    IBIAS  IBIAS VSS
+        XMTj   TAIL   IBIAS  S     VSS
+        XMTk   TAIL   IBIAS  S     VSS
+        XMTl   TAIL   IBIAS  S     VSS
         DT4    TD     VSS    VSS   VSS
     }
     nmos {VSS S} {AN INP INN AP} {
@@ -90,56 +100,61 @@ set rows {
         XM1b   PAIR   INP    AN    S
         DP4    PD     VSS    VSS   VSS
     }
-    nmos {AN VSS AP} {OUTN GNN GNP OUTP} {
+    nmos {AN VSS AP} {GNN|GNP - ^OUTN|OUTP} {
         DN1    ND     VSS    VSS   VSS
         XMCNa  NCAS   GNN    OUTN  AN
-        XMCPa  NCAS   GNP    OUTP  AP
-        XMCPb  NCAS   GNP    OUTP  AP
         XMCNb  NCAS   GNN    OUTN  AN
+        XMCPb  NCAS   GNP    OUTP  AP
+        XMCPa  NCAS   GNP    OUTP  AP
         DN2    ND     VSS    VSS   VSS
     }
-    pmos {OUTN VDD OUTP} {CN GPN GPP CP} {
+    pmos {VDD - OUTN|OUTP} {GPN - - GPP - ^CN|CP} {
         DC1    PD     VDD    VDD   VDD
-        XMPCNa PCAS12 GPN    OUTN  CN
-        XMPCPa PCAS11 GPP    OUTP  CP
-        XMPCPb PCAS12 GPP    OUTP  CP
-        XMPCNb PCAS11 GPN    OUTN  CN
+        XMPCNa PCAS   GPN    OUTN  CN
+        XMPCNb PCAS   GPN    OUTN  CN
+        XMPCPb PCAS   GPP    OUTP  CP
+        XMPCPa PCAS   GPP    OUTP  CP
         DC2    PD     VDD    VDD   VDD
     }
-    pmos {CN VDD CP} {VBCM CMCTL} {
+    pmos {VDD - CN|CP} {VBCM CMCTL} {
         DL1    LD     VDD    VDD   VDD
         XMLNFa LOAD   VBCM   CN    VDD
-        XMLPFa LOAD   VBCM   CP    VDD
         XMLNCa LOAD   CMCTL  CN    VDD
-        XMLPCa LOAD   CMCTL  CP    VDD
-        XMLPCb LOAD   CMCTL  CP    VDD
         XMLNCb LOAD   CMCTL  CN    VDD
-        XMLPFb LOAD   VBCM   CP    VDD
         XMLNFb LOAD   VBCM   CN    VDD
+        XMLPFb LOAD   VBCM   CP    VDD
+        XMLPCb LOAD   CMCTL  CP    VDD
+        XMLPCa LOAD   CMCTL  CP    VDD
+        XMLPFa LOAD   VBCM   CP    VDD
         DL2    LD     VDD    VDD   VDD
     }
-    nmos {VSS SR} {IBIAS PBIAS VC VBCM PCAS VCMI NX} {
+    nmos {VSS SR ND} {IBIAS PBIAS VC VBCM PCAS VCMI NX} {
         DB1    NU1    VSS    VSS   VSS
         XMNPB  NU3    IBIAS  PBIAS VSS
-        XMNP   NU3    IBIAS  PCAS  VSS
+        XMNP   NH2    IBIAS  PCAS  VSS
         XMNC   NH2    IBIAS  VC    VSS
-        XMNL   NH2    IBIAS  VBCM  VSS
+        XMNL   NH2    IBIAS  ND    VSS
+        XMNLC  NLC    VCMI   VBCM  ND
         XMIR   NREP   VCMI   VCMI  SR
         XMNX   NDIO   NX     NX    VSS
-        DB2    NDIO   VSS    VSS   VSS
+        DB2    NDD    VSS    VSS   VSS
     }
-    pmos {VDD PBIAS VCMI VA VRST NCAS VBCM PX} {} {
+    pmos {VDD PBIAS - GPP - GPN - VCMI VA VRST NCAS VBCM PX RD} {} {
         DQ1    PU2    VDD    VDD   VDD
         XMPB   PU4    PBIAS  PBIAS VDD
         XMPR   PU4    PBIAS  VCMI  VDD
-        XMPN   PU4    PBIAS  NCAS  VDD
+        XMPN   PU2    PBIAS  NCAS  VDD
         XMPA   PU2    PBIAS  VA    VDD
         XMPRS  PU2    PBIAS  VRST  VDD
-        XMPL   PREP   VBCM   VBCM  VDD
+        XMPL   PREP   VBCM   RD    VDD
+        XMRC1  PRC    GPP    VBCM  RD
+        XMRC2  PRC    GPN    VBCM  RD
         XMPX   PDIO   PX     PX    VDD
         DQ2    PDIO   VDD    VDD   VDD
     }
 }
+
+set mirrored {XMCPb XMCPa XMPCPb XMPCPa XMLPFb XMLPCb XMLPCa XMLPFa}
 
 set gap     2.4
 set margin  6.0
@@ -150,7 +165,7 @@ set margin  6.0
 
 draw::start ota
 
-lassign [draw::rows $rows {"" 0.0 0} $sizes {} $gap] left bottom right top
+lassign [draw::rows $rows {"" 0.0 0} $sizes {} $gap $mirrored] left bottom right top
 
 # band of every bus, by net, from the highest row down
 set home {}
