@@ -401,3 +401,104 @@ CMFB). The settle bench at ss_hot now reads 0.695 mV. The schematic's
 0.152 mV leaves room for only about 6 % more time constant, so the row needs
 a faster amplifier or an output node with far less wiring than this row
 style gives.
+
+34. Drawn OTA behind the load replica
+=====================================
+
+The OTA layout still carried the first load replica (XMNL straight to VBCM
+and XMPL as a diode), so the extraction of the OTA at the 720 uA netlist
+failed LVS with 12 NMOS against 13, 13 PMOS against 15 and 28 nets against
+30. XMNLC now sits in the NMOS bias row and XMRC1 and XMRC2 in the PMOS bias
+row, which takes GPP and GPN up to that row by risers. Two draws stopped on
+the way. An empty track that moved the upper rows by 0.7 um left a 5 nm
+sliver of diffusion around a tie contact under the NMOS bias row (Magic DRC,
+Cnt.c), which a track of 1.4 um cleared. Empty tracks beside both CMFB
+outputs ran the middle band into the P1B bus, so only one was kept.
+
+35. Output and cascode source wiring on the extracted core
+==========================================================
+
+The cascode and load rows of the OTA now hold the N half on the left and the
+P half on the right, so OUTN and OUTP, CN and CP, and GNN and GNP each share
+one track. The output bus lies between the two cascode rows and serves both,
+and the PMOS cascode sources reach the load row's bus, so none of these nets
+has a riser. Empty tracks separate the output and cascode source buses from
+VDD and the gate buses, and the OTA's drain vias cover only the middle 40 %
+of each finger. In the CMFB the output and CMCTL switches moved beside the
+capacitors. The table below gives the extracted capacitance of each net to
+all other nets (signoff extract), OTA and CMFB together for the outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layout of 38dce3a (fF)
+     - Redrawn (fF)
+   * - OUTP
+     - 73.0 (47.1 OTA, 25.9 CMFB)
+     - 48.9 (37.2 OTA, 11.7 CMFB)
+   * - OUTN
+     - 76.1 (52.8 OTA, 23.3 CMFB)
+     - 49.4 (36.5 OTA, 12.9 CMFB)
+   * - CP
+     - 70.6
+     - 55.2
+   * - CN
+     - 78.0
+     - 53.1
+   * - GPP
+     - 12.3
+     - 27.1
+   * - GPN
+     - 15.9
+     - 28.2
+
+The outputs keep two thirds of their wiring, not under half. Of each
+output's 37 fF in the OTA, 26 fF is the cascodes' own Metal1 stripes, drain
+against source on every finger (16.3 fF to CP from the 26 PMOS fingers at
+0.2 um and 10.2 fF to AP from the 22 NMOS fingers), and about half of the
+23 fF between CP and VDD is the loads' stripes in the same way. These grow
+with the devices and no bus plan removes them. The booster outputs GPP and
+GPN doubled because of the risers to the replica cascodes, with 7.1 fF
+between the two risers.
+
+36. Settling at ss_hot on the redrawn core
+==========================================
+
+With the redrawn OTA and CMFB of note 35 in the stage, the settle bench at
+ss_hot on the extracted core read 0.324 mV against 0.29 mV, where the
+schematic at the 720 uA sizes reads 0.082 mV. The error fell by a factor of
+0.77 every 0.5 ns (a time constant of 1.9 ns) against 0.66 (1.2 ns) on the
+schematic, and the loops bench at ss_hot put the main loop's crossing at
+96.4 MHz against 108.4 MHz on the schematic. Scratch reruns of the extracted
+deck with the wiring capacitors of one block removed gave the following
+errors at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring removed
+     - Settling error (mV)
+   * - none
+     - 0.324
+   * - OTA
+     - 0.221
+   * - boost_n and boost_p
+     - 0.356
+   * - CMFB
+     - 0.188
+   * - all four blocks
+     - 0.123
+
+Without the OTA's wiring the main loop's crossing rose only to 101.7 MHz, and
+the CMFB's wiring weighed more than its 12 fF on each output. In each phase
+one bank's capacitor nodes join the outputs and CMCTL, and the middle band
+of the CMFB ran AON between ACP and ACN, so OUTN carried 19.5 fF to CMCTL in
+the amplifying phase against 12.9 fF on OUTP. With the band reordered, each
+output node has one CMCTL node beside it (12.9 and 11.6 fF in that phase,
+15.5 and 14.2 fF in the other), and the settle bench at ss_hot reads
+0.316 mV, still 9 % over the row. With no wiring at all the deck still reads
+0.123 mV against 0.082 mV, so part of the loss lies in the extracted devices
+themselves, which was not separated further. The stripes of note 35 set a
+floor of about 26 fF on each output in this row style, so the row needs a
+faster amplifier at ss_hot rather than a further cut of the wiring.

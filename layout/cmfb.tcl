@@ -117,7 +117,10 @@ set buses {
     P2B   high 1
     VDD   high 2
 }
-set middle {AOP ACP AON ACN BOP BCP BON BCN VOCM VBCM - OUTP CMCTL OUTN}
+# Each bank's output node has its own CMCTL node as one neighbour and a
+# reference level or nothing as the other, so that OUTP and OUTN see the same
+# coupling to CMCTL in both phases.
+set middle {AOP ACP ACN AON VOCM BOP BCP BCN BON VBCM - OUTP CMCTL OUTN}
 foreach {net side slot} $buses {
     set y [expr {$side eq "low" ? $low - $slot * 0.8 : $high + $slot * 0.8}]
     set ends [draw::net $net $y $members($net)]

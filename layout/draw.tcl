@@ -13,6 +13,7 @@ namespace eval draw {
     variable devices
     variable shapes {}
     variable tab 0.9
+    variable drain_vias 100
     variable spacing
     array set spacing {m1 0.22 m2 0.25 m3 0.25 m4 0.25 m5 0.25 m6 1.7}
     variable pads
@@ -105,9 +106,10 @@ proc draw::child_labels {instance labels} {
 # MOS in nf fingers of width w each, lower-left corner at x y
 proc draw::mos {name type w l nf x y} {
     variable devices
+    variable drain_vias
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf m 1 \
-        guard 0 viasrc 0 viadrn 100 viagate 0 topc 1 botc 0 \
+        guard 0 viasrc 0 viadrn $drain_vias viagate 0 topc 1 botc 0 \
         conn_gates 1 full_metal 1 doports 1
     set labels [child_labels $name {D0 S1 D S G}]
     lassign [place $name $x $y] px1 py1 px2 py2

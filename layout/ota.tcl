@@ -165,6 +165,10 @@ set margin  6.0
 
 draw::start ota
 
+# Drain vias over the middle 40 % of each finger only. The shorter Metal2
+# drain stripes take about 4.5 fF off each output and 6.5 fF off CP and CN.
+set draw::drain_vias 40
+
 lassign [draw::rows $rows {"" 0.0 0} $sizes {} $gap $mirrored] left bottom right top
 
 # band of every bus, by net, from the highest row down
