@@ -436,7 +436,7 @@ all other nets (signoff extract), OTA and CMFB together for the outputs.
      - Redrawn (fF)
    * - OUTP
      - 73.0 (47.1 OTA, 25.9 CMFB)
-     - 48.9 (37.2 OTA, 11.7 CMFB)
+     - 49.1 (37.2 OTA, 11.9 CMFB)
    * - OUTN
      - 76.1 (52.8 OTA, 23.3 CMFB)
      - 49.4 (36.5 OTA, 12.9 CMFB)
@@ -502,3 +502,14 @@ output node has one CMCTL node beside it (12.9 and 11.6 fF in that phase,
 themselves, which was not separated further. The stripes of note 35 set a
 floor of about 26 fF on each output in this row style, so the row needs a
 faster amplifier at ss_hot rather than a further cut of the wiring.
+
+37. Operating point rows on the redrawn core
+============================================
+
+On the extracted core with the reordered CMFB, the held nodes of the loops
+and noise decks at ss_hot differed from the transient by 2.95 mV against
+2 mV (2.90 mV on the schematic at the 720 uA sizes), while ff_cold read
+1.15 mV. The extracted wiring leaves this row where the schematic has it,
+so the cause is the slow common mode at ss_hot already listed among the open
+rows, which was not traced further here. The noise bench at ss_hot read
+199.9 uV against 200 uV on the same core, which leaves no margin.
