@@ -27,9 +27,9 @@ VAC   ACS  0   dc 0 ac 1
 VSHN  OUTN SHN 0.5
 LFBN  SHN  INN 1e6
 
-* gate of one NMOS cascode of the OTA, 110 um x 0.3 um
-CLP OUTP 0 0.275p
-CLN OUTN 0 0.275p
+* gate of one NMOS cascode of the OTA, 70 um x 0.3 um
+CLP OUTP 0 0.175p
+CLN OUTN 0 0.175p
 
 XDUT INP INN OUTP OUTN VREF PBIAS IBIAS NCAS PCAS VDD 0 boost_n
 

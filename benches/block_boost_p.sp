@@ -27,9 +27,9 @@ VAC   ACS  0   dc 0 ac 1
 VSHN  SHN OUTN 0.55
 LFBN  SHN  INN 1e6
 
-* gate of one PMOS cascode of the OTA, 115 um x 0.2 um
-CLP OUTP 0 0.23p
-CLN OUTN 0 0.23p
+* gate of one PMOS cascode of the OTA, 130 um x 0.2 um
+CLP OUTP 0 0.26p
+CLN OUTN 0 0.26p
 
 XDUT INP INN OUTP OUTN VREF PBIAS IBIAS NCAS PCAS VDD 0 boost_p
 

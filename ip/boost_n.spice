@@ -20,7 +20,7 @@ XMPR  XR   PCAS  MR   VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4
 XMPO  OUT  PCAS  MO   VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ matches XMPR
 XMMR  MR   XR    VDD  VDD sg13_lv_pmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7u pd=10.7u $ mirror, small gate load keeps its pole well above the crossing
 XMMO  MO   XR    VDD  VDD sg13_lv_pmos w=5u  l=0.3u      as=1.7p ad=1.7p ps=10.7u pd=10.7u $ matches XMMR
-XCC   OUT  VSS   cap_cmim w=9u l=9u                                                        $ 123 fF, set for 60 deg at ff_cold, unity gain 1.1 times beta fu at ss_hot
+XCC   OUT  VSS   cap_cmim w=10u l=10u                                                      $ 152 fF, set for 60 deg at ff_cold on the drawn booster
 .ends boost_n_half
 
 * ----------------------------------------------------------------------------
