@@ -616,3 +616,32 @@ and noise decks at ss_hot differed from the transient by 2.95 mV against
 so the cause is the slow common mode at ss_hot already listed among the open
 rows, which was not traced further here. The noise bench at ss_hot read
 199.9 uV against 200 uV on the same core, which leaves no margin.
+
+43. Settling against booster margin on the redrawn core
+=======================================================
+
+With the OTA at 720 uA and 110 fF units the extracted core read 0.316 mV at
+ss_hot (settle bench), and scratch reruns without one block's wiring put
+most of the loss on the OTA and the CMFB. The NMOS cascodes went back from
+110 to 70 um, which lightens both the outputs and the cascode sources, and
+the units back to 120 fF for the noise. The extracted core then read
+0.25 mV at ss_hot and 190.6 uV of noise, but the NMOS-cascode booster kept
+only 58.6 degrees at ff_cold (loops bench), because its lighter cascode
+gates made it faster. Its capacitor went from 123 to 152 fF, which gave
+60.5 degrees at ff_cold and 0.258 mV at ss_hot, at the cost of the
+booster_speed row at ss_cold (0.94: the booster crossed at 140 MHz against
+the main loop's 150 MHz). The row stays open, because a smaller capacitor
+would lose the stability row at ff_cold.
+
+44. First conversion after the warm-up
+======================================
+
+The stage bench at ss_cold (schematic) read the output common mode 22.5 mV
+below VCM at the first conversion and within 3 to 8 mV from the second one
+on, and the residue of the first level differed from its repeat as
+conversion 33 by 0.29 mV (0.24 mV at ss_hot). Starting VBCM and the CMFB
+banks at their levels did not change the first conversion, so the offset is
+not the bias start-up. The warm-up holds the input at 0 V (code 3, no DAC
+step), so the first conversion is also the first full-scale residue step.
+Whether that step or the length of the warm-up leaves the offset was not
+traced; the repeat_level and output_common_mode rows stay open.
