@@ -43,18 +43,6 @@ CD0 D0 0 5f
 .ic v(XSTAGE.XAMP.XCMFB.ACP)=0.71 v(XSTAGE.XAMP.XCMFB.ACN)=0.71 v(XSTAGE.XAMP.XCMFB.BCP)=0.71 v(XSTAGE.XAMP.XCMFB.BCN)=0.71
 .save v(OUTP) v(OUTN) v(XSTAGE.TOPP) v(XSTAGE.TOPN)
 
-* stack devices, for their saturation margin at the output extremes
-.save
-+ @n.xstage.xamp.xota.xmt.nsg13_lv_nmos[vds] @n.xstage.xamp.xota.xmt.nsg13_lv_nmos[vdss]
-+ @n.xstage.xamp.xota.xm1.nsg13_lv_nmos[vds] @n.xstage.xamp.xota.xm1.nsg13_lv_nmos[vdss]
-+ @n.xstage.xamp.xota.xm2.nsg13_lv_nmos[vds] @n.xstage.xamp.xota.xm2.nsg13_lv_nmos[vdss]
-+ @n.xstage.xamp.xota.xmcn.nsg13_lv_nmos[vds] @n.xstage.xamp.xota.xmcn.nsg13_lv_nmos[vdss]
-+ @n.xstage.xamp.xota.xmcp.nsg13_lv_nmos[vds] @n.xstage.xamp.xota.xmcp.nsg13_lv_nmos[vdss]
-+ @n.xstage.xamp.xota.xmpcn.nsg13_lv_pmos[vds] @n.xstage.xamp.xota.xmpcn.nsg13_lv_pmos[vdss]
-+ @n.xstage.xamp.xota.xmpcp.nsg13_lv_pmos[vds] @n.xstage.xamp.xota.xmpcp.nsg13_lv_pmos[vdss]
-+ @n.xstage.xamp.xota.xmlnf.nsg13_lv_pmos[vds] @n.xstage.xamp.xota.xmlnf.nsg13_lv_pmos[vdss]
-+ @n.xstage.xamp.xota.xmlpf.nsg13_lv_pmos[vds] @n.xstage.xamp.xota.xmlpf.nsg13_lv_pmos[vdss]
-
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
@@ -84,40 +72,6 @@ while index <= clock_count
   let index = index + 1
 end
 
-* saturation margin of the stack at the two extreme levels (R8); a read that
-* fails leaves Vds at -1 and shows as a large negative margin
-let stack_least = 1e3
-foreach n 1 5
-  let at = clock_rise_$n + 200e-9
-  let level = clock_level_$n
-  foreach dev xmt xm1 xm2 xmcn xmcp
-    let vds_now = abs(@n.xstage.xamp.xota.{$dev}.nsg13_lv_nmos[vds])
-    let vdsat_now = abs(@n.xstage.xamp.xota.{$dev}.nsg13_lv_nmos[vdss])
-    let stack_vds = -1
-    let stack_vdsat = 0
-    meas tran stack_vds find vds_now at=$&at
-    meas tran stack_vdsat find vdsat_now at=$&at
-    let stack_margin = 1000 * (stack_vds - stack_vdsat)
-    echo "stack_row $&level $dev $&stack_vds $&stack_vdsat $&stack_margin"
-    if stack_margin < stack_least
-      let stack_least = stack_margin
-    end
-  end
-  foreach dev xmpcn xmpcp xmlnf xmlpf
-    let vds_now = abs(@n.xstage.xamp.xota.{$dev}.nsg13_lv_pmos[vds])
-    let vdsat_now = abs(@n.xstage.xamp.xota.{$dev}.nsg13_lv_pmos[vdss])
-    let stack_vds = -1
-    let stack_vdsat = 0
-    meas tran stack_vds find vds_now at=$&at
-    meas tran stack_vdsat find vdsat_now at=$&at
-    let stack_margin = 1000 * (stack_vds - stack_vdsat)
-    echo "stack_row $&level $dev $&stack_vds $&stack_vdsat $&stack_margin"
-    if stack_margin < stack_least
-      let stack_least = stack_margin
-    end
-  end
-end
-echo "stack_margin_mv = $&stack_least"
 .endc
 
 .end

@@ -252,9 +252,10 @@ from the schematic unless it says extracted.
 4. Runs
 =======
 
-The runs below are schematic simulations of the first transistor-level stage,
-from `make check` (`signoff run` at the four corners) on a clean clone. The
-table gives what each run showed for the findings above.
+The runs below are `signoff sim` of one bench at one corner on this
+revision's design, with the drawn OTA, boosters and CMFB extracted unless a
+line says schematic; the comparators, MDAC, clocks and encoder are
+schematics in every run. The table gives what each run showed.
 
 .. list-table::
    :header-rows: 1
@@ -263,61 +264,55 @@ table gives what each run showed for the findings above.
    * - Id
      - Run
      - Result
-   * - R1
-     - thresholds bench without mismatch at every corner (row
-       decision_delay)
-     - 0.69 ns at tt and 0.50 ns at ff_cold, but 0.92 ns at ss_cold and
-       0.99 ns at ss_hot, which miss the 0.8 ns target. Open, listed in
-       signoff/pending.
-   * - R2
-     - settle bench, every corner
-     - error at 9.5, 10.0, 10.5 and 11.2 ns after PH2 rises: 2.00, 1.50,
-       1.12 and 0.73 mV at ss_hot, which misses the 0.29 mV limit; 0.20 mV
-       or less at the other corners. main_pm_deg is 87 to 98 degrees.
-   * - R3
-     - thresholds bench (tt, 20 samples; every corner without mismatch) and
-       stage bench (every corner)
-     - no wrong code at tt, but 2, 4 and 1 wrong codes at ss_cold, ss_hot
-       and ff_cold. The nominal thresholds at tt are -181.55, -108.75,
-       -36.25, 36.45, 109.45 and 182.65 mV (5.95 mV worst), and the
-       systematic error reaches 20.45 mV at ss_cold and 21.95 mV at ss_hot.
-       The worst threshold error over 20 samples is 51.15 mV. Open.
+   * - R1, T3
+     - thresholds bench without mismatch, every corner (schematic)
+     - decision delay 0.48 ns at tt, 0.78 ns at ss_cold, 0.69 ns at ss_hot
+       and 0.33 ns at ff_cold, within the 0.8 ns of row decision_delay.
+   * - R2, T4
+     - settle bench at ss_hot; loops bench at ss_hot, ss_cold and ff_cold
+     - 0.258 mV at 12.7 ns (0.547, 0.417 and 0.324 mV at 11.2, 11.7 and
+       12.2 ns) against 0.29 mV. Main loop 85.7 to 95.2 degrees. Booster
+       crossings over the main loop's: 1.26 at ff_cold but 0.94 at ss_cold
+       (row booster_speed, open).
+   * - R3, T1, T2, T14
+     - thresholds bench, 20 samples at tt; without mismatch at every
+       corner; stage bench at tt, ss_cold and ss_hot (schematic)
+     - 16.55 mV worst over 20 samples, first-stage gain 4.6; systematic
+       error at most 0.55 mV; no wrong code in the three stage runs
+       (residue error 0.48, 0.38 and 0.26 mV).
    * - R4
-     - decisions bench, every corner, each comparator held undecided at two
-       inputs
-     - mismatches = 0 in all 12 cases at every corner.
-   * - R5
-     - stage bench, every corner
-     - repeat_delta_mv 0.022 at tt, 0.050 at ss_cold, 0.118 at ss_hot and
-       0.002 at ff_cold; ss_hot misses the 0.05 mV bound. The output common
-       mode at the read points is 3.5 mV below VCM at tt and up to 11.4 mV
-       away at the other corners, a steady offset of the switched-capacitor
-       CMFB rather than start-up, so the 1 mV rule is judged by the
-       repeated level.
+     - decisions bench at tt (schematic)
+     - mismatches = 0.
+   * - R5, T9
+     - stage bench at ss_cold and ss_hot (schematic)
+     - repeat_delta_mv 0.29 and 0.24 mV against 0.05 mV, and the output
+       common mode of the first conversion 22.5 mV off VCM at ss_cold,
+       within 3 to 8 mV from the second conversion on. Open.
    * - R6
-     - gain bench, every corner
-     - gain_drift_db 0.001 to 0.008 dB; dc_gain_db 77.3 (ss_hot) to
-       90.6 dB (ff_cold).
-   * - R7
+     - gain bench at tt (schematic), reltol 1e-6, 1e-5 and 1e-4
+     - 84.998, 84.997 and 84.997 dB; gain_drift_db 0.005 dB.
+   * - R7, T8
      - loops and noise benches, every corner
-     - op_delta_mv 1.26 at tt, 0.56 at ff_cold, 4.53 at ss_cold and 3.03
-       at ss_hot over the held nodes; the slow corners miss the 2 mV bound.
-       The holds are 1 Mohm to a source that follows the outputs by the
-       capacitive divider, not 1 Tohm, because the off switches leak about
-       1 nS (doc/failures.rst).
-   * - R8
-     - gain bench, stack margins at the -0.3 V and +0.3 V output levels
-     - Vds - Vdsat of the NMOS cascode on the low output side is -21 mV at
-       tt and -66 mV at ss_hot, and the tail is at -14 mV at ss_hot; the
-       gain still holds 77.3 dB at ss_hot because the boosters regulate the
-       cascode sources. The node plan is not yet met at the output extremes.
-   * - R9
-     - noise bench, every corner
-     - 203.9 uV at ss_hot (156 uV sampled, 131 uV amplifier share), which
-       misses the 200 uV limit. Open.
+     - op_delta_mv 2.8 mV at ss_hot and ff_cold and 5.8 mV at ss_cold
+       (loops bench), a DC shift of VCMI in operation. Open.
+   * - R8, T7
+     - gain bench at ss_hot (schematic), stack margins at +-0.3 V output
+     - NMOS cascode -46 mV, PMOS cascode -4 mV; three attempts in
+       doc/failures.rst. Open.
+   * - R9, T5
+     - noise bench at ss_hot
+     - 190.6 uV (138.5 uV sampled, 131.0 uV amplifier), the five largest
+       contributors printed; the top-plate switches lead the sampled part.
+   * - S1
+     - settle, loops and noise benches with the extracted core
+     - as R2 and R9; the stage configuration lists the four drawn blocks
+       with their layouts.
    * - S4
      - thresholds bench, 20 samples at tt
      - mismatch_drift_uv 0 in every sample.
-   * - S5
-     - loops bench, every corner
-     - cm_pm_deg 72 to 79 degrees, the PH1 configuration being the lower.
+   * - T6
+     - tcltest thresholds-bracket-edge
+     - a search that ends at its bracket fails.
+   * - T13
+     - aperture bench at tt and ss_cold (schematic)
+     - skew 0.09 ns at tt and 1.25 ns at ss_cold against 0.3 ns. Open.
