@@ -39,7 +39,35 @@ below.
 
 ## 2 Results
 
-RESULTS_PLACEHOLDER
+The figures below come from one `signoff run` of signoff/biopipestage.toml
+on a clean clone of this revision (its benches finished before the run was
+stopped; the gain bench of that run failed on the stack reads and is quoted
+from a single `signoff sim` at tt). The stage benches simulate the extracted
+OTA, boosters and CMFB; comparators, MDAC, clocks and encoder are
+schematics. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C),
+ss_hot (1.14 V, 85 C) and ff_cold (1.26 V, -40 C).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Residue settling error (mV) | <= 0.29 | 0.033 | 0.132 | 0.258 | 0.003 | met |
+| OTA DC gain, least segment (dB) | >= 72 | 84.9 | | | | met at tt (single run) |
+| Residue error (mV) | <= 1.2 | 0.678 | 0.432 | 0.293 | 1.547 | open at ff_cold |
+| Wrong codes | 0 | 0 | 0 | 0 | 0 | met |
+| Threshold error, worst of 20 samples (mV) | <= 25 | 18.15 | | | | met |
+| Power (mW) | <= 1.7 | 1.626 | | | | met |
+| Input noise, estimate from .noise (uV rms) | <= 200 | 170.9 | 159.9 | 189.4 | 151.3 | met |
+| Phase margin, flip-around (deg) | >= 60 | 87.8 | 95.2 | 90.7 | 85.7 | met |
+| NMOS-cascode booster loop margin (deg) | >= 60 | 63.5 | 64.9 | 66.2 | 60.5 | met |
+| PMOS-cascode booster loop margin (deg) | >= 60 | 64.3 | 63.6 | 67.1 | 61.7 | met |
+| Common-mode loop margin (deg) | >= 45 | 76.2 | 69.5 | 74.7 | 77.4 | met |
+| Start-up after a 100 ns supply ramp (ns) | <= 2000 | 98.7 | 98.7 | 98.7 | 48.7 | met |
+| Model against stage (mV) | <= 0.15 | | | | | not built |
+
+The project's own rows from the design review are on signoff/pending where
+they miss: repeated first level, output common mode, aperture skew, booster
+speed at ss_cold, the AC and noise operating points and the stack margin.
+The drawn blocks each pass DRC and LVS in their own configurations
+(signoff/ota.toml, boost_n.toml, boost_p.toml, cmfb.toml).
 
 ## 3 Use
 
