@@ -39,10 +39,11 @@ below.
 
 ## 2 Results
 
-The figures below come from one `signoff run` of signoff/biopipestage.toml
-on a clean clone of this revision (its benches finished before the run was
-stopped; the gain bench of that run failed on the stack reads and is quoted
-from a single `signoff sim` at tt). The stage benches simulate the extracted
+The figures below come from the benches of one `signoff run` of
+signoff/biopipestage.toml on a clean clone, read from their logs once they
+had finished; that run used the gain bench with its stack reads, which fail
+on the extracted core, so the gain is quoted from a single `signoff sim` at
+tt of this revision. The stage benches simulate the extracted
 OTA, boosters and CMFB; comparators, MDAC, clocks and encoder are
 schematics. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C),
 ss_hot (1.14 V, 85 C) and ff_cold (1.26 V, -40 C).
