@@ -164,7 +164,8 @@ from the schematic unless it says extracted.
      - Static preamplifier (PMOS pair, cascodes, kit resistor loads) in
        front of a StrongARM latch.
      - thresholds bench, 20 samples at tt: 16.55 mV worst, first-stage
-       gain 4.6. The seed-13 trace is in doc/failures.rst.
+       gain 4.6 (18.15 mV in the clean-clone sign-off run of the final
+       revision). The seed-13 trace is in doc/failures.rst.
    * - T2
      - Systematic threshold error up to 21 mV at the slow corners from the
        strobe kick through input-dependent switches.
@@ -277,7 +278,8 @@ schematics in every run. The table gives what each run showed.
    * - R3, T1, T2, T14
      - thresholds bench, 20 samples at tt; without mismatch at every
        corner; stage bench at tt, ss_cold and ss_hot (schematic)
-     - 16.55 mV worst over 20 samples, first-stage gain 4.6; systematic
+     - 16.55 mV worst over 20 samples (18.15 mV in the clean-clone
+       sign-off run of the final revision), first-stage gain 4.6; systematic
        error at most 0.55 mV; no wrong code in the three stage runs
        (residue error 0.48, 0.38 and 0.26 mV).
    * - R4
