@@ -645,3 +645,23 @@ not the bias start-up. The warm-up holds the input at 0 V (code 3, no DAC
 step), so the first conversion is also the first full-scale residue step.
 Whether that step or the length of the warm-up leaves the offset was not
 traced; the repeat_level and output_common_mode rows stay open.
+
+45. Residue error at ff_cold follows the input
+==============================================
+
+The stage bench at ff_cold (extracted core) read 1.547 mV against 1.2 mV.
+The error follows the input level, not the residue: it is about 0.0053
+times the level in every code, so the sampled input is 0.13 % too large
+while the DAC term is right. The gain bench at ff_cold read 90.98 dB on
+the same core, so finite gain is not the cause. A scratch rerun of the
+first two conversions at ff_cold (extracted core) shows the input nodes
+and the bottom plates kicked by about 1 mV as the top-plate switches open
+on P1E. Feeding the flash from its own copy of the input source moved the
+first conversion's error from -1.52 to -1.32 mV, so the comparators give a
+sixth of it and the MDAC itself the rest. Doubling the input switches
+(8u/16u) gave -1.30 mV, so the input switch resistance is not the main
+path either. The remaining suspects are the charge of the top-plate
+switches, doubled to 12u/24u for the aperture row, and the fast P1E edge
+that opens them; scratch runs with the switch back at 6u/12u and with a
+half-size P1E driver were started and stopped before they finished. The
+row stays open.
