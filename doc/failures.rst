@@ -665,3 +665,16 @@ switches, doubled to 12u/24u for the aperture row, and the fast P1E edge
 that opens them; scratch runs with the switch back at 6u/12u and with a
 half-size P1E driver were started and stopped before they finished. The
 row stays open.
+
+46. Check counted passing blocks as failed
+==========================================
+
+The last CI run ended with 55 passed and 4 failed, and its log tail did not
+say which. A run of scripts/check.tcl on a clean clone with the CMFB
+configuration alone showed the cause: the harness took only a last line of
+exactly "SIGNOFF PASS" as a pass, while signoff writes the block's name and
+counts after it ("SIGNOFF PASS cmfb: 6 passed; ..."), so each of the four
+drawn blocks counted as a failure although its sign-off passed. The verdict
+is now read by its first two words, and the end of the log lists every
+failed item and the CPU time of the run. The same clone then gave 55
+passed and 0 failed.

@@ -78,7 +78,8 @@ foreach configuration $configurations {
     close $channel
     puts $text
     set verdict [lindex [split $text \n] end]
-    if {$status == 0 && ($verdict eq "SIGNOFF PASS" || [string match "SIGNOFF OPEN*" $verdict])} {
+    # The verdict line goes on after the word, as in "SIGNOFF PASS cmfb: ..."
+    if {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)( |$)} $verdict]} {
         incr passed
     } else {
         puts "signoff run $configuration ended with: $verdict"
