@@ -660,11 +660,12 @@ on P1E. Feeding the flash from its own copy of the input source moved the
 first conversion's error from -1.52 to -1.32 mV, so the comparators give a
 sixth of it and the MDAC itself the rest. Doubling the input switches
 (8u/16u) gave -1.30 mV, so the input switch resistance is not the main
-path either. The remaining suspects are the charge of the top-plate
-switches, doubled to 12u/24u for the aperture row, and the fast P1E edge
-that opens them; scratch runs with the switch back at 6u/12u and with a
-half-size P1E driver were started and stopped before they finished. The
-row stays open.
+path either. The same scratch run with a half-size P1E driver (3u/6u) read
+-1.05 mV, and with the top-plate switches back at 6u/12u -0.50 mV (-0.49
+mV at the second conversion against -1.45 mV). The charge of the
+top-plate switches, doubled to 12u/24u for the aperture row, sets most of
+the error. The row stays open until the switch size is chosen again
+against the aperture row, which the wider switch was meant to close.
 
 46. Check counted passing blocks as failed
 ==========================================
