@@ -657,8 +657,8 @@ the same core, so finite gain is not the cause. A scratch rerun of the
 first two conversions at ff_cold (extracted core) shows the input nodes
 and the bottom plates kicked by about 1 mV as the top-plate switches open
 on P1E. Feeding the flash from its own copy of the input source moved the
-first conversion's error from -1.52 to -1.32 mV, so the comparators give a
-sixth of it and the MDAC itself the rest. Doubling the input switches
+first conversion's error from -1.52 to -1.32 mV, so the comparators give
+about an eighth of it and the MDAC itself the rest. Doubling the input switches
 (8u/16u) gave -1.30 mV, so the input switch resistance is not the main
 path either. The same scratch run with a half-size P1E driver (3u/6u) read
 -1.05 mV, and with the top-plate switches back at 6u/12u -0.50 mV (-0.49
@@ -677,5 +677,5 @@ exactly "SIGNOFF PASS" as a pass, while signoff writes the block's name and
 counts after it ("SIGNOFF PASS cmfb: 6 passed; ..."), so each of the four
 drawn blocks counted as a failure although its sign-off passed. The verdict
 is now read by its first two words, and the end of the log lists every
-failed item and the CPU time of the run. The same clone then gave 55
-passed and 0 failed.
+failed item and the CPU time of the run. The same clone, again with the
+CMFB configuration alone, then gave 55 passed and 0 failed.
