@@ -679,3 +679,25 @@ drawn blocks counted as a failure although its sign-off passed. The verdict
 is now read by its first two words, and the end of the log lists every
 failed item and the CPU time of the run. The same clone, again with the
 CMFB configuration alone, then gave 55 passed and 0 failed.
+
+47. Gain bench on the extracted core
+====================================
+
+The clean-clone run with the drawn OTA, boosters and CMFB gave no value
+for ota_gain and gain_drift at any corner: the gain bench read the stack
+devices' Vds and Vdsat through @device parameters, and the extraction
+renumbers those devices, so ngspice stopped each read with "no such
+vector" and the run printed no figure. The bench now reads node voltages
+only (signoff sim at tt read 84.87 dB, at ff_cold 90.98 dB). The price is
+the stack_margin row, which needs Vdsat and now has no figure on the
+extracted core; it stays on the pending list.
+
+48. Planted booster fault after a size change
+=============================================
+
+The same run reported the faults check as an error: the patch of the
+booster fault removed a capacitor line written for the earlier 123 fF
+size, and after the change to 152 fF it no longer applied. The patch was
+regenerated against the current netlist and drawing and checked with
+patch --dry-run. A planted fault has to be regenerated with every change
+to the lines it touches.
