@@ -8,6 +8,7 @@ settle bench: full-scale residue steps against the held residue
 .include $ROOT/ip/stage.spice
 .include $ROOT/benches/parts/refs.sp
 .include $ROOT/benches/parts/load.sp
+.include $ROOT/benches/parts/start.sp
 .include $ROOT/benches/parts/settle_sources.sp
 
 * ----------------------------------------------------------------------------
@@ -34,27 +35,30 @@ CD0 D0 0 5f
 * Truncation tolerance raised from 7 to 20 to save a quarter of the CPU time;
 * the settle bench at ss_hot read 0.152 mV at both settings.
 .options trtol=20
-* outputs at VCM, top plates at VCMI, CMFB control at its settled level
-.ic v(OUTP)=0.6 v(OUTN)=0.6 v(XSTAGE.TOPP)=0.60 v(XSTAGE.TOPN)=0.60 v(XSTAGE.XAMP.CMCTL)=0.71
-* CMFB banks at VOCM and VBCM, and VBCM itself, whose 10 uA would take some
-* 200 ns to charge the load gates from 0 V
-.ic v(XSTAGE.XAMP.VBCM)=0.70
-.ic v(XSTAGE.XAMP.XCMFB.AOP)=0.6 v(XSTAGE.XAMP.XCMFB.AON)=0.6 v(XSTAGE.XAMP.XCMFB.BOP)=0.6 v(XSTAGE.XAMP.XCMFB.BON)=0.6
-.ic v(XSTAGE.XAMP.XCMFB.ACP)=0.71 v(XSTAGE.XAMP.XCMFB.ACN)=0.71 v(XSTAGE.XAMP.XCMFB.BCP)=0.71 v(XSTAGE.XAMP.XCMFB.BCN)=0.71
-.save v(OUTP) v(OUTN)
+.save v(OUTP) v(OUTN) v(TEMPERATURE_PROBE)
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
 * Conversions 2 (+FS) and 4 (-FS) each follow the opposite full-scale residue
-* and hold PH2 for 200.3 ns. Every settling read comes before the nominal PH2
+* and hold PH2 for 100.3 ns. Every settling read comes before the nominal PH2
 * fall, where the held run is still the same as the normal one, so the one
 * transient carries both.
+*
+* The reference is read 100 ns after PH2 rises. At ss_hot the held residue
+* moved by 2 uV from 75 to 200 ns after the rise and not at all from 100 ns
+* on, against the 32 uV left between the settling error and its row.
 .control
+* start state of this corner
+tran 1p 1p 0 1p uic
+if v(temperature_probe)[0] > 25
+  alterparam start_hot = 1
+  reset
+end
+
 * Newton, gmin and source stepping find no operating point for the whole
-* stage, so the run starts from the initial conditions and the warm-up brings
-* up the rest.
+* stage, so the run starts from the initial conditions of start.sp.
 tran 100p $&clock_stop 0 400p uic
 let vdiff = v(outp) - v(outn)
 
@@ -70,7 +74,7 @@ foreach conversion 2 4
     meas tran settle_read find vdiff at=$&at
     echo "settle_row $sign $after $&settle_read"
   end
-  let at = rise + 200e-9
+  let at = rise + 100e-9
   meas tran settle_held find vdiff at=$&at
   echo "settle_ref $sign $&settle_held"
 end

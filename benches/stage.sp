@@ -8,6 +8,7 @@ stage bench: 32 DC levels through sampling, comparison and amplification
 .include $ROOT/ip/stage.spice
 .include $ROOT/benches/parts/refs.sp
 .include $ROOT/benches/parts/load.sp
+.include $ROOT/benches/parts/start.sp
 .include $ROOT/benches/parts/stage_sources.sp
 
 * ----------------------------------------------------------------------------
@@ -35,23 +36,26 @@ CD0 D0 0 5f
 * the settle bench at ss_hot read 0.152 mV at both settings.
 .options trtol=20
 
-* outputs at VCM, top plates at VCMI, CMFB control at its settled level
-.ic v(OUTP)=0.6 v(OUTN)=0.6 v(XSTAGE.TOPP)=0.60 v(XSTAGE.TOPN)=0.60 v(XSTAGE.XAMP.CMCTL)=0.71
-* CMFB banks at VOCM and VBCM, and VBCM itself, whose 10 uA would take some
-* 200 ns to charge the load gates from 0 V
-.ic v(XSTAGE.XAMP.VBCM)=0.70
-.ic v(XSTAGE.XAMP.XCMFB.AOP)=0.6 v(XSTAGE.XAMP.XCMFB.AON)=0.6 v(XSTAGE.XAMP.XCMFB.BOP)=0.6 v(XSTAGE.XAMP.XCMFB.BON)=0.6
-.ic v(XSTAGE.XAMP.XCMFB.ACP)=0.71 v(XSTAGE.XAMP.XCMFB.ACN)=0.71 v(XSTAGE.XAMP.XCMFB.BCP)=0.71 v(XSTAGE.XAMP.XCMFB.BCN)=0.71
-.save v(OUTP) v(OUTN) v(D2) v(D1) v(D0) v(VDD) i(v.xsupply.vsupply)
+.save v(OUTP) v(OUTN) v(D2) v(D1) v(D0) v(VDD) i(v.xsupply.vsupply) v(TEMPERATURE_PROBE)
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
+* The warm-up converts the last level (290.625 mV), so conversion 1 follows the
+* same full-scale residue as its repeat in conversion 33 and the two differ
+* only by what the warm-up has left unsettled. After a zero residue the first
+* conversion settles from half the step and read 0.32 mV apart at ss_cold.
 .control
+* start state of this corner
+tran 1p 1p 0 1p uic
+if v(temperature_probe)[0] > 25
+  alterparam start_hot = 1
+  reset
+end
+
 * Newton, gmin and source stepping find no operating point for the whole
-* stage, so the run starts from the initial conditions and the warm-up brings
-* up the rest.
+* stage, so the run starts from the initial conditions of start.sp.
 tran 100p $&clock_stop 0 400p uic
 
 let supply_power = -v(vdd) * i(v.xsupply.vsupply)

@@ -645,3 +645,87 @@ not the bias start-up. The warm-up holds the input at 0 V (code 3, no DAC
 step), so the first conversion is also the first full-scale residue step.
 Whether that step or the length of the warm-up leaves the offset was not
 traced; the repeat_level and output_common_mode rows stay open.
+
+45. Warm-up from a bias at 0 V
+==============================
+
+The stage and settle benches set initial conditions only on the outputs, the
+top plates, VBCM, CMCTL and the CMFB banks, all at their tt levels, and left
+the bias network at 0 V. IBIAS then charges the gates of the tail and of
+every NMOS copy from the bench's 20 uA, and a trace of the stage bench at
+ss_hot and ss_cold (extracted core, one read in each phase of every warm-up
+period) showed CMCTL at 1.2 V after 24 ns and the output common mode near
+0 V from the third to the eighth period. The CMFB then removes about 0.45 of
+the remaining error each period, so the first conversions still carried it.
+The stage bench at ss_hot read the PH2 common mode 12.7, 5.7 and 1.2 mV
+above VCM at conversions 1 to 3 and -0.5 to -1.8 mV from the fourth on, and
+note 44 saw the same at ss_cold.
+
+The benches now start from the levels that the stage holds at the start of
+a period with zero residue, read at each corner after 16 periods of the
+stage bench (benches/parts/start.sp). The bias nodes, the amplifier stack,
+the booster outputs, CMCTL and both CMFB banks are set, and a deck picks its
+column from the supply and from the temperature of a probe that a 1 ps
+transient reads before the run.
+
+46. Output common mode in PH2
+=============================
+
+Once settled, the output common mode at the end of PH2 sits below VCM at
+every corner (stage bench, extracted core, mean of conversions 5 and 6 after
+the old warm-up). It splits into the difference between CMCTL and VBCM,
+which is the load replica's share, and the difference between the voltage
+across the sense capacitors with bank A and the voltage to which bank B is
+refreshed in the same phase (VOCM - VBCM), which is the CMFB's own share.
+The table below gives both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output CM - VCM (mV)
+     - CMCTL - VBCM (mV)
+     - Sense voltage - refresh voltage (mV)
+   * - tt
+     - -4.1
+     - +4.0
+     - -8.1
+   * - ss_cold
+     - -9.3
+     - -1.3
+     - -8.0
+   * - ss_hot
+     - -1.1
+     - +6.4
+     - -7.4
+   * - ff_cold
+     - -8.3
+     - +1.0
+     - -9.3
+
+The CMFB's share is nearly the same at every corner and changes sign in PH1,
+where the output common mode reads 15 to 19 mV above VCM, so the sense
+capacitors lose about 8 mV of charge each time a bank is switched in. That
+is the size of the channel charge and clock feedthrough of the cmfb_tg
+switches (NMOS 0.5/0.3 um, PMOS 1/0.2 um) on the 20 fF bank capacitors. The
+replica's share moves by 7.7 mV over the corners. At ss_cold and ff_cold the
+output_common_mode row therefore misses its 5 mV whatever the start state.
+The amplifier and CMFB are drawn and were left as they are. Larger bank
+capacitors, smaller or charge-balanced switches, or a refresh level that
+takes the injection into account would each act on the CMFB's share.
+
+47. Repeated level after a full-scale residue
+=============================================
+
+With the start state of note 45 the stage bench at ss_cold (extracted core)
+read the output common mode within 9.0 to 9.8 mV below VCM from conversion 1
+on, but the residue of conversion 33 differed from conversion 1 by 0.317 mV.
+Conversion 33 follows the +262 mV residue of the last level, while
+conversion 1 followed the zero residue of the warm-up, so the two settle
+from steps of 525 mV and 262 mV. The difference is the settling error that
+the settle bench reads, not a start-up. The warm-up now converts the last
+level, so conversion 1 follows the same residue as conversion 33.
+
+The settle bench at ss_hot read 0.201 mV with the new start state against
+0.258 mV before. Its step conversions came after the same warm-up, which
+still left the output common mode some 6 mV off at the second conversion.
