@@ -785,3 +785,41 @@ level, so conversion 1 follows the same residue as conversion 33.
 The settle bench at ss_hot read 0.201 mV with the new start state against
 0.258 mV before. Its step conversions came after the same warm-up, which
 still left the output common mode some 6 mV off at the second conversion.
+
+52. Merged fingers do not simulate as drawn fingers
+===================================================
+
+Magic writes the drawn OTA as 361 single-finger devices, the boosters as 86
+and 80 and the CMFB as 32, so the extracted core costs about half of the
+device evaluations of a stage run. A scratch script merged parallel fingers
+with the same gate, bulk, length, finger width and diffusion nets into one
+device with ng fingers and the summed junction areas and perimeters (28
+devices for the OTA, 22 for each booster) and the stage configuration took
+it through its extracted key. The runs at tt took 802 s for the stage bench
+against 1046 s, and 300 s for the gain bench against 442 s.
+
+The figures moved more than their margins allow. The settle bench at ss_hot
+read 0.079 mV against 0.201 mV with Magic's netlist, and the stage bench at
+tt read residue errors about 0.12 mV larger at the ends of the range
+(0.796 against 0.683 mV). A single device in the kit's model shows the
+cause: four 5 um fingers as four devices carry 9.7 fF of gate-source overlap
+capacitance (mos_ss, 85 C), the same fingers as one device with ng = 4 only
+6.7 fF, while the current, gm and intrinsic capacitances agree exactly. The
+merged netlist is therefore not the drawn circuit, and the stage configuration
+keeps Magic's extraction. The schematic's ng devices carry the lower overlap
+capacitance too, which is one part of the difference between the schematic
+and the extracted core.
+
+53. Output common mode is not the CMFB switches' charge
+=======================================================
+
+Note 50 put the CMFB's share of the output common-mode error on the charge of
+the cmfb_tg switches. A scratch run of the CMFB alone disproves that. With
+both outputs held at VOCM, VBCM at the level that the stage holds at each
+corner, the 0.7 pF of the load gates on CMCTL and the stage's phases for
+2 us, CMCTL settled within 0.03 mV (tt), 0.005 mV (ss_cold) and 0.07 mV
+(ff_cold) of VBCM, so switching the banks leaves no error of its own. The two
+banks balance their charge over a period, so the CMFB holds the mean of the
+PH1 and PH2 sense voltages at VOCM - VBCM, and the output common mode, which
+reads 15 to 19 mV above VCM in PH1, lies below it in PH2. The row stays open
+until the difference between the phases is traced in the stage.
