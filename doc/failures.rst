@@ -823,3 +823,18 @@ banks balance their charge over a period, so the CMFB holds the mean of the
 PH1 and PH2 sense voltages at VOCM - VBCM, and the output common mode, which
 reads 15 to 19 mV above VCM in PH1, lies below it in PH2. The row stays open
 until the difference between the phases is traced in the stage.
+
+54. Shorter stage warm-up
+=========================
+
+With the settled start state of note 49 the stage bench was run at ss_cold
+(extracted core) with 3 and 5 warm-up periods in place of 10, which would
+have saved 16 % and 12 % of its periods. After 5 periods the output common
+mode of conversion 1 still read 94.6 mV below VCM and its residue error
+10.8 mV (28.3 and 9.0 mV of common-mode error at conversions 2 and 3), after
+3 periods 196 mV and 22.3 mV, while 10 periods give 9.0 to 9.8 mV from the
+first conversion on. The start state holds the levels of a period with zero
+residue, and the warm-up at the full-scale level moves the CMFB banks away
+from them, which the common-mode loop removes only over several periods. The
+bench keeps its 10 periods. Cutting the stage bench's 32 levels is no option
+either, since the specification defines the residue and code rows over them.
