@@ -36,6 +36,7 @@ set holds = ( xhtopp xhtopn xhcmctl
 + xhun1 xhun2 xhun3 xhun4 xhunt )
 let held = 25
 let tracked = 3
+set extra = ( outp outn vcmi )
 
 * loop breaks: sources to excite, both sides of the break, current read
 set loop_name = ( main boost_n_p boost_n_n boost_p_p boost_p_n cm )
@@ -55,8 +56,8 @@ let loop_inj[0] = 2
 * Transient
 * ----------------------------------------------------------------------------
 
-* Warm-up from .ic with real clocks, then read every held node and both
-* outputs near the end of P1 and of P2 in the last period, where the phase has settled.
+* Warm-up with real clocks, then read every held node, both outputs and VCMI
+* near the end of P1 and of P2 in the last period, where the phase has settled.
 let read_ph1 = clock_start_1 + 9.2e-9
 let read_ph2 = clock_rise_1 + 12.2e-9
 let stop = read_ph2 + 0.2e-9
@@ -66,21 +67,19 @@ set tran_plot = $curplot
 * A failed measure keeps the 1 kV marker, which then fails the check.
 setplot const
 foreach phase 1 2
-  let tran_now = vector(27) * 0 + 1e3
+  let tran_now = vector(held + 3) * 0 + 1e3
   let read = read_ph$phase
   let index = 0
-  while index < held + 2
+  while index < held + 3
     set k = $&index
     let slot = index + 1
     set n = $&slot
     if index < held
       set node = $nodes[$n]
     else
-      if index = held
-        set node = outp
-      else
-        set node = outn
-      end
+      let extra_slot = slot - held
+      set e = $&extra_slot
+      set node = $extra[$e]
     end
     setplot $tran_plot
     let level = 1e3
@@ -116,6 +115,8 @@ let boost_p_fu = 0
 * Configurations
 * ----------------------------------------------------------------------------
 
+alter vstart dc = 0
+
 foreach phase 2 1
   let tran_now = tran_ph$phase
 
@@ -150,27 +151,47 @@ foreach phase 2 1
   alter v.xhtopn.vsense dc = tran_now[held + 1]
   alter v.xhcmctl.vsense dc = (tran_now[held] + tran_now[held + 1]) / 2
 
+  * VCMI held at its transient value, then the hold's current alone
+  alter vcmihold dc = tran_now[held + 2]
+  alter rcmihold resistance = 1
+  alter icmihold dc = 0
+  op
+  let hold_current = i(vcmihold)
+  set hold_plot = $curplot
+  setplot const
+  let vcmi_current = {$hold_plot}.hold_current
+  destroy $hold_plot
+  setplot const
+  alter rcmihold resistance = 1e15
+  alter icmihold dc = vcmi_current
+  echo "vcmi_hold ph$phase $&vcmi_current"
+
   * operating point against the transient
   op
   set op_plot = $curplot
   setplot const
   let index = 0
-  while index < held + 2
+  while index < held + 3
     let slot = index + 1
     set n = $&slot
     if index < held
       set node = $nodes[$n]
     else
-      if index = held
-        set node = outp
-      else
-        set node = outn
-      end
+      let extra_slot = slot - held
+      set e = $&extra_slot
+      set node = $extra[$e]
     end
     let value = {$op_plot}.$node
     let tran_value = tran_now[index]
     let delta = abs(value - tran_value) * 1e3
-    if index < held
+    let output = 0
+    if index = held
+      let output = 1
+    end
+    if index = held + 1
+      let output = 1
+    end
+    if output = 0
       if delta > op_worst
         let op_worst = delta
       end
@@ -195,9 +216,13 @@ foreach phase 2 1
     set in = $loop_in[$slot]
     let inj = loop_inj[$slot - 1]
 
+    * Every crossing lies between 25 and 210 MHz, the loop gains stay flat
+    * below 100 kHz and under 0.01 above 10 GHz. At 20 points a decade the
+    * least margin read up to 0.03 degrees lower than at 40 (boost_n at
+    * ff_cold, 60.49 against 60.52), so the sweep keeps 20.
     alter $vp acmag = 1
     alter $vn acmag = 1
-    ac dec 40 100 100g
+    ac dec 20 100k 10g
     set voltage_plot = $curplot
     let tv = -(v($loop_fp[$slot]) - v($loop_fn[$slot])) / (v($loop_rp[$slot]) - v($loop_rn[$slot]))
     alter $vp acmag = 0
@@ -205,7 +230,7 @@ foreach phase 2 1
 
     alter $ip acmag = 1
     alter $in acmag = 1
-    ac dec 40 100 100g
+    ac dec 20 100k 10g
     set current_plot = $curplot
     let ib = i($loop_vp[$slot]) - i($loop_bn[$slot])
     let ti = ib / (inj - ib)
@@ -307,10 +332,11 @@ let cm_pm = min(cm_pm_ph1, cm_pm_ph2)
 if max(cm_pm_ph1, cm_pm_ph2) < 999
   echo "cm_pm_deg = $&cm_pm"
 end
-* op_delta covers the held nodes; the outputs are driven and are printed apart
+* op_delta covers the held nodes and VCMI; the outputs are driven and are
+* printed apart
 let op_delta = 1e6
 let op_output_delta = 1e6
-if op_count = 2 * (held + 2)
+if op_count = 2 * (held + 3)
   let op_delta = op_worst
   let op_output_delta = out_worst
 end

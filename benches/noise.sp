@@ -46,13 +46,14 @@ set holds = ( xhtopp xhtopn xhcmctl
 + xhun1 xhun2 xhun3 xhun4 xhunt )
 let held = 25
 let tracked = 3
+set extra = ( outp outn vcmi )
 
 * ----------------------------------------------------------------------------
 * Transient
 * ----------------------------------------------------------------------------
 
-* Warm-up from .ic with real clocks, then read every held node and both
-* outputs near the end of P1 and of P2 in the last period, where the phase has settled.
+* Warm-up with real clocks, then read every held node, both outputs and VCMI
+* near the end of P1 and of P2 in the last period, where the phase has settled.
 let read_ph1 = clock_start_1 + 9.2e-9
 let read_ph2 = clock_rise_1 + 12.2e-9
 let stop = read_ph2 + 0.2e-9
@@ -62,21 +63,19 @@ set tran_plot = $curplot
 * A failed measure keeps the 1 kV marker, which then fails the check.
 setplot const
 foreach phase 1 2
-  let tran_now = vector(27) * 0 + 1e3
+  let tran_now = vector(held + 3) * 0 + 1e3
   let read = read_ph$phase
   let index = 0
-  while index < held + 2
+  while index < held + 3
     set k = $&index
     let slot = index + 1
     set n = $&slot
     if index < held
       set node = $nodes[$n]
     else
-      if index = held
-        set node = outp
-      else
-        set node = outn
-      end
+      let extra_slot = slot - held
+      set e = $&extra_slot
+      set node = $extra[$e]
     end
     setplot $tran_plot
     let level = 1e3
@@ -105,6 +104,8 @@ let amplifier = -1
 * ----------------------------------------------------------------------------
 * Configurations
 * ----------------------------------------------------------------------------
+
+alter vstart dc = 0
 
 foreach phase 1 2
   let tran_now = tran_ph$phase
@@ -138,27 +139,47 @@ foreach phase 1 2
   alter v.xhtopn.vsense dc = tran_now[held + 1]
   alter v.xhcmctl.vsense dc = (tran_now[held] + tran_now[held + 1]) / 2
 
+  * VCMI held at its transient value, then the hold's current alone
+  alter vcmihold dc = tran_now[held + 2]
+  alter rcmihold resistance = 1
+  alter icmihold dc = 0
+  op
+  let hold_current = i(vcmihold)
+  set hold_plot = $curplot
+  setplot const
+  let vcmi_current = {$hold_plot}.hold_current
+  destroy $hold_plot
+  setplot const
+  alter rcmihold resistance = 1e15
+  alter icmihold dc = vcmi_current
+  echo "vcmi_hold ph$phase $&vcmi_current"
+
   * operating point against the transient
   op
   set op_plot = $curplot
   setplot const
   let index = 0
-  while index < held + 2
+  while index < held + 3
     let slot = index + 1
     set n = $&slot
     if index < held
       set node = $nodes[$n]
     else
-      if index = held
-        set node = outp
-      else
-        set node = outn
-      end
+      let extra_slot = slot - held
+      set e = $&extra_slot
+      set node = $extra[$e]
     end
     let value = {$op_plot}.$node
     let tran_value = tran_now[index]
     let delta = abs(value - tran_value) * 1e3
-    if index < held
+    let output = 0
+    if index = held
+      let output = 1
+    end
+    if index = held + 1
+      let output = 1
+    end
+    if output = 0
       if delta > op_worst
         let op_worst = delta
       end
@@ -215,10 +236,11 @@ if sampled > 0
     echo "input_uv_rms = $&input"
   end
 end
-* op_delta covers the held nodes; the outputs are driven and are printed apart
+* op_delta covers the held nodes and VCMI; the outputs are driven and are
+* printed apart
 let op_delta = 1e6
 let op_output_delta = 1e6
-if op_count = 2 * (held + 2)
+if op_count = 2 * (held + 3)
   let op_delta = op_worst
   let op_output_delta = out_worst
 end

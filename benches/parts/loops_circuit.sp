@@ -131,9 +131,46 @@ XHUN3    xload.xln.bu3        loops_hold
 XHUN4    xload.xln.bu4        loops_hold
 XHUNT    xload.xln.top        loops_hold
 
-* outputs at VCM, top plates at VCMI, CMFB control at its settled level
-.ic v(OUTP)=0.6 v(OUTN)=0.6 v(TOPP)=0.63 v(TOPN)=0.63 v(CMCTL)=0.70
-* CMFB banks at VOCM and VBCM, and VBCM itself
-.ic v(VBCM)=0.70
+* VCMI sits below its DC level through every P1 (5.5 mV at ss_cold), because
+* it recovers through the replica's 9.4 kohm from the top-plate switch's
+* turn-on with a time constant longer than the phase. The control section
+* first holds VCMI at its transient value through RCMIHOLD, then moves the
+* current of that hold to ICMIHOLD and opens the resistor, so the AC and
+* noise runs see the running level without a change of impedance.
+VCMIHOLD VCMI_HOLD 0    DC 0.6
+RCMIHOLD VCMI      VCMI_HOLD 1e15 noisy=0
+ICMIHOLD VCMI      0    DC 0
+
+* ----------------------------------------------------------------------------
+* Initial conditions
+* ----------------------------------------------------------------------------
+
+* The levels of CMCTL and VBCM move by 0.12 V over the corners, so a fixed
+* .ic would start the CMFB far off. The initial operating point ties the top
+* plates to VCMI and CMCTL and the bank capacitors to VBCM instead, and the
+* ties let go in the first 0.2 ns. The control section sets VSTART to 0 for
+* every later operating point.
+VSTART START 0 PWL(0 1 0.1n 1 0.2n 0)
+
+.subckt loops_tie NODE REF START
+BTIE NODE 0 I = V(START) * (V(NODE) - V(REF)) * 0.01
+.ends loops_tie
+
+XTTOPP   TOPP       VCMI START loops_tie
+XTTOPN   TOPN       VCMI START loops_tie
+XTCMCTL  CMCTL      VBCM START loops_tie
+XTACP    XCMFB.ACP  VBCM START loops_tie
+XTACN    XCMFB.ACN  VBCM START loops_tie
+XTBCP    XCMFB.BCP  VBCM START loops_tie
+XTBCN    XCMFB.BCN  VBCM START loops_tie
+
+* outputs and CMFB output plates at VCM
+.ic v(OUTP)=0.6 v(OUTN)=0.6
 .ic v(XCMFB.AOP)=0.6 v(XCMFB.AON)=0.6 v(XCMFB.BOP)=0.6 v(XCMFB.BON)=0.6
-.ic v(XCMFB.ACP)=0.70 v(XCMFB.ACN)=0.70 v(XCMFB.BCP)=0.70 v(XCMFB.BCN)=0.70
+
+* plates that float while both phases are low at t = 0
+.ic v(XMDAC.BP0)=0.6 v(XMDAC.BP1)=0.6 v(XMDAC.BP2)=0.6 v(XMDAC.BP3)=0.6
+.ic v(XMDAC.BN0)=0.6 v(XMDAC.BN1)=0.6 v(XMDAC.BN2)=0.6 v(XMDAC.BN3)=0.6
+.ic v(XLOAD.XLP.BU1)=0.6 v(XLOAD.XLP.BU2)=0.6 v(XLOAD.XLP.BU3)=0.6 v(XLOAD.XLP.BU4)=0.6
+.ic v(XLOAD.XLN.BU1)=0.6 v(XLOAD.XLN.BU2)=0.6 v(XLOAD.XLN.BU3)=0.6 v(XLOAD.XLN.BU4)=0.6
+.ic v(XLOAD.XLP.TOP)=0.6 v(XLOAD.XLN.TOP)=0.6
