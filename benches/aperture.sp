@@ -113,6 +113,13 @@ CSEL4  UP4    0      4f
 CSEL5  UP5    0      4f
 CSEL6  UP6    0      4f
 
+* Truncation tolerance raised from 7 to 20, which saves a third of the CPU
+* time at tt and a tenth at ss_cold. Every flash instant stayed within one
+* search step (0.011 ns) and every MDAC instant within 0.004 ns, and the skew
+* read 0.0787 ns against 0.0783 ns at tt and 1.255 ns against 1.253 ns at
+* ss_cold.
+.options trtol=20
+
 * ----------------------------------------------------------------------------
 * Searches
 * ----------------------------------------------------------------------------
@@ -143,8 +150,11 @@ let held      = vector(14)
 let failed    = 0
 
 * pass 0: DC thresholds, +-6.4 mV in 5 steps (0.4 mV)
-* pass 1 and 2: rising and falling ramp levels in 7 steps (0.4 mV), +-25.6 mV
-* around the level of a comparator that samples 0.6 ns before the edge
+* pass 1 and 2: rising and falling ramp levels in 6 steps (0.4 mV), +-12.8 mV
+* around the level of a comparator that samples 0.45 ns before the edge
+* (16.9 mV, so that the steps fall on the grid of the earlier 7 steps over
+* +-25.6 mV around 0.6 ns). The flash sampled 0.35 to 0.54 ns before the edge
+* at tt and ss_cold, and the bracket reaches from 0.11 to 0.79 ns.
 let pass = 0
 while pass < 3
   if pass = 0
@@ -154,10 +164,10 @@ while pass < 3
     let sense = 0
   else
     let sense = 3 - 2 * pass
-    let centre = threshold + sense * slope * 0.6e-9
-    let low   = centre - 0.0256
-    let high  = centre + 0.0256
-    let steps = 7
+    let centre = threshold + sense * 0.0169
+    let low   = centre - 0.0128
+    let high  = centre + 0.0128
+    let steps = 6
   end
   let step = 0
   while step < steps
@@ -279,7 +289,7 @@ while pass < 3
       let crossing[6 * (pass - 1) + j] = level[j]
       let j = j + 1
     end
-    let edge_hit = vecmax(abs(level - centre)) - 0.0256 + 0.0004
+    let edge_hit = vecmax(abs(level - centre)) - 0.0128 + 0.0004
   end
   if edge_hit >= 0
     echo aperture search ended at its bracket in pass $&pass

@@ -34,13 +34,40 @@ CD0 D0 0 5f
 * Truncation tolerance raised from 7 to 20 to save a quarter of the CPU time;
 * the settle bench at ss_hot read 0.152 mV at both settings.
 .options trtol=20
-* outputs at VCM, top plates at VCMI, CMFB control at its settled level
-.ic v(OUTP)=0.6 v(OUTN)=0.6 v(XSTAGE.TOPP)=0.60 v(XSTAGE.TOPN)=0.60 v(XSTAGE.XAMP.CMCTL)=0.71
-* CMFB banks at VOCM and VBCM, and VBCM itself, whose 10 uA would take some
-* 200 ns to charge the load gates from 0 V
-.ic v(XSTAGE.XAMP.VBCM)=0.70
-.ic v(XSTAGE.XAMP.XCMFB.AOP)=0.6 v(XSTAGE.XAMP.XCMFB.AON)=0.6 v(XSTAGE.XAMP.XCMFB.BOP)=0.6 v(XSTAGE.XAMP.XCMFB.BON)=0.6
-.ic v(XSTAGE.XAMP.XCMFB.ACP)=0.71 v(XSTAGE.XAMP.XCMFB.ACN)=0.71 v(XSTAGE.XAMP.XCMFB.BCP)=0.71 v(XSTAGE.XAMP.XCMFB.BCN)=0.71
+
+* The run starts in P1 (PH1 and PH1E high at t = 0), where every latch of
+* the flash is held in reset, so that the operating point exists. Only the
+* comparator top plates, the CMFB control and the next-stage plates float
+* there. CMCTL and the bank capacitors are tied to VBCM and the top plates to
+* VCMI in the operating point, and the ties let go in the first 0.2 ns, so
+* every CMFB capacitor starts at its settled VOCM - VBCM at every corner.
+* Fixed levels there (VBCM moves by 0.2 V over the corners) railed the
+* outputs for several periods.
+VSTART START 0 PWL(0 1 0.1n 1 0.2n 0)
+
+.subckt gain_tie NODE REF START
+BTIE NODE 0 I = V(START) * (V(NODE) - V(REF)) * 0.01
+.ends gain_tie
+
+XTTOPP  XSTAGE.TOPP            XSTAGE.VCMI      START gain_tie
+XTTOPN  XSTAGE.TOPN            XSTAGE.VCMI      START gain_tie
+XTCMCTL XSTAGE.XAMP.CMCTL      XSTAGE.XAMP.VBCM START gain_tie
+XTACP   XSTAGE.XAMP.XCMFB.ACP  XSTAGE.XAMP.VBCM START gain_tie
+XTACN   XSTAGE.XAMP.XCMFB.ACN  XSTAGE.XAMP.VBCM START gain_tie
+XTBCP   XSTAGE.XAMP.XCMFB.BCP  XSTAGE.XAMP.VBCM START gain_tie
+XTBCN   XSTAGE.XAMP.XCMFB.BCN  XSTAGE.XAMP.VBCM START gain_tie
+
+* outputs at VCM, comparator top plates at VRST, next-stage plates at VCM
+.ic v(OUTP)=0.6 v(OUTN)=0.6
+.ic v(XSTAGE.XFLASH.XC1.TP)=0.2 v(XSTAGE.XFLASH.XC1.TN)=0.2
+.ic v(XSTAGE.XFLASH.XC2.TP)=0.2 v(XSTAGE.XFLASH.XC2.TN)=0.2
+.ic v(XSTAGE.XFLASH.XC3.TP)=0.2 v(XSTAGE.XFLASH.XC3.TN)=0.2
+.ic v(XSTAGE.XFLASH.XC4.TP)=0.2 v(XSTAGE.XFLASH.XC4.TN)=0.2
+.ic v(XSTAGE.XFLASH.XC5.TP)=0.2 v(XSTAGE.XFLASH.XC5.TN)=0.2
+.ic v(XSTAGE.XFLASH.XC6.TP)=0.2 v(XSTAGE.XFLASH.XC6.TN)=0.2
+.ic v(XLOAD.XLP.BU1)=0.6 v(XLOAD.XLP.BU2)=0.6 v(XLOAD.XLP.BU3)=0.6 v(XLOAD.XLP.BU4)=0.6
+.ic v(XLOAD.XLN.BU1)=0.6 v(XLOAD.XLN.BU2)=0.6 v(XLOAD.XLN.BU3)=0.6 v(XLOAD.XLN.BU4)=0.6
+.ic v(XLOAD.XLP.TOP)=0.6 v(XLOAD.XLN.TOP)=0.6
 .save v(OUTP) v(OUTN) v(XSTAGE.TOPP) v(XSTAGE.TOPN)
 
 * ----------------------------------------------------------------------------
@@ -50,12 +77,12 @@ CD0 D0 0 5f
 * The OTA input moves about 30 uV between neighbouring levels. Runs at tt with
 * reltol 1e-6, 1e-5 and 1e-4 (vntol 1e-8) gave 84.998, 84.997 and 84.997 dB,
 * while a period at 1e-6 costs four times the CPU time of one at 1e-4, so the
-* bench keeps the stage's reltol and tightens vntol only. The operating point does not
-* converge, so the run starts from the initial conditions above (uic) and
-* the warm-up brings up the rest.
+* bench keeps the stage's reltol and tightens vntol only. Steps of up to
+* 10 ns in the holds, where nothing switches, gave the same gain as the
+* earlier 1 ns.
 .control
 option vntol=1e-8
-tran 100p $&clock_stop 0 1n uic
+tran 100p $&clock_stop 0 10n
 let vout = v(outp) - v(outn)
 let vin = v(xstage.topn) - v(xstage.topp)
 

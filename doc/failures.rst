@@ -785,3 +785,37 @@ level, so conversion 1 follows the same residue as conversion 33.
 The settle bench at ss_hot read 0.201 mV with the new start state against
 0.258 mV before. Its step conversions came after the same warm-up, which
 still left the output common mode some 6 mV off at the second conversion.
+
+60. VCMI in the operating-point rows
+====================================
+
+The loops bench at ss_cold (extracted core) read op_delta_mv at 5.83 mV,
+from the top plates in the P1 configuration (0.6798 V in the transient,
+0.6856 V in the operating point). The warm-up was not the cause. Reads of
+every period settled within 0.01 mV by the eighth period, and at the end
+of P1 the top plates sat at VCMI in both solutions, so VCMI itself differs.
+When P1E closes the top-plate switches at the start of P1, their channel
+charge pulls VCMI down by 67 mV at ss_cold (the PMOS half of each switch
+carries most of the channel at a VCMI of 0.68 V). VCMI then recovers through
+the replica's 9.4 kohm with the top plates on it, about 1.3 pF in all, a
+time constant longer than the phase, so it ends P1 5.5 mV below its DC
+level. In P2 it returns to within 1 mV of that level. This is a DC level
+of the running stage that no operating point without clocks can show.
+
+The loops and noise decks now read VCMI beside the held nodes and hold it
+at its transient value for the AC and noise runs. An operating point with
+VCMI tied to its transient value gives the current of that tie, and the
+tie is then replaced by a bench current source of the same value, so VCMI
+keeps its own impedance in the AC and noise runs. VCMI is counted in
+op_delta_mv. The loops bench at ss_cold then read 0.57 mV, the worst node
+being a next-stage plate in P2, which follows the outputs.
+
+The warm-up of both decks also started from fixed levels of 0.70 V on
+CMCTL, VBCM and the CMFB banks, 0.11 V above their levels at ss_cold, so the
+outputs sat near 0.05 V for the first four periods. The initial operating
+point now ties CMCTL and the bank capacitors to VBCM and the top plates to
+VCMI, and the floating MDAC and next-stage plates start at VCM. The
+operating point then converges by gmin stepping without the transient
+fallback, every held node comes within 0.1 mV of its value after twelve
+periods by the fifth, and the decks warm up for four periods instead of
+twelve.

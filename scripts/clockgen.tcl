@@ -3,7 +3,7 @@
 # ============================================================================
 #
 # tclsh scripts/clockgen.tcl -output FILE -levels {MV ...} ?-warmup N?
-#     ?-warmup_mv MV? ?-hold {CONVERSION NS ...}? ?-ramp_ns NS?
+#     ?-warmup_mv MV? ?-hold {CONVERSION NS ...}? ?-ramp_ns NS? ?-p1_at_zero 0|1?
 
 namespace eval clockgen {
     variable period_ns  25.0
@@ -68,8 +68,9 @@ proc clockgen::high {time ramp_ns} {
     return [format "{vdd*%.6f}" [expr {$time / $ramp_ns}]]
 }
 
-# Pulses as {rise fall} pairs in ns, edges starting at the listed times.
-proc clockgen::clock_points {pulses ramp_ns} {
+# Pulses as {rise fall} pairs in ns, edges starting at the listed times. A
+# pulse at t = 0 is already high there when high_at_zero is set.
+proc clockgen::clock_points {pulses ramp_ns {high_at_zero 0}} {
     variable edge_ns
     set points [list "0 0"]
     foreach pulse $pulses {
@@ -79,7 +80,11 @@ proc clockgen::clock_points {pulses ramp_ns} {
         if {$rise > 0} {
             lappend points "[ns $rise] 0"
         }
-        lappend points "[ns $top_rise] [high $top_rise $ramp_ns]"
+        if {$rise == 0 && $high_at_zero} {
+            set points [list "0 [high 0 $ramp_ns]"]
+        } else {
+            lappend points "[ns $top_rise] [high $top_rise $ramp_ns]"
+        }
         if {$ramp_ns > 0 && $rise < $ramp_ns && $fall > $ramp_ns} {
             lappend points "[ns $ramp_ns] [high $ramp_ns $ramp_ns]"
         }
@@ -132,6 +137,7 @@ proc clockgen::generate {options command} {
     set levels    [dict get $options -levels]
     set holds     [dict get $options -hold]
     set ramp_ns   [dict get $options -ramp_ns]
+    set p1_at_zero [dict get $options -p1_at_zero]
     if {[llength $levels] == 0} {
         error "no conversion levels"
     }
@@ -183,7 +189,7 @@ proc clockgen::generate {options command} {
 
     lappend lines "* clocks, 100 ohm source"
     foreach {name pulses} [list PH1 $ph1 PH1E $ph1e PH2 $ph2] {
-        lappend lines {*}[source_lines $name [clock_points $pulses $ramp_ns]]
+        lappend lines {*}[source_lines $name [clock_points $pulses $ramp_ns $p1_at_zero]]
         lappend lines "R$name ${name}_SRC $name 100"
     }
     lappend lines ""
@@ -208,7 +214,7 @@ proc clockgen::generate {options command} {
 }
 
 proc clockgen::main {arguments} {
-    set options [dict create -output "" -levels {} -warmup 12 -warmup_mv 0.0 -hold {} -ramp_ns 0]
+    set options [dict create -output "" -levels {} -warmup 12 -warmup_mv 0.0 -hold {} -ramp_ns 0 -p1_at_zero 0]
     if {[llength $arguments] % 2} {
         error "options take one value each"
     }
