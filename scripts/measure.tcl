@@ -380,10 +380,21 @@ proc measure::noise_sources {text} {
 
     # Source names may hold spaces (the kit's resistor lists "body thermal
     # noise"), so the device is the longest listed name that prefixes it.
+    # A name that prefixes another before an underscore is a device's sum,
+    # not a source. The prefixes are collected once, because a filter over
+    # the listing for each name took a minute on the stage's 15000 sources.
+    set parents [dict create]
+    foreach name [dict keys $values] {
+        set cut [string length $name]
+        while {[set cut [string last _ $name [expr {$cut - 1}]]] > 0} {
+            dict set parents [string range $name 0 [expr {$cut - 1}]] 1
+        }
+    }
+
     set sources {}
     set sum 0.0
     foreach name [dict keys $values] {
-        if {[llength [dict filter $values key ${name}_*]] > 0} {
+        if {[dict exists $parents $name]} {
             continue
         }
         set device $name
