@@ -149,7 +149,9 @@ let decision  = vector(6)
 let held      = vector(14)
 let failed    = 0
 
-* pass 0: DC thresholds, +-6.4 mV in 5 steps (0.4 mV)
+* pass 0: DC thresholds, +-3.2 mV in 4 steps (0.4 mV), on the grid of the
+* earlier 5 steps over +-6.4 mV. Every threshold read within 0.2 mV of its
+* ideal level at tt and ss_cold and at both crossing cases.
 * pass 1 and 2: rising and falling ramp levels in 6 steps (0.4 mV), +-12.8 mV
 * around the level of a comparator that samples 0.45 ns before the edge
 * (16.9 mV, so that the steps fall on the grid of the earlier 7 steps over
@@ -158,9 +160,9 @@ let failed    = 0
 let pass = 0
 while pass < 3
   if pass = 0
-    let low   = ideal - 0.0064
-    let high  = ideal + 0.0064
-    let steps = 5
+    let low   = ideal - 0.0032
+    let high  = ideal + 0.0032
+    let steps = 4
     let sense = 0
   else
     let sense = 3 - 2 * pass
@@ -281,7 +283,7 @@ while pass < 3
 
   if pass = 0
     let threshold = (low + high) / 2
-    let edge_hit = vecmax(abs(threshold - ideal)) - 0.0064 + 0.0004
+    let edge_hit = vecmax(abs(threshold - ideal)) - 0.0032 + 0.0004
   else
     let level = (low + high) / 2
     let j = 0
