@@ -113,11 +113,10 @@ CSEL4  UP4    0      4f
 CSEL5  UP5    0      4f
 CSEL6  UP6    0      4f
 
-* Truncation tolerance raised from 7 to 20, which saves a third of the CPU
-* time at tt and a tenth at ss_cold. Every flash instant stayed within one
-* search step (0.011 ns) and every MDAC instant within 0.004 ns, and the skew
-* read 0.0787 ns against 0.0783 ns at tt and 1.255 ns against 1.253 ns at
-* ss_cold.
+* Truncation tolerance raised from 7 to 20 to save CPU time. Every flash
+* instant at tt stayed within one search step (0.011 ns) and every MDAC
+* instant within 0.001 ns, and the skew read 0.0787 ns against 0.0782 ns at
+* tt and 1.255 ns against 1.25 ns at ss_cold.
 .options trtol=20
 
 * ----------------------------------------------------------------------------
