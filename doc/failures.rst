@@ -819,3 +819,30 @@ operating point then converges by gmin stepping without the transient
 fallback, every held node comes within 0.1 mV of its value after twelve
 periods by the fifth, and the decks warm up for four periods instead of
 twelve.
+
+With the four-period warm-up the loops bench read op_delta_mv at 0.23 mV at
+tt, 0.54 mV at ss_cold and 0.61 mV at ff_cold, and the noise bench 0.38 mV at
+ss_hot (extracted core). Phase margins and crossings moved by at most
+0.03 degrees and 0.1 MHz against the twelve-period runs.
+
+61. Aperture skew at ss_hot
+===========================
+
+The aperture bench at ss_hot (extracted OTA, schematic MDAC and
+comparators) read skew_ns at 0.457 ns against 0.3 ns. The flash samples
+0.39 to 0.43 ns before the PH1E edge, as at the other corners, but the MDAC
+samples 0.76 to 0.85 ns before it. This is the lag of the MDAC's top-plate
+switch seen at ss_cold (1.255 ns there), smaller because VCMI sits at 0.63 V
+instead of 0.69 V. The searches of the bench moved no instant by more than
+one step (0.011 ns) at tt and ss_cold, so the figure is the circuit's. No
+fix yet; the row stays open with ss_cold.
+
+62. Operating points of the loops deck
+======================================
+
+Each operating point of the loops deck takes about 10 s at ss_cold, because
+Newton's method fails from the initial guess and dynamic gmin stepping
+finishes the job. The 18 operating points (two for each phase, one before
+every AC run) cost twice the transient. A scratch run with option noopiter
+went straight to the older gmin stepping, which failed, and no operating
+point was found, so the option is not used.
