@@ -822,8 +822,9 @@ twelve.
 
 With the four-period warm-up the loops bench read op_delta_mv at 0.23 mV at
 tt, 0.54 mV at ss_cold and 0.61 mV at ff_cold, and the noise bench 0.38 mV at
-ss_hot (extracted core). Phase margins and crossings moved by at most
-0.03 degrees and 0.1 MHz against the twelve-period runs.
+ss_hot (extracted core). Against the runs with twelve periods and 40 points
+a decade, phase margins moved by at most 0.04 degrees and crossings by at
+most 0.03 MHz.
 
 61. Aperture skew at ss_hot
 ===========================
