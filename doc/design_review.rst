@@ -295,8 +295,8 @@ schematics in every run. The table gives what each run showed.
      - 84.998, 84.997 and 84.997 dB; gain_drift_db 0.005 dB.
    * - R7, T8
      - loops and noise benches, every corner
-     - op_delta_mv 2.8 mV at ss_hot and ff_cold and 5.8 mV at ss_cold
-       (loops bench), a DC shift of VCMI in operation. Open.
+     - op_delta_mv at most 0.61 mV (loops bench, ff_cold) with VCMI held
+       at its running level, which sits up to 5.5 mV below its DC level.
    * - R8, T7
      - gain bench at ss_hot (schematic), stack margins at +-0.3 V output
      - NMOS cascode -46 mV, PMOS cascode -4 mV; three attempts in
