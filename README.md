@@ -66,7 +66,7 @@ ss_hot (1.14 V, 85 C) and ff_cold (1.26 V, -40 C).
 
 The project's own rows from the design review are on signoff/pending where
 they miss: repeated first level, output common mode, aperture skew, booster
-speed at ss_cold, the AC and noise operating points and the stack margin.
+speed at ss_cold and the stack margin.
 The drawn blocks each pass DRC and LVS in their own configurations
 (signoff/ota.toml, boost_n.toml, boost_p.toml, cmfb.toml).
 
