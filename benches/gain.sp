@@ -77,9 +77,11 @@ XTBCN   XSTAGE.XAMP.XCMFB.BCN  XSTAGE.XAMP.VBCM START gain_tie
 * The OTA input moves about 30 uV between neighbouring levels. Runs at tt with
 * reltol 1e-6, 1e-5 and 1e-4 (vntol 1e-8) gave 84.998, 84.997 and 84.997 dB,
 * while a period at 1e-6 costs four times the CPU time of one at 1e-4, so the
-* bench keeps the stage's reltol and tightens vntol only. Steps of up to
-* 10 ns in the holds, where nothing switches, gave the same gain as the
-* earlier 1 ns.
+* bench keeps the stage's reltol and tightens vntol only. With steps of up
+* to 10 ns in the holds, where nothing switches, and two warm-up periods the
+* least gain read 84.88, 88.69, 76.60 and 90.99 dB at tt, ss_cold, ss_hot and
+* ff_cold, against 84.87, 88.59, 76.60 and 90.98 dB with 1 ns steps and ten
+* periods from fixed levels.
 .control
 option vntol=1e-8
 tran 100p $&clock_stop 0 10n
