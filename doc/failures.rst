@@ -838,3 +838,65 @@ residue, and the warm-up at the full-scale level moves the CMFB banks away
 from them, which the common-mode loop removes only over several periods. The
 bench keeps its 10 periods. Cutting the stage bench's 32 levels is no option
 either, since the specification defines the residue and code rows over them.
+
+55. VCMI in the operating-point rows
+====================================
+
+The loops bench at ss_cold (extracted core) read op_delta_mv at 5.83 mV,
+from the top plates in the P1 configuration (0.6798 V in the transient,
+0.6856 V in the operating point). The warm-up was not the cause. Reads of
+every period settled within 0.01 mV by the eighth period, and at the end
+of P1 the top plates sat at VCMI in both solutions, so VCMI itself differs.
+When P1E closes the top-plate switches at the start of P1, their channel
+charge pulls VCMI down by 67 mV at ss_cold (the PMOS half of each switch
+carries most of the channel at a VCMI of 0.68 V). VCMI then recovers through
+the replica's 9.4 kohm with the top plates on it, about 1.3 pF in all, a
+time constant longer than the phase, so it ends P1 5.5 mV below its DC
+level. In P2 it returns to within 1 mV of that level. This is a DC level
+of the running stage that no operating point without clocks can show.
+
+The loops and noise decks now read VCMI beside the held nodes and hold it
+at its transient value for the AC and noise runs. An operating point with
+VCMI tied to its transient value gives the current of that tie, and the
+tie is then replaced by a bench current source of the same value, so VCMI
+keeps its own impedance in the AC and noise runs. VCMI is counted in
+op_delta_mv. The loops bench at ss_cold then read 0.57 mV, the worst node
+being a next-stage plate in P2, which follows the outputs.
+
+The warm-up of both decks also started from fixed levels of 0.70 V on
+CMCTL, VBCM and the CMFB banks, 0.11 V above their levels at ss_cold, so the
+outputs sat near 0.05 V for the first four periods. The initial operating
+point now ties CMCTL and the bank capacitors to VBCM and the top plates to
+VCMI, and the floating MDAC and next-stage plates start at VCM. The
+operating point then converges by gmin stepping without the transient
+fallback, every held node comes within 0.1 mV of its value after twelve
+periods by the fifth, and the decks warm up for four periods instead of
+twelve.
+
+With the four-period warm-up the loops bench read op_delta_mv at 0.23 mV at
+tt, 0.54 mV at ss_cold and 0.61 mV at ff_cold, and the noise bench 0.38 mV at
+ss_hot (extracted core). Against the runs with twelve periods and 40 points
+a decade, phase margins moved by at most 0.04 degrees and crossings by at
+most 0.03 MHz.
+
+56. Aperture skew at ss_hot
+===========================
+
+The aperture bench at ss_hot (extracted OTA, schematic MDAC and
+comparators) read skew_ns at 0.457 ns against 0.3 ns. The flash samples
+0.39 to 0.43 ns before the PH1E edge, as at the other corners, but the MDAC
+samples 0.76 to 0.85 ns before it. This is the lag of the MDAC's top-plate
+switch seen at ss_cold (1.255 ns there), smaller because VCMI sits at 0.63 V
+instead of 0.69 V. The searches of the bench moved no instant by more than
+one step (0.011 ns) at tt and ss_cold, so the figure is the circuit's. No
+fix yet; the row stays open with ss_cold.
+
+57. Operating points of the loops deck
+======================================
+
+Each operating point of the loops deck takes about 10 s at ss_cold, because
+Newton's method fails from the initial guess and dynamic gmin stepping
+finishes the job. The 18 operating points (two for each phase, one before
+every AC run) cost twice the transient. A scratch run with option noopiter
+went straight to the older gmin stepping, which failed, and no operating
+point was found, so the option is not used.
