@@ -4,6 +4,8 @@ thresholds bench: flash comparator thresholds by parallel bisection
 * thresholds.sp  flash thresholds, mismatch drift and decision delay
 * ============================================================================
 
+.include $ROOT/benches/parts/reset_bias.sp
+
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
@@ -17,30 +19,15 @@ RREFN  REFNS  VREFN  50
 RCM    CMS    VCM    50
 
 * ----------------------------------------------------------------------------
-* Reset level from the amplifier bias
-* ----------------------------------------------------------------------------
-
-* VRST comes from the same bias branch as in the stage (16.5 kohm, 1.2 pF).
-* The core's inputs sit on its own VCMI, its cascode gates on fixed levels,
-* and its outputs are held near VCM, so only the bias matters here.
-IBIAS  VDD    BIAS   20u
-VGN    GN     0      0.85
-VGP    GP     0      {vdd-0.55}
-VOUT   OUTS   0      0.6
-ROUTP  OUTS   OUTP   10k
-ROUTN  OUTS   OUTN   10k
-XOTA   VCMI VCMI OUTP OUTN VBCM GN GN AP AN GP GP CP CN BIAS
-+      VA VC VCMI VRST VBCM PBIAS NCAS PCAS VDD 0 ota
-
-* ----------------------------------------------------------------------------
 * Clocks
 * ----------------------------------------------------------------------------
 
-* The run starts in PH2, as a conversion does in the stage. One full-length
-* sample follows, and the frozen decisions are read 1 ns after PH2 rises.
-VPH1   PH1S   0      PWL(0 0  5.0n 0  5.1n {vdd}  15.0n {vdd}  15.1n 0)
-VPH1E  PH1ES  0      PWL(0 0  5.0n 0  5.1n {vdd}  14.7n {vdd}  14.8n 0)
-VPH2   PH2S   0      PWL(0 {vdd}  4.0n {vdd}  4.1n 0  16.0n 0  16.1n {vdd})
+* The run starts in PH2, as a conversion does in the stage, and PH2 falls
+* 1 ns in. One full-length sample follows, and the frozen decisions are read
+* 1 ns after PH2 rises.
+VPH1   PH1S   0      PWL(0 0  2.0n 0  2.1n {vdd}  12.0n {vdd}  12.1n 0)
+VPH1E  PH1ES  0      PWL(0 0  2.0n 0  2.1n {vdd}  11.7n {vdd}  11.8n 0)
+VPH2   PH2S   0      PWL(0 {vdd}  1.0n {vdd}  1.1n 0  13.0n 0  13.1n {vdd})
 RPH1   PH1S   PH1    100
 RPH1E  PH1ES  PH1E   100
 RPH2   PH2S   PH2    100
@@ -98,6 +85,41 @@ CSEL5  UP5    0      4f
 CSEL6  UP6    0      4f
 
 * ----------------------------------------------------------------------------
+* Reset level from the amplifier bias
+* ----------------------------------------------------------------------------
+
+* VRST comes from the OTA's own reference and reset branch (16.5 kohm,
+* 1.2 pF) in place of the whole extracted OTA, whose other devices carry no
+* current into VRST but took 60 % of the CPU time. Both give VRST within
+* 3 uV at every corner. The branch is placed after the comparators, so their
+* mismatch draws do not depend on its device count.
+IBIAS  VDD    BIAS   20u
+XRB    BIAS   VRST   VDD 0 reset_bias
+
+* ----------------------------------------------------------------------------
+* Start in a decided state
+* ----------------------------------------------------------------------------
+
+* The StrongARMs evaluate through PH2 and would sit balanced at the operating
+* point, taking 3 ns to fall out of it. Each starts decided instead, with its
+* frozen outputs to match, as it holds the last decision in the stage, so
+* PH2 can fall 1 ns into the run.
+.ic v(xc1.qp)=0 v(xc1.qn)={vdd} v(xc2.qp)=0 v(xc2.qn)={vdd} v(xc3.qp)=0 v(xc3.qn)={vdd}
++ v(xc4.qp)=0 v(xc4.qn)={vdd} v(xc5.qp)=0 v(xc5.qn)={vdd} v(xc6.qp)=0 v(xc6.qn)={vdd}
+.ic v(UP1)=0 v(DN1)={vdd} v(UP2)=0 v(DN2)={vdd} v(UP3)=0 v(DN3)={vdd}
++ v(UP4)=0 v(DN4)={vdd} v(UP5)=0 v(DN5)={vdd} v(UP6)=0 v(DN6)={vdd}
+
+* ----------------------------------------------------------------------------
+* Simulator options
+* ----------------------------------------------------------------------------
+
+* The first Newton pass of every operating point fails and gmin stepping
+* finds it, so that pass is skipped. The search runs at truncation tolerance
+* 20 and a 400 ps largest step, which moved no threshold at tt or ss_cold.
+* The delay runs go back to 7 and 100 ps.
+.options noopiter trtol=20
+
+* ----------------------------------------------------------------------------
 * Bisection
 * ----------------------------------------------------------------------------
 
@@ -106,6 +128,9 @@ save v(VDD) v(LAT) v(xc4.tp) v(xc4.tn) v(xc4.ap) v(xc4.an) v(UP1) v(DN1) v(UP2) 
 + v(UP5) v(DN5) v(UP6) v(DN6)
 
 * bracket of +-51.2 mV around each ideal threshold, 0.1 mV after ten steps
+* The delay runs below start from comparator 4's threshold, so a coarser
+* search would move the overdrive there. At 0.2 mV the delay at ss_cold rose
+* by 7 ps of its 20 ps margin.
 echo thr_bracket 51.2 0.1
 let ideal    = vector(6)
 let ideal[0] = -0.1875
@@ -137,10 +162,10 @@ while step < steps
 
   setplot const
   let stop = 0
-  tran 100p 17n
+  tran 100p 14n 0 400p
   let last = length(time) - 1
   let stop = time[last]
-  if stop < 16.9e-9
+  if stop < 13.9e-9
     let failed = 1
   end
 
@@ -205,6 +230,7 @@ let out_diff = vector(2)
 let sense  = vector(2)
 let sense[0] = 1
 let sense[1] = -1
+option trtol=7
 let i = 0
 while i < 2
   let level = threshold[3] / 1000 + sense[i] * 0.001
@@ -212,7 +238,10 @@ while i < 2
   let minus = 0.6 - level / 2
   alter vip4 dc = $&plus
   alter vin4 dc = $&minus
-  tran 100p 17n
+
+* The run ends as PH2 rises, because FRZ holds the outputs from there on and
+* a later decision could not be seen anyway.
+  tran 100p 13n
 
 * A failed measure keeps its old value, so both start below zero.
   let strobe  = -1
