@@ -115,9 +115,11 @@ XRB    BIAS   VRST   VDD 0 reset_bias
 
 * The first Newton pass of every operating point fails and gmin stepping
 * finds it, so that pass is skipped. The search runs at truncation tolerance
-* 20 and a 400 ps largest step, which moved no threshold at tt or ss_cold.
-* The delay runs go back to 7 and 100 ps.
-.options noopiter trtol=20
+* 50 and a 400 ps largest step. Against 7 and 100 ps, that moved no threshold
+* at tt or ss_cold and none by more than 0.2 mV in sample 13 at tt.
+* The delay runs keep 7 and 100 ps, because looser settings there moved the
+* delay at ss_cold by 2 to 5 ps.
+.options noopiter trtol=50
 
 * ----------------------------------------------------------------------------
 * Bisection
@@ -224,6 +226,10 @@ print mismatch_drift_uv
 
 * The top plates and the preamplifier outputs are read at the strobe in both
 * runs, so their differences over the 2 mV step hold no offset.
+
+* Every comparator gets the input level of comparator 4, as all six do in the
+* flash. Left at the ends of their own searches, the other five sat on their
+* thresholds and resolved late, and comparator 4 read 16 ps faster at ss_cold.
 let delays   = vector(2)
 let top_diff = vector(2)
 let out_diff = vector(2)
@@ -236,8 +242,12 @@ while i < 2
   let level = threshold[3] / 1000 + sense[i] * 0.001
   let plus  = 0.6 + level / 2
   let minus = 0.6 - level / 2
-  alter vip4 dc = $&plus
-  alter vin4 dc = $&minus
+  let k = 1
+  while k < 7
+    alter vip$&k dc = $&plus
+    alter vin$&k dc = $&minus
+    let k = k + 1
+  end
 
 * The run ends as PH2 rises, because FRZ holds the outputs from there on and
 * a later decision could not be seen anyway.
