@@ -130,9 +130,9 @@ save v(VDD) v(LAT) v(xc4.tp) v(xc4.tn) v(xc4.ap) v(xc4.an) v(UP1) v(DN1) v(UP2) 
 + v(UP5) v(DN5) v(UP6) v(DN6)
 
 * bracket of +-51.2 mV around each ideal threshold, 0.1 mV after ten steps
-* The delay runs below start from comparator 4's threshold, so a coarser
-* search would move the overdrive there. At 0.2 mV the delay at ss_cold rose
-* by 7 ps of its 20 ps margin.
+* The thresholds alone would allow 0.4 mV, but the delay runs below start
+* from the threshold of comparator 4, and a 0.1 mV shift there moved the
+* delay by 3.6 ps at tt.
 echo thr_bracket 51.2 0.1
 let ideal    = vector(6)
 let ideal[0] = -0.1875
