@@ -230,6 +230,14 @@ print mismatch_drift_uv
 * Every comparator gets the input level of comparator 4, as all six do in the
 * flash. Left at the ends of their own searches, the other five sat on their
 * thresholds and resolved late, and comparator 4 read 16 ps faster at ss_cold.
+
+* Row decision_delay is judged without mismatch, so a mismatch sample, whose
+* input device carries a draw, skips both runs. They took a quarter of its
+* time and their figures were never read.
+let runs = 0
+if delvto_first = 0
+  let runs = 2
+end
 let delays   = vector(2)
 let top_diff = vector(2)
 let out_diff = vector(2)
@@ -238,7 +246,7 @@ let sense[0] = 1
 let sense[1] = -1
 option trtol=7
 let i = 0
-while i < 2
+while i < runs
   let level = threshold[3] / 1000 + sense[i] * 0.001
   let plus  = 0.6 + level / 2
   let minus = 0.6 - level / 2
@@ -300,13 +308,15 @@ while i < 2
 end
 
 * The preamplifier inverts, so its gain is printed as a magnitude.
-if failed = 0
-  let delay_ns = 1e9 * vecmax(delays)
-  print delay_ns
-  let top_plate_gain   = (top_diff[0] - top_diff[1]) / 0.002
-  let first_stage_gain = -(out_diff[0] - out_diff[1]) / (top_diff[0] - top_diff[1])
-  print top_plate_gain
-  print first_stage_gain
+if runs = 2
+  if failed = 0
+    let delay_ns = 1e9 * vecmax(delays)
+    print delay_ns
+    let top_plate_gain   = (top_diff[0] - top_diff[1]) / 0.002
+    let first_stage_gain = -(out_diff[0] - out_diff[1]) / (top_diff[0] - top_diff[1])
+    print top_plate_gain
+    print first_stage_gain
+  end
 end
 .endc
 
