@@ -116,7 +116,10 @@ XRB    BIAS   VRST   VDD 0 reset_bias
 * The first Newton pass of every operating point fails and gmin stepping
 * finds it, so that pass is skipped. The search runs at truncation tolerance
 * 50 and a 400 ps largest step. Against 7 and 100 ps, that moved no threshold
-* at tt or ss_cold and none by more than 0.2 mV in sample 13 at tt.
+* at tt or ss_cold and none by more than 0.2 mV in sample 13 at tt. Against
+* the earlier bench (5 ns lead, whole OTA, default steps) with the same draws,
+* thresholds moved by at most 0.4 mV in samples 7 and 13 at tt, and the worst
+* errors read 0.3 and 0.4 mV lower (20.45 and 22.55 mV).
 * The delay runs keep 7 and 100 ps, because looser settings there moved the
 * delay at ss_cold by 2 to 5 ps.
 .options noopiter trtol=50
