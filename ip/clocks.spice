@@ -26,12 +26,12 @@ XMPB Y   B VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} p
 
 * sampling phase
 XI1A PH1  PH1D VDD VSS clocks_inv wn=1.5u wp=3u     $ fan-out 4 into the P1 driver
-XI1B PH1D P1   VDD VSS clocks_inv wn=6u   wp=12u    $ about 0.4 pF of TG and CMFB gates, 50 ps edge
+XI1B PH1D P1   VDD VSS clocks_inv wn=6u   wp=12u    $ input, reset and flash TG gates and CMFB gates
 XI1C PH1  P1B  VDD VSS clocks_inv wn=6u   wp=12u    $ same load as P1, one stage, leads P1 by 45 ps at tt
 
 * early sampling phase
 XI2A PH1E PH1ED VDD VSS clocks_inv wn=1.5u wp=3u  $ fan-out 4 into the P1E driver
-XI2B PH1ED P1E  VDD VSS clocks_inv wn=6u wp=12u    $ two doubled top-plate TGs, 40 ps edge
+XI2B PH1ED P1E  VDD VSS clocks_inv wn=6u wp=12u    $ two top-plate TGs
 XI2C PH1E  P1EB VDD VSS clocks_inv wn=6u wp=12u    $ matches P1E
 
 * comparator strobe

@@ -14,6 +14,14 @@ XMN A EN  B VSS sg13_lv_nmos w={wn} l=0.3u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2
 XMP A ENB B VDD sg13_lv_pmos w={wp} l=0.2u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
 .ends mdac_tg
 
+* Top-plate switch with the PMOS in its own well. The well is tied to the
+* switch's VCMI side, which lowers |Vtp| by the body effect where VCMI sits at
+* 0.68 V (ss_cold) and both devices of mdac_tg are near cut-off.
+.subckt mdac_tgw A B EN ENB WELL VSS wn=4u wp=8u
+XMN A EN  B VSS  sg13_lv_nmos w={wn} l=0.3u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+XMP A ENB B WELL sg13_lv_pmos w={wp} l=0.2u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+.ends mdac_tgw
+
 * ----------------------------------------------------------------------------
 * Gates
 * ----------------------------------------------------------------------------
@@ -77,18 +85,20 @@ XCN2 TOPN BN2 cap_cmim w=8.9u l=8.9u mm_ok=1    $ Cu
 XCN3 TOPN BN3 cap_cmim w=8.9u l=8.9u mm_ok=1    $ Cu
 
 * input sampling on P1
-XSP0 INP BP0 P1 P1B VDD VSS mdac_tg wn=4u wp=8u $ 2.9 kohm worst, tau 0.33 ns against 11 ns of tracking
-XSP1 INP BP1 P1 P1B VDD VSS mdac_tg wn=4u wp=8u $ same as XSP0
-XSP2 INP BP2 P1 P1B VDD VSS mdac_tg wn=4u wp=8u $ same as XSP0
-XSP3 INP BP3 P1 P1B VDD VSS mdac_tg wn=4u wp=8u $ same as XSP0
-XSN0 INN BN0 P1 P1B VDD VSS mdac_tg wn=4u wp=8u $ same as XSP0
-XSN1 INN BN1 P1 P1B VDD VSS mdac_tg wn=4u wp=8u $ same as XSP0
-XSN2 INN BN2 P1 P1B VDD VSS mdac_tg wn=4u wp=8u $ same as XSP0
-XSN3 INN BN3 P1 P1B VDD VSS mdac_tg wn=4u wp=8u $ same as XSP0
+XSP0 INP BP0 P1 P1B VDD VSS mdac_tg wn=8u wp=16u $ 1.5 kohm worst, its lag adds to the MDAC's sampling instant
+XSP1 INP BP1 P1 P1B VDD VSS mdac_tg wn=8u wp=16u $ same as XSP0
+XSP2 INP BP2 P1 P1B VDD VSS mdac_tg wn=8u wp=16u $ same as XSP0
+XSP3 INP BP3 P1 P1B VDD VSS mdac_tg wn=8u wp=16u $ same as XSP0
+XSN0 INN BN0 P1 P1B VDD VSS mdac_tg wn=8u wp=16u $ same as XSP0
+XSN1 INN BN1 P1 P1B VDD VSS mdac_tg wn=8u wp=16u $ same as XSP0
+XSN2 INN BN2 P1 P1B VDD VSS mdac_tg wn=8u wp=16u $ same as XSP0
+XSN3 INN BN3 P1 P1B VDD VSS mdac_tg wn=8u wp=16u $ same as XSP0
 
 * top plates to VCMI, opened first on P1E
-XTP TOPP VCMI P1E P1EB VDD VSS mdac_tg wn=12u wp=24u $ 1 kohm worst, so the held charge lags the input no more than the flash, equal on both sides for CM-only injection
-XTN TOPN VCMI P1E P1EB VDD VSS mdac_tg wn=12u wp=24u $ same as XTP
+* The switches stay at 6u/12u because their channel charge sets the residue
+* error at ff_cold. The well on VCMI gives back the drive at ss_cold.
+XTP TOPP VCMI P1E P1EB VCMI VSS mdac_tgw wn=6u wp=12u $ well on VCMI, the PMOS conducts at ss_cold
+XTN TOPN VCMI P1E P1EB VCMI VSS mdac_tgw wn=6u wp=12u $ same as XTP
 
 * output reset on P1
 XRST OUTP OUTN P1 P1B VDD VSS mdac_tg wn=4u wp=8u    $ clears the residue within 2 ns into 0.7 pF
