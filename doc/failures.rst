@@ -785,3 +785,132 @@ level, so conversion 1 follows the same residue as conversion 33.
 The settle bench at ss_hot read 0.201 mV with the new start state against
 0.258 mV before. Its step conversions came after the same warm-up, which
 still left the output common mode some 6 mV off at the second conversion.
+
+70. Top-plate switch against residue and aperture
+=================================================
+
+The top-plate switches, doubled to 12u/24u for the aperture row (note 37),
+left the stage bench at ff_cold (extracted core) at 1.547 mV through their
+channel charge (note 45). The aperture bench at ss_cold (schematic MDAC and
+flash, extracted amplifier core) still read a skew of 1.253 ns. The MDAC
+sampled 1.46 to 1.62 ns before the PH1E edge and the flash 0.37 to 0.54 ns.
+At ss_cold VCMI sits at 0.68 V, where the switch's NMOS is near cut-off and
+its PMOS, with its well at VDD, has about 0.1 V of overdrive.
+
+The MDAC alone was taken from the aperture bench and ramped through
++37.5 mV on both slopes at ss_cold. The table below gives its sampling
+instant before the PH1E edge, as the mean of the two slopes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Top-plate switch
+     - PMOS well
+     - Input switches
+     - MDAC instant (ns)
+   * - 3u/6u
+     - VDD
+     - 4u/8u
+     - 2.03
+   * - 6u/12u
+     - VDD
+     - 4u/8u
+     - 1.40
+   * - 12u/24u
+     - VDD
+     - 4u/8u
+     - 1.53
+   * - 24u/48u
+     - VDD
+     - 4u/8u
+     - 1.02
+   * - 100u/200u
+     - VDD
+     - 4u/8u
+     - 0.46
+   * - 1u/24u
+     - VCMI
+     - 4u/8u
+     - 1.43
+   * - 6u/12u
+     - VCMI
+     - 4u/8u
+     - 1.08
+   * - 12u/24u
+     - VCMI
+     - 4u/8u
+     - 1.04
+   * - 6u/12u
+     - VCMI
+     - 8u/16u
+     - 0.87
+   * - 12u/24u
+     - VCMI
+     - 8u/16u
+     - 0.82
+   * - 6u/12u
+     - VCMI
+     - 16u/32u
+     - 0.80
+
+With the PMOS well on VCMI the switch width hardly matters between 6u/12u
+and 12u/24u, and the NMOS still carries part of the current at ss_cold.
+The top-plate switches are now 6u/12u with their PMOS in a well tied to
+VCMI, and the input switches 8u/16u. Their charge at ff_cold stays close to
+that of the plain 6u/12u switch. A shortened stage bench at ff_cold
+(extracted core, first conversion) read -0.62 mV against -0.50 mV for the
+plain 6u/12u switch and -1.52 mV for 12u/24u.
+
+The table below gives the figures of the new MDAC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure
+     - Before
+     - After
+   * - stage (extracted core)
+     - ff_cold
+     - residue error (mV)
+     - 1.547
+     - 0.559
+   * - stage (extracted core)
+     - tt
+     - residue error (mV)
+     - 0.68
+     - 0.327
+   * - aperture (schematic MDAC and flash)
+     - ss_cold
+     - skew (ns)
+     - 1.253
+     - 0.602
+   * - aperture (schematic MDAC and flash)
+     - ss_cold
+     - MDAC instant (ns)
+     - 1.46 to 1.62
+     - 0.79 to 0.97
+   * - aperture (schematic MDAC and flash)
+     - tt
+     - skew (ns)
+     - 0.09
+     - 0.115
+
+The residue row is met at ff_cold and tt, and the stage at tt still reads
+1.629 mW. The aperture row is not, because the
+MDAC's instant cannot reach the flash's 0.37 to 0.54 ns at ss_cold without
+top-plate switches whose charge would lose the residue row again. The flash
+has to sample later at ss_cold than at tt, as the MDAC does. A scratch run
+of the aperture bench at ss_cold with the comparators' input switches and
+dummies at half width (0.6u/1.2u and 0.3u/0.6u) moved the flash to 0.65 to
+0.97 ns and the skew to 0.324 ns. That change was not taken, because its
+inner and outer comparators lie 0.32 ns apart and the thresholds bench was
+not run on it. Sampling the flash on its own top plates at PH1E, as the
+MDAC does, remains the way to make both follow the same switch over the
+corners.
+
+On both slopes the MDAC's outer rows read instants 0.18 ns apart (0.79 and
+0.97 ns, and 1.46 and 1.62 ns before the change), so its held level at
+187.5 mV is about 3.3 mV off the line through the +-100 mV levels. This
+spread sets the worst skew on the outer rows and was not traced.
