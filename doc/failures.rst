@@ -896,9 +896,22 @@ The table below gives the figures of the new MDAC.
      - skew (ns)
      - 0.09
      - 0.115
+   * - aperture (schematic MDAC and flash)
+     - ss_hot
+     - skew (ns)
+     - not run
+     - 0.345
+   * - aperture (schematic MDAC and flash)
+     - ff_cold
+     - skew (ns)
+     - not run
+     - 0.174
+
+At ss_hot the MDAC alone moved from 0.80 to 0.68 ns (+37.5 mV, mean of both
+slopes), and the aperture bench puts the flash at 0.40 to 0.43 ns there.
 
 The residue row is met at ff_cold and tt, and the stage at tt still reads
-1.629 mW. The aperture row is not, because the
+1.629 mW. The aperture row is not, at ss_cold or ss_hot, because the
 MDAC's instant cannot reach the flash's 0.37 to 0.54 ns at ss_cold without
 top-plate switches whose charge would lose the residue row again. The flash
 has to sample later at ss_cold than at tt, as the MDAC does. A scratch run
