@@ -923,7 +923,7 @@ not run on it. Sampling the flash on its own top plates at PH1E, as the
 MDAC does, remains the way to make both follow the same switch over the
 corners.
 
-On both slopes the MDAC's outer rows read instants 0.18 ns apart (0.79 and
+On both slopes the MDAC's outer rows read instants about 0.17 ns apart (0.79 and
 0.97 ns, and 1.46 and 1.62 ns before the change), so its held level at
 187.5 mV is about 3.3 mV off the line through the +-100 mV levels. This
 spread sets the worst skew on the outer rows and was not traced.
