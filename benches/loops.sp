@@ -170,6 +170,7 @@ foreach phase 2 1
   op
   set op_plot = $curplot
   setplot const
+  let phase_out_worst = 0
   let index = 0
   while index < held + 3
     let slot = index + 1
@@ -198,6 +199,9 @@ foreach phase 2 1
     else
       if delta > out_worst
         let out_worst = delta
+      end
+      if delta > phase_out_worst
+        let phase_out_worst = delta
       end
     end
     let op_count = op_count + 1
@@ -282,16 +286,22 @@ foreach phase 2 1
     setplot const
   end
 
-  if $phase = 2
-    let main_pm = margin_1
-    let boost_n_pm = min(margin_2, margin_3)
-    let boost_p_pm = min(margin_4, margin_5)
-    let cm_pm_ph2 = margin_6
-    let main_fu = unity_1
-    let boost_n_fu = min(unity_2, unity_3)
-    let boost_p_fu = min(unity_4, unity_5)
+  * The outputs' own level is free in DC, and an operating point far from the
+  * transient's is another solution of the stack, so its margins are left out.
+  if phase_out_worst > 20
+    echo "ph$phase operating point puts the outputs $&phase_out_worst mV from the transient, margins left out"
   else
-    let cm_pm_ph1 = margin_6
+    if $phase = 2
+      let main_pm = margin_1
+      let boost_n_pm = min(margin_2, margin_3)
+      let boost_p_pm = min(margin_4, margin_5)
+      let cm_pm_ph2 = margin_6
+      let main_fu = unity_1
+      let boost_n_fu = min(unity_2, unity_3)
+      let boost_p_fu = min(unity_4, unity_5)
+    else
+      let cm_pm_ph1 = margin_6
+    end
   end
 end
 

@@ -163,9 +163,11 @@ from the schematic unless it says extracted.
      - blocker
      - Static preamplifier (PMOS pair, cascodes, kit resistor loads) in
        front of a StrongARM latch.
-     - thresholds bench, 20 samples at tt: 16.55 mV worst, first-stage
-       gain 4.6 (18.15 mV in the clean-clone sign-off run of the final
-       revision). The seed-13 trace is in doc/failures.rst.
+     - thresholds bench, 20 samples at tt: 22.55 mV worst (sample 13),
+       first-stage gain 4.6. The worst sample read 16.55 and 18.15 mV in
+       earlier revisions of the bench, which placed the extracted OTA ahead
+       of the comparators, so the comparators drew other mismatch values
+       from the same seed. The seed-13 trace is in doc/failures.rst.
    * - T2
      - Systematic threshold error up to 21 mV at the slow corners from the
        strobe kick through input-dependent switches.
@@ -177,8 +179,9 @@ from the schematic unless it says extracted.
      - The regenerating stage was a double-tail latch, not a StrongARM.
      - major
      - PMOS-input StrongARM latch behind the preamplifier.
-     - decision delay 0.48, 0.78, 0.69 and 0.33 ns at tt, ss_cold, ss_hot
-       and ff_cold (row decision_delay).
+     - decision delay 0.48, 0.80, 0.70 and 0.33 ns at tt, ss_cold, ss_hot
+       and ff_cold (row decision_delay), with all six comparators on the
+       input of comparator 4 as in the flash.
    * - T4
      - Settling 0.733 mV at ss_hot, set by the main loop at 1.7 ns with
        boosters no faster than the closed loop.
@@ -208,9 +211,10 @@ from the schematic unless it says extracted.
    * - T8
      - AC and noise operating points 3 to 4.5 mV from the transient.
      - minor
-     - Reads near the end of each phase; the remaining 2.7 mV is a DC
-       shift of VCMI in operation.
-     - Open, rows loops_operating_point and noise_operating_point.
+     - Reads near the end of each phase, and VCMI held at its running
+       level, which sits up to 5.5 mV below its DC level.
+     - Rows loops_operating_point and noise_operating_point, at most
+       0.61 mV at every corner (loops and noise benches).
    * - T9
      - Output common mode 3.5 to 11.4 mV off VCM.
      - minor
@@ -219,8 +223,10 @@ from the schematic unless it says extracted.
    * - T10
      - CI took 229 CPU minutes.
      - major
-     - Start-up run cut to 16 conversions, gain bench at the stage's
-       reltol, truncation tolerance 20 in the transient decks.
+     - Start-up run cut to 13 periods, settled start states, gain bench
+       at the stage's reltol, truncation tolerance 20 to 50 in the
+       transient decks, shorter threshold and aperture searches, no delay
+       runs in mismatch samples, one transient for the decisions bench.
      - .ci/run timed on a clean clone (section 4).
    * - T11
      - Comparator units of 3 um lie below the capacitor model's range.
@@ -230,14 +236,18 @@ from the schematic unless it says extracted.
    * - T12
      - The thresholds bench took VRST from an ideal source.
      - minor
-     - The bench takes VRST from the amplifier's bias branch.
+     - The bench takes VRST from a copy of the OTA's reference units and
+       reset branch, with their sizes.
      - thresholds bench, every corner.
    * - T13
      - MDAC and flash sample up to 1.1 ns apart.
      - major
-     - Top-plate switch doubled, its clock driver with it.
-     - aperture bench, row aperture_skew: 0.09 ns at tt, 1.07 ns at
-       ss_cold, where VCMI sits at 0.67 V with little switch drive. Open.
+     - Top-plate switches at 6u/12u with their PMOS well on VCMI, input
+       switches at 8u/16u. Wider top-plate switches cost the residue row
+       at ff_cold.
+     - aperture bench, row aperture_skew: 0.115 ns at tt, 0.602 ns at
+       ss_cold, 0.345 ns at ss_hot and 0.174 ns at ff_cold. Open, the flash
+       samples about 0.4 ns later than the MDAC at the slow corners.
    * - T14
      - Opening the flash input switches first stores input-dependent
        charge.
@@ -267,29 +277,32 @@ schematics in every run. The table gives what each run showed.
      - Result
    * - R1, T3
      - thresholds bench without mismatch, every corner (schematic)
-     - decision delay 0.48 ns at tt, 0.78 ns at ss_cold, 0.69 ns at ss_hot
-       and 0.33 ns at ff_cold, within the 0.8 ns of row decision_delay.
+     - decision delay 0.476 ns at tt, 0.796 ns at ss_cold, 0.701 ns at
+       ss_hot and 0.332 ns at ff_cold, within the 0.8 ns of row
+       decision_delay.
    * - R2, T4
      - settle bench at ss_hot; loops bench at ss_hot, ss_cold and ff_cold
-     - 0.258 mV at 12.7 ns (0.547, 0.417 and 0.324 mV at 11.2, 11.7 and
-       12.2 ns) against 0.29 mV. Main loop 85.7 to 95.2 degrees. Booster
-       crossings over the main loop's: 1.26 at ff_cold but 0.94 at ss_cold
+     - 0.188 mV at 12.7 ns (0.521, 0.372 and 0.264 mV at 11.2, 11.7 and
+       12.2 ns) against 0.29 mV. Main loop 85.6 to 94.7 degrees. Booster
+       crossings over the main loop's: 1.24 at ff_cold but 0.93 at ss_cold
        (row booster_speed, open).
    * - R3, T1, T2, T14
      - thresholds bench, 20 samples at tt; without mismatch at every
        corner; stage bench at tt, ss_cold and ss_hot (schematic)
-     - 16.55 mV worst over 20 samples (18.15 mV in the clean-clone
-       sign-off run of the final revision), first-stage gain 4.6; systematic
+     - 22.55 mV worst over 20 samples (sample 13), first-stage gain 4.6;
+       systematic
        error at most 0.55 mV; no wrong code in the three stage runs
        (residue error 0.48, 0.38 and 0.26 mV).
    * - R4
      - decisions bench at tt (schematic)
      - mismatches = 0.
    * - R5, T9
-     - stage bench at ss_cold and ss_hot (schematic)
-     - repeat_delta_mv 0.29 and 0.24 mV against 0.05 mV, and the output
-       common mode of the first conversion 22.5 mV off VCM at ss_cold,
-       within 3 to 8 mV from the second conversion on. Open.
+     - stage bench at every corner, with a settled start state and the
+       warm-up at the last level
+     - repeat_delta_mv 0.002, 0.006, 0.013 and 0.005 mV at tt, ss_cold,
+       ss_hot and ff_cold against 0.05 mV. The output common mode reads
+       2.7, 7.7, 1.7 and 7.6 mV off VCM against 5 mV (row
+       output_common_mode, open).
    * - R6
      - gain bench at tt (schematic), reltol 1e-6, 1e-5 and 1e-4
      - 84.998, 84.997 and 84.997 dB; gain_drift_db 0.005 dB.
@@ -303,7 +316,7 @@ schematics in every run. The table gives what each run showed.
        doc/failures.rst. Open.
    * - R9, T5
      - noise bench at ss_hot
-     - 190.6 uV (138.5 uV sampled, 131.0 uV amplifier), the five largest
+     - 196.6 uV (149.5 uV sampled, 127.7 uV amplifier), the five largest
        contributors printed; the top-plate switches lead the sampled part.
    * - S1
      - settle, loops and noise benches with the extracted core
@@ -316,5 +329,7 @@ schematics in every run. The table gives what each run showed.
      - tcltest thresholds-bracket-edge
      - a search that ends at its bracket fails.
    * - T13
-     - aperture bench at tt and ss_cold (schematic)
-     - skew 0.09 ns at tt and 1.25 ns at ss_cold against 0.3 ns. Open.
+     - aperture bench at every corner (schematic)
+     - skew 0.115, 0.602, 0.345 and 0.174 ns at tt, ss_cold, ss_hot and
+       ff_cold against 0.3 ns (1.25 ns at ss_cold before the switch
+       change). Open.

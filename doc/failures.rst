@@ -1042,3 +1042,20 @@ On both slopes the MDAC's outer rows read instants about 0.17 ns apart (0.79 and
 0.97 ns, and 1.46 and 1.62 ns before the change), so its held level at
 187.5 mV is about 3.3 mV off the line through the +-100 mV levels. This
 spread sets the worst skew on the outer rows and was not traced.
+
+59. Second operating point of the loops deck in PH1
+===================================================
+
+After the change of note 58 the loops bench at ss_cold (extracted core) read
+the common-mode loop at 94.96 degrees in PH1 against 69.5 degrees before,
+while every PH2 figure stayed within 0.4 degrees of the earlier run. Its
+operating-point rows showed why. In PH1 the operating point put both
+outputs at 0.244 V, while the transient holds them at 0.604 V. The outputs
+are free in DC apart from the holds that track them, so the stack has more
+than one solution, and the solver took another one than the circuit runs
+at. The held nodes and VCMI stayed within 0.92 mV, which is why
+loops_operating_point, which leaves the outputs out, still passed. The bench
+now leaves out the margins of a phase whose operating point puts the
+outputs more than 20 mV from the transient (2.5 to 3.4 mV at the other
+corners), so the cm_loop row prints no figure at ss_cold and stays open
+until the PH1 operating point is pinned to the transient's solution.
