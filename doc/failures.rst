@@ -1058,4 +1058,7 @@ loops_operating_point, which leaves the outputs out, still passed. The bench
 now leaves out the margins of a phase whose operating point puts the
 outputs more than 20 mV from the transient (2.5 to 3.4 mV at the other
 corners), so the cm_loop row prints no figure at ss_cold and stays open
-until the PH1 operating point is pinned to the transient's solution.
+until the PH1 operating point is pinned to the transient's solution. A
+scratch run with a .nodeset of both outputs at 0.6 V moved the PH1 solution
+to 0.687 V, still 83 mV from the transient, so a starting guess alone does
+not pin it.

@@ -39,42 +39,41 @@ below.
 
 ## 2 Results
 
-The figures below come from `signoff sim` runs of one bench at one corner on
-this revision, made before its clean-clone CI run; the CI run repeats every
-one of them and its log is the record of the sign-off. The amplifier rows
-are read with the extracted OTA, boosters and CMFB. Comparators, MDAC,
-clocks and encoder are schematics in every run, so the comparator rows have
-only a schematic figure. The corners are tt (1.20 V, 27 C), ss_cold
-(1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_cold (1.26 V, -40 C). Figures
-marked with an asterisk were read before the last change to the MDAC's
-switches, which moved no other figure by more than a fraction of its margin.
+The figures below come from the `signoff run` of signoff/biopipestage.toml in
+the clean-clone CI run of commit 4434305 (59 passed, 0 failed, SIGNOFF OPEN
+with every failure on signoff/pending). The amplifier rows are read with the
+extracted OTA, boosters and CMFB. Comparators, MDAC, clocks and encoder are
+schematics in every run, so the comparator rows have only a schematic
+figure. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot
+(1.14 V, 85 C) and ff_cold (1.26 V, -40 C).
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
 | Residue settling error (mV) | <= 0.29 | extracted | 0.007 | 0.102 | 0.188 | 0.003 | met |
-| OTA DC gain, least segment (dB) | >= 72 | extracted | 84.88* | 88.69* | 76.60* | 90.99* | met |
+| OTA DC gain, least segment (dB) | >= 72 | extracted | 85.19 | 88.86 | 76.95 | 91.20 | met |
 | Residue error (mV) | <= 1.2 | extracted | 0.327 | 0.257 | 0.269 | 0.559 | met |
 | Wrong codes | 0 | extracted | 0 | 0 | 0 | 0 | met |
 | Threshold error, worst of 20 samples (mV) | <= 25 | schematic | 22.55 | | | | met |
 | Decision delay at 1 mV (ns) | <= 0.8 | schematic | 0.476 | 0.796 | 0.701 | 0.332 | met |
 | Power (mW) | <= 1.7 | extracted | 1.629 | | | | met |
-| Input noise, estimate from .noise (uV rms) | <= 200 | extracted | 176.1 | 165.1 | 196.6 | 151.4* | met |
+| Input noise, estimate from .noise (uV rms) | <= 200 | extracted | 176.1 | 165.1 | 196.6 | 154.8 | met |
 | Phase margin, flip-around (deg) | >= 60 | extracted | 87.7 | 94.7 | 90.6 | 85.6 | met |
 | NMOS-cascode booster loop margin (deg) | >= 60 | extracted | 63.4 | 64.8 | 66.2 | 60.4 | met |
 | PMOS-cascode booster loop margin (deg) | >= 60 | extracted | 64.3 | 63.5 | 67.1 | 61.6 | met |
 | Common-mode loop margin (deg) | >= 45 | extracted | 76.2 | no figure | 74.7 | 77.4 | open at ss_cold |
-| Start-up after a 100 ns supply ramp (ns) | <= 2000 | extracted | 98.7* | 98.7* | 98.7* | 48.7* | met |
-| Aperture skew, MDAC against flash (ns) | <= 0.3 | schematic | 0.115 | 0.602 | 0.345 | 0.174 | open |
+| Start-up after a 100 ns supply ramp (ns) | <= 2000 | extracted | 73.7 | 123.7 | 98.7 | 73.7 | met |
+| Aperture skew, MDAC against flash (ns) | <= 0.3 | schematic | 0.116 | 0.603 | 0.346 | 0.174 | open |
 | Model against stage (mV) | <= 0.15 | model | | | | | not built |
 
-The same benches at ss_hot with every block as a schematic give the
+The same benches at ss_hot with every block as a schematic (`signoff sim
+--schematic` of commit 88d9029, whose circuits 4434305 keeps) give the
 comparison of the two views below, at the corner where the amplifier rows
 are tightest.
 
 | Row at ss_hot | Limit | Schematic | Extracted |
 |---|---|---|---|
 | Residue settling error (mV) | <= 0.29 | 0.004 | 0.188 |
-| OTA DC gain, least segment (dB) | >= 72 | 77.25 | 76.60* |
+| OTA DC gain, least segment (dB) | >= 72 | 77.25 | 76.95 |
 | Input noise, estimate from .noise (uV rms) | <= 200 | 198.8 | 196.6 |
 
 The project's own rows from the design review that still miss are on
