@@ -8,7 +8,7 @@ module correction_tb;
 
     localparam int LATENCY  = 4;
     localparam int PERIOD   = 25;
-    localparam int SAMPLES  = 16384;
+    localparam int SAMPLES  = 20000;
     localparam int RANDOM   = 4000;
     localparam int REPORTED = 10;
 
@@ -28,6 +28,7 @@ module correction_tb;
     int count = 0;
     int failures = 0;
     int seed = 7;
+    int offset[6] = '{0, 0, 0, 0, 0, 0};
 
     correction #(.LATENCY(LATENCY)) dut (
         .ph2b    (ph2b),
@@ -58,10 +59,11 @@ module correction_tb;
     // Ideal stage and backend
     // ------------------------------------------------------------------------
 
+    // Thresholds at k Vref / 8, each moved by its own offset
     function automatic int stage_code(int x);
         int result = 0;
-        for (int k = -5; k <= 5; k += 2)
-            if (x >= k * FS / 8) result++;
+        for (int k = 0; k < 6; k++)
+            if (x >= (2 * k - 5) * FS / 8 + offset[k]) result++;
         return result;
     endfunction
 
@@ -130,6 +132,20 @@ module correction_tb;
         for (int n = 0; n < RANDOM; n++) begin
             x = $unsigned($random(seed)) % (2 * FS * 105 / 100 + 1) - FS * 105 / 100;
             add_input(x, "random input");
+        end
+
+        // Threshold errors just inside the correction range of Vref / 8
+        for (int draw = 0; draw < 3; draw++) begin
+            foreach (offset[k])
+                case (draw)
+                    0:       offset[k] = FS / 8 - 1;
+                    1:       offset[k] = 1 - FS / 8;
+                    default: offset[k] = $random(seed) % (FS / 8);
+                endcase
+            for (int n = 0; n < 1000; n++) begin
+                x = $unsigned($random(seed)) % (2 * FS + 1) - FS;
+                add_input(x, $sformatf("threshold errors %0d", draw));
+            end
         end
 
         if (ideal_word(FS) != 1023 || ideal_word(-FS) != 0 ||
