@@ -4,6 +4,7 @@
 # ============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root flow figures.tcl]
 set work $root/build/flow
 
 if {![info exists env(FLOW_HOME)] || ![file isdirectory $env(FLOW_HOME)]} {
@@ -13,21 +14,6 @@ if {![info exists env(FLOW_HOME)] || ![file isdirectory $env(FLOW_HOME)]} {
 
 set logs    $work/logs/ihp-sg13g2/correction/base
 set results $work/results/ihp-sg13g2/correction/base
-
-# Last capture of a pattern; a missing file or line is an error
-proc last_match {path pattern} {
-    if {![file readable $path]} {
-        error "missing report $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set matches [regexp -all -inline -line $pattern $text]
-    if {[llength $matches] == 0} {
-        error "no line matching {$pattern} in $path"
-    }
-    return [lindex $matches end]
-}
 
 # ----------------------------------------------------------------------------
 # Flow
@@ -53,10 +39,7 @@ puts "flow finished in [expr {[clock seconds] - $started}] s"
 # Both corners are loaded in the flow's own sessions, so the ORFS figures are
 # the worst of the two. The per-corner session below repeats them apart.
 if {[catch {
-    set route   [last_match $logs/5_2_route.log {DRT-0199\]\s+Number of violations = (\d+)}]
-    set antenna [last_match $logs/5_2_route.log {ANT-0002\] Found (\d+) net violations}]
-    set setup   [last_match $logs/6_report.json {"finish__timing__setup__ws":\s*([-0-9.eE+]+)}]
-    set hold    [last_match $logs/6_report.json {"finish__timing__hold__ws":\s*([-0-9.eE+]+)}]
+    set figures [flow::figures $logs]
     set corners [exec env RESULTS=$results openroad -exit -no_init -no_splash \
         $root/flow/corners.tcl 2>@1]
 } message]} {
@@ -76,7 +59,7 @@ if {$found != 4} {
     puts stderr "the per-corner session printed $found of 4 slacks"
     exit 1
 }
-puts "route_violations = $route"
-puts "antenna_violations = $antenna"
-puts [format "setup_slack_ns = %.3f" $setup]
-puts [format "hold_slack_ns = %.3f" $hold]
+puts "route_violations = [dict get $figures route_violations]"
+puts "antenna_violations = [dict get $figures antenna_violations]"
+puts [format "setup_slack_ns = %.3f" [dict get $figures setup_slack_ns]]
+puts [format "hold_slack_ns = %.3f" [dict get $figures hold_slack_ns]]
