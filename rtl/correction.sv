@@ -12,9 +12,10 @@ module correction #(
     output logic [9:0] word
 );
 
-    // Every register takes PH2B, the buffered complement of PH2, so the code
-    // is captured on a rising edge at the end of PH2. A negedge PH2 flop would
-    // put an inverter in front of each clock pin, which the cells lack.
+    // Every register is clocked by PH2B, the buffered complement of PH2, so
+    // the code is captured on a rising edge at the end of PH2. The kit's cells
+    // have no falling-edge flop, and a negedge PH2 register would put an
+    // inverter ahead of every clock pin.
 
     logic [2:0]  delayed [LATENCY];
     logic [10:0] sum;
