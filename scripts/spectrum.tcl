@@ -2,9 +2,14 @@
 # spectrum.tcl  coherent sine record, spectrum and SNDR
 # ============================================================================
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval spectrum {
-    variable length   1024
-    variable pi       3.14159265358979323846
+    variable length        1024
+    variable pi            3.14159265358979323846
+    variable stage_top     6
+    variable backend_top   255
+    variable output_top    1023
 }
 
 # ----------------------------------------------------------------------------
@@ -272,4 +277,51 @@ proc spectrum::sine {amplitude cycles {length {}} {offset 0.0}} {
         lappend levels [expr {$offset + $amplitude * sin(2.0 * $pi * (($cycles * $n) % $length) / $length)}]
     }
     return $levels
+}
+
+# ----------------------------------------------------------------------------
+# Model bench record
+# ----------------------------------------------------------------------------
+
+proc spectrum::combine {stage backend} {
+    variable stage_top
+    variable backend_top
+    variable output_top
+    set codes {}
+    foreach d $stage b $backend {
+        if {![string is integer -strict $d] || $d < 0 || $d > $stage_top} {
+            error "stage code $d is outside 0 to $stage_top"
+        }
+        if {![string is integer -strict $b] || $b < 0 || $b > $backend_top} {
+            error "backend code $b is outside 0 to $backend_top"
+        }
+        lappend codes [expr {min($output_top, max(0, 128 * $d + $b))}]
+    }
+    return $codes
+}
+
+# One sndr_cycles line and one sndr_code line (index, stage code, backend
+# code) per sample, in order from 0.
+proc spectrum::model_record {text} {
+    set found [measure::records $text sndr_cycles {cycles}]
+    if {[llength $found] != 1} {
+        error "expected one sndr_cycles line, found [llength $found]"
+    }
+    set cycles [lindex $found 0 0]
+    set stage {}
+    set backend {}
+    foreach row [measure::records $text sndr_code {n stage backend}] {
+        lassign $row n d b
+        if {$n != [llength $stage]} {
+            error "sndr_code $n is out of order"
+        }
+        lappend stage $d
+        lappend backend $b
+    }
+    return [list [combine $stage $backend] $cycles]
+}
+
+proc spectrum::model_sndr {text} {
+    lassign [model_record $text] codes cycles
+    return [analyse $codes $cycles]
 }

@@ -242,4 +242,102 @@ test input-bad-amplitude {the generator refuses an amplitude that is no number} 
     spectrum::sine 290mV $cycles
 } -returnCodes error -result {sine amplitude is no number: 290mV}
 
+# ----------------------------------------------------------------------------
+# Model bench record
+# ----------------------------------------------------------------------------
+
+# Ideal stage from the measurement script and an ideal 8-bit backend across
+# +-300 mV of residue, saturating at 0 and 255.
+proc model_log {amplitude_mv {cycles 509}} {
+    set lines [list "sndr_cycles $cycles"]
+    set n 0
+    foreach level [spectrum::sine $amplitude_mv $cycles] {
+        set d [measure::ideal_code $level]
+        set residue [measure::ideal_residue_mv $level $d]
+        set b [expr {min(255, max(0, int(floor(($residue + 300.0) * 256.0 / 600.0))))}]
+        lappend lines "sndr_code $n $d $b"
+        incr n
+    }
+    return [join $lines \n]
+}
+
+proc direct_codes {amplitude_mv} {
+    lmap level [spectrum::sine $amplitude_mv $::cycles] {
+        expr {min(1023, max(0, int(floor($level * 1024.0 / 600.0 + 512.0))))}
+    }
+}
+
+test model-ideal-stages {ideal stage and backend give the codes of an ideal 10-bit converter} -body {
+    lassign [spectrum::model_record [model_log 290.0]] codes cycles
+    list $cycles [expr {$codes eq [direct_codes 290.0]}]
+} -result {509 1}
+
+test model-ideal-sndr {SNDR of ideal stages at 290 mV} -body {
+    set result [spectrum::model_sndr [model_log 290.0]]
+    expr {abs([dict get $result sndr_db] - (61.96 + 20.0 * log10(290.0 / 300.0))) < 0.5}
+} -result 1
+
+test model-full-scale {the ends of the range combine to 0 and 1023} -body {
+    spectrum::combine {0 0 3 6 6} {0 5 128 250 255}
+} -result {0 5 512 1018 1023}
+
+test model-backend-range {a backend code above 255 fails} -body {
+    spectrum::combine {3 6} {128 256}
+} -returnCodes error -result {backend code 256 is outside 0 to 255}
+
+test model-stage-range {a stage code of 7 fails} -body {
+    spectrum::combine {7} {0}
+} -returnCodes error -result {stage code 7 is outside 0 to 6}
+
+test model-missing-sample {a log one sample short fails} -body {
+    spectrum::model_sndr [join [lrange [split [model_log 290.0] \n] 0 end-1] \n]
+} -returnCodes error -result {record has 1023 samples, expected 1024}
+
+test model-garbled {a garbled code line fails} -body {
+    spectrum::model_sndr [string map {"sndr_code 17 " "sndr_code 17 x"} [model_log 290.0]]
+} -returnCodes error -match glob -result {sndr_code line has a value that is no number*}
+
+test model-out-of-order {a repeated sample index fails} -body {
+    spectrum::model_sndr [string map {"sndr_code 18 " "sndr_code 17 "} [model_log 290.0]]
+} -returnCodes error -result {sndr_code 17 is out of order}
+
+test model-no-cycles {a log without its cycle count fails} -body {
+    spectrum::model_sndr [join [lrange [split [model_log 290.0] \n] 1 end] \n]
+} -returnCodes error -result {expected one sndr_cycles line, found 0}
+
+# ----------------------------------------------------------------------------
+# Scripts
+# ----------------------------------------------------------------------------
+
+test script-sinegen {the generator writes 1024 levels of the default sine} -body {
+    close [file tempfile path]
+    exec tclsh [file join $root scripts sinegen.tcl] $path 290
+    set channel [open $path r]
+    set levels [split [string trim [read $channel]] \n]
+    close $channel
+    file delete $path
+    list [llength $levels] [lindex $levels 0] [expr {abs([lindex $levels 1] - [lindex [spectrum::sine 290.0 509] 1]) < 1e-8}]
+} -result {1024 0.000000000 1}
+
+test script-sinegen-usage {the generator fails without an amplitude} -body {
+    list [catch {exec tclsh [file join $root scripts sinegen.tcl] out.txt 2>@1} output] \
+        [string match "*usage*" $output] [file exists out.txt]
+} -result {1 1 0}
+
+test script-sndr {the SNDR script prints the figures of a log} -body {
+    set channel [file tempfile path]
+    puts $channel [model_log 290.0]
+    close $channel
+    set output [exec tclsh [file join $root scripts sndr.tcl] $path]
+    file delete $path
+    set expected [dict get [spectrum::model_sndr [model_log 290.0]] sndr_db]
+    list [llength [split $output \n]] [expr {[lsearch -exact $output sndr_db] == 0}] \
+        [expr {abs([lindex $output 2] - $expected) < 1e-4}]
+} -result {6 1 1}
+
+test script-sndr-missing-log {the SNDR script fails without a log} -body {
+    set status [catch {exec tclsh [file join $root scripts sndr.tcl] [file join $root tests cases no_such.log] 2>@1} output]
+    list $status [string match "*no log*" $output]
+} -result {1 1}
+
 cleanupTests
