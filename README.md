@@ -65,6 +65,14 @@ figure. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot
 | Aperture skew, MDAC against flash (ns) | <= 0.3 | schematic | 0.116 | 0.603 | 0.346 | 0.174 | open |
 | Model against stage (mV) | <= 0.15 | model | | | | | not built |
 
+The correction logic (rtl/correction.sv) is judged by its own benches, on
+which no analog corner bears. In the run of `signoff sim` for the logic and
+flow benches on this revision the Icarus bench read 0 failures over 17,934
+samples (ideal stage and backend written in the bench, since the model is
+not built yet), the reset test 0 unknown output bits, and the stock ORFS
+flow on sg13g2_stdcell (slow and fast corners, 5 % derate) 0 route and 0
+antenna violations, 11.79 ns of setup slack and 0.141 ns of hold slack.
+
 The same benches at ss_hot with every block as a schematic (`signoff sim
 --schematic` of commit 88d9029, whose circuits 4434305 keeps) give the
 comparison of the two views below, at the corner where the amplifier rows
@@ -95,6 +103,10 @@ to the kit rules LU.b and wide-metal spacing that the datasheet quotes:
     make layout
     make kit-rules
 
+The correction logic's Icarus bench and reset test, then the OpenROAD flow:
+
+    make logic
+
 Every test, then `make layout` and `signoff run` on each configuration in
 signoff/, ending with a line 'N passed, N failed':
 
@@ -105,7 +117,8 @@ CI by `tclsh scripts/crossings.tcl`; doc/crossings.rst holds their table.
 
 Required tools are ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK
 under $PDK_ROOT, Magic, Netgen and KLayout with its Python module (found
-through $PYTHON_EXE), Tcl 8.6 with tcllib, GNU make, patch, and `signoff`,
+through $PYTHON_EXE), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow
+scripts in $FLOW_HOME, Tcl 8.6 with tcllib, GNU make, patch, and `signoff`,
 the sign-off command. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list in signoff/pending, which `make check` prints.
@@ -116,6 +129,8 @@ on the list in signoff/pending, which `make check` prints.
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block |
 | layout/ | Magic Tcl scripts that draw the OTA, boosters and CMFB |
+| rtl/ | the correction logic and its Icarus benches |
+| flow/ | the OpenROAD flow script, its configuration and constraints |
 | benches/ | ngspice decks, with shared parts in benches/parts/ |
 | scripts/ | Tcl measurements, the clock generator, the check runner and the layout helpers |
 | tests/ | tcltest cases, tests/cases/ inputs and tests/faults/ patches |
