@@ -95,7 +95,8 @@ The findings are listed in the order of the review.
      - A residue of exactly +Vref at +FS wraps the backend word.
      - minor
      - Backend saturates, correction clamps to 0 to 1023.
-     - Not built yet (logic bench).
+     - logic bench, +-FS and +-1.05 FS through an ideal stage and a
+       saturating backend: 0 failures (row logic_bench).
    * - R11
      - CI time close to its budget.
      - minor
@@ -115,7 +116,9 @@ The findings are listed in the order of the review.
      - major
      - FRZ, set by PH2 and reset by the next PH1, holds the output latches
        closed until the next sampling phase.
-     - decisions bench (undecided comparators) and the clocks block.
+     - decisions bench (undecided comparators) and the clocks block. The
+       flow times the code inputs' hold against the PH1 rise that reopens
+       the output latches: 0.88 ns of slack at the fast corner.
    * - S3
      - The settle bench could precharge the next-stage load to the answer.
      - major
