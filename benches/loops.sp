@@ -7,6 +7,7 @@ loops bench: phase margin of the main, booster and common-mode loops
 .include $ROOT/benches/parts/load.sp
 .include $ROOT/benches/parts/loops_circuit.sp
 .include $ROOT/benches/parts/loops_sources.sp
+.include $ROOT/benches/parts/loops_start.sp
 
 * ----------------------------------------------------------------------------
 * Run
@@ -18,6 +19,14 @@ loops bench: phase margin of the main, booster and common-mode loops
 * capacitive loads on both sides of the break.
 .control
 set num_threads = 1
+
+* corner of the starting guesses
+tran 1p 1p 0 1p uic
+if v(temperature_probe)[0] > 25
+  alterparam start_hot = 1
+  reset
+end
+destroy all
 setplot const
 
 * held nodes and their hold instances, in the same order; the first three

@@ -1062,3 +1062,26 @@ until the PH1 operating point is pinned to the transient's solution. A
 scratch run with a .nodeset of both outputs at 0.6 V moved the PH1 solution
 to 0.687 V, still 83 mV from the transient, so a starting guess alone does
 not pin it.
+
+60. Second operating point of the loops deck in PH1, traced
+===========================================================
+
+The PH1 operating point of the loops bench at ss_cold (extracted core) was
+printed node by node beside the transient's values at the end of PH1. The
+NMOS-cascode booster's outputs GNP and GNN sat at 1.139 V against 0.835 V in
+the transient, the cascode sources AP and AN at 0.238 V against 0.325 V, and
+both outputs at 0.244 V. The booster had railed, the cascodes were in their
+linear region and the stack balanced there, so the solution is a second one
+of the DC problem, not of the circuit running at 40 MS/s. CMCTL also sat
+55 mV from the level of its tracking hold, so about 55 nA leaves that node at
+DC in this state.
+
+A 1 kH choke beside each tracking hold (a DC short that is open at the AC
+frequencies) pinned CMCTL, but the solver then failed in every stepping
+method and the transient operating point landed on the same railed state. It
+was dropped. Starting guesses (.nodeset) for the stack and booster nodes at
+the levels of the stage's settled start state, per corner, put the PH1
+operating point within 2.6 mV of the transient at ss_cold (0.6015 V against
+0.6038 V) and the common-mode loop read 69.56 degrees in PH1, as before the
+change of note 58. The loops deck now includes these guesses
+(benches/parts/loops_start.sp).
