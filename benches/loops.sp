@@ -10,6 +10,23 @@ loops bench: phase margin of the main, booster and common-mode loops
 .include $ROOT/benches/parts/loops_start.sp
 
 * ----------------------------------------------------------------------------
+* Output chokes
+* ----------------------------------------------------------------------------
+
+* In P1 the outputs are free in DC, and at ss_cold the operating point found
+* a second solution with a railed booster and both outputs near 0.25 V, even
+* from starting guesses. A 1 kH choke from each output to its transient level
+* pins the P1 operating point to the transient's solution and is above
+* 600 Mohm from 100 kHz up, where the AC runs start. The series resistors keep
+* the chokes open during the transient and in P2.
+VCHOKEP  CHOKEP_REF 0 DC 0.6
+VCHOKEN  CHOKEN_REF 0 DC 0.6
+RCHOKEP  OUTP    CHOKEP  1e15 noisy=0
+LCHOKEP  CHOKEP  CHOKEP_REF   1e3
+RCHOKEN  OUTN    CHOKEN  1e15 noisy=0
+LCHOKEN  CHOKEN  CHOKEN_REF   1e3
+
+* ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
@@ -159,6 +176,12 @@ foreach phase 2 1
   alter v.xhtopp.vsense dc = tran_now[held]
   alter v.xhtopn.vsense dc = tran_now[held + 1]
   alter v.xhcmctl.vsense dc = (tran_now[held] + tran_now[held + 1]) / 2
+  if $phase = 1
+    alter vchokep dc = tran_now[held]
+    alter vchoken dc = tran_now[held + 1]
+    alter rchokep resistance = 1
+    alter rchoken resistance = 1
+  end
 
   * VCMI held at its transient value, then the hold's current alone
   alter vcmihold dc = tran_now[held + 2]

@@ -1081,7 +1081,30 @@ frequencies) pinned CMCTL, but the solver then failed in every stepping
 method and the transient operating point landed on the same railed state. It
 was dropped. Starting guesses (.nodeset) for the stack and booster nodes at
 the levels of the stage's settled start state, per corner, put the PH1
-operating point within 2.6 mV of the transient at ss_cold (0.6015 V against
-0.6038 V) and the common-mode loop read 69.56 degrees in PH1, as before the
-change of note 58. The loops deck now includes these guesses
-(benches/parts/loops_start.sp).
+operating point within 2.6 mV of the transient at ss_cold in one run, but a
+rerun of the same guesses with the chokes taken out of the netlist landed on
+the railed state again, so guesses alone depend on the solver's path. The
+deck now pins the outputs instead. In PH1 only, a 1 kH choke from each
+output to its transient level makes the outputs a DC source for the stack,
+which has one solution then, and leaves the AC runs untouched from 100 kHz
+up. With the guesses kept, the PH1 operating point at ss_cold put every held
+node within 0.90 mV of the transient and the common-mode loop read
+69.58 degrees in PH1, as before the change of note 58 (69.5).
+
+61. Output common mode with both CMFB banks sensing in PH2
+==========================================================
+
+Note 53 left the output common mode as the mean of the PH1 and PH2 sense
+voltages of the two banks. To test that cause, bank B was reclocked in a
+scratch copy (schematic and layout) to refresh in P1 and sense in P2 like
+bank A, so the loop's equilibrium would be set in PH2 alone. The stage bench
+at ss_cold (extracted core) read the output common mode at -6.2 to -6.9 mV
+from VCM at the read points, against -6.7 to -7.7 mV before, and 9.9 mV worst
+at the first conversion. So the phase difference is not the cause. In an
+equilibrium set in PH2 alone the output common mode is VOCM + (CMCTL - VBCM),
+which puts CMCTL about 6 mV below the replica's VBCM at ss_cold. The
+replica that makes VBCM does not reproduce the current balance of the stack
+in PH2 there, and its error changes over the corners (2.72 mV at tt and
+1.74 mV at ss_hot in the last CI run). The change was not kept, since it also lost the bank nodes'
+names in the extraction (the two banks became alike). The replica's error
+is not traced further.
