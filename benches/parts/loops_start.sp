@@ -10,9 +10,9 @@
 
 BTEMPERATURE TEMPERATURE_PROBE 0 V=temper
 
-* Levels of start.sp. Without them the P1 operating point at ss_cold finds a
-* second solution with the NMOS-cascode booster railed and both outputs near
-* 0.25 V.
+* Levels of start.sp. The P1 operating point at ss_cold found a second
+* solution with the NMOS-cascode booster railed from these guesses too, so
+* the deck also pins the outputs in P1.
 *                          tt      ss_cold ss_hot  ff_cold
 .nodeset v(AP)   = {start(0.3277, 0.3234, 0.3403, 0.3168)}
 .nodeset v(AN)   = {start(0.3277, 0.3234, 0.3403, 0.3168)}
