@@ -9,7 +9,7 @@ BLOCKS     := cmfb boost_n boost_p ota
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: typ check tests bench lengths parts clean layout kit-rules pictures logic logic-bench flow $(addprefix layout-,$(BLOCKS))
+.PHONY: typ check tests bench model lengths parts clean layout kit-rules pictures logic logic-bench flow $(addprefix layout-,$(BLOCKS))
 
 # Whole stage at typical: codes and residue errors
 typ:
@@ -26,6 +26,10 @@ tests:
 # One bench at one corner: make bench BENCH=settle CORNER=ss_hot
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Model fitted at one corner and run against the stage: make model CORNER=ss_hot
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Threshold against length at ss_cold
 lengths:

@@ -1062,3 +1062,50 @@ until the PH1 operating point is pinned to the transient's solution. A
 scratch run with a .nodeset of both outputs at 0.6 V moved the PH1 solution
 to 0.687 V, still 83 mV from the transient, so a starting guess alone does
 not pin it.
+
+60. Start state lost at the first time step
+===========================================
+
+The first runs of the model bench at tt (extracted core) read both outputs
+at 1.11 V at t = 0 and the output common mode at 1.19 V through the first
+period, although start.sp sets the outputs to 0.597 V. A scratch deck with
+one cap_cmim showed the cause. The kit's cap_cmim puts its plate behind
+55 mohm to an internal node that no .ic reaches, so with uic that node
+starts at 0 V and pulls the plate node off its initial condition in the
+first step. Every node of start.sp that reaches a capacitor unit (top
+plates, CMFB banks, outputs through the next-stage load) starts wrong, and
+the stage and settle benches, which run start.sp with uic, start close to
+the railed state of note 49. The stage bench at tt read the outputs at
+1.11 V at t = 0 as well. Their ten warm-up periods hide it.
+
+The model bench runs without uic, so the operating point holds the .ic
+nodes and solves the rest. The amplifier and MDAC converge so by
+themselves. The whole stage converges only with every comparator's latch
+and output latch set to its decision at zero input (comparators 1 to 3
+above, 4 to 6 below) and the code at 3. Dynamic gmin stepping then finds
+it in about 35 s at tt.
+
+61. Common mode of the first conversions
+========================================
+
+With the start state of start.sp applied through the operating point, the
+block run of the model bench at tt (extracted core, amplifier and MDAC)
+read the output common mode at 0.640 V in the first period, 0.582 V in the
+second and 0.597 V from the fifth on, and the residue of the same
+conversion (+300 mV in, D = 3) at 300.734 mV in the second period and at
+300.250 mV in the sixth. At full scale the residue follows the common mode
+by about 0.03 mV for each mV, so a conversion read before the common mode
+settles is off by far more than the 0.15 mV that the model is allowed.
+
+A start state read from the same block after 30 zero-input periods (no node
+moving by more than 0.1 mV over the last two) gave the same common mode in
+every period within 0.4 mV, and so did setting the next-stage units to
+their levels. After the first period the output common mode sits 38 mV
+high, the top plates 70 mV low and the booster outputs 15 mV low, so the
+first period itself moves the state, and its cause was not traced. Start.sp
+also sets each pair of CMFB bank nodes to its mean, while the halves of a
+bank sit 6 to 8 mV apart at zero residue.
+
+The model bench's block and stage runs therefore convert at zero input for
+four periods before their first read, when the common mode has come within
+0.4 mV of its settled level at tt.
