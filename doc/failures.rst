@@ -1094,18 +1094,28 @@ read the output common mode at 0.640 V in the first period, 0.582 V in the
 second and 0.597 V from the fifth on, and the residue of the same
 conversion (+300 mV in, D = 3) at 300.734 mV in the second period and at
 300.250 mV in the sixth. At full scale the residue follows the common mode
-by about 0.03 mV for each mV, so a conversion read before the common mode
-settles is off by far more than the 0.15 mV that the model is allowed.
+by about 0.03 mV for each mV (0.055 mV at ss_hot), so a conversion read
+before the common mode settles is off by far more than the 0.15 mV that the
+model is allowed. At ss_hot the first period read 0.825 V.
 
-A start state read from the same block after 30 zero-input periods (no node
-moving by more than 0.1 mV over the last two) gave the same common mode in
-every period within 0.4 mV, and so did setting the next-stage units to
-their levels. After the first period the output common mode sits 38 mV
-high, the top plates 70 mV low and the booster outputs 15 mV low, so the
-first period itself moves the state, and its cause was not traced. Start.sp
-also sets each pair of CMFB bank nodes to its mean, while the halves of a
-bank sit 6 to 8 mV apart at zero residue.
+A start state read from the same block after 30 zero-input periods gave the
+same common mode in every period within 0.4 mV, so the start state was not
+the cause. After the first period the top plates sat 70 mV low and VCMI
+5.7 mV low. The MDAC's bottom plates reach only switches, and at the start
+of a period all of them are open, so the operating point put the plates at
+0 V. When PH1 opened, they rose by 0.6 V, and the charge that this coupled
+through the top plates into VCMI (9.4 kohm with about 1.3 pF, note 55) upset
+the bias for several periods. The next stage's units and the flash's
+networks float in the same way.
 
-The model bench's block and stage runs therefore convert at zero input for
-four periods before their first read, when the common mode has come within
-0.4 mV of its settled level at tt.
+The model bench now gives these plates their levels after a PH2 with zero
+residue (MDAC and next-stage units at VCM, flash input units at VCM,
+reference units at their references, comparator top plates at VRST). At
+ss_hot the output common mode then read 0.6003 V in the first period,
+0.6029, 0.6025 and 0.6018 V in the next three and 0.6014 V after that,
+in the block run and in the whole stage alike. The block run converts at
+zero input for three periods before its first read and the stage run for
+two, so every block read and the stage's judged read lie within 0.4 mV of
+the settled level at ss_hot. The
+stage and settle benches, which start from start.sp with uic, have the same
+floating plates.

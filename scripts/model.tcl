@@ -10,7 +10,7 @@ namespace eval model {
 
     # block run: warm-up at zero, then (input mV, DAC level) pairs; held
     # conversions keep PH2 for the static reads
-    variable block_warmup 4
+    variable block_warmup 3
     variable block_steps {
         { 300  3}
         {-100 -1}
@@ -22,7 +22,7 @@ namespace eval model {
     variable block_holds {3 30.3 5 30.3}
 
     # stage run: the judged full-scale step, conversion 2
-    variable stage_warmup 4
+    variable stage_warmup 2
     variable stage_levels {-300 300}
 
     # reads after the PH2 rise (ns)
@@ -34,10 +34,13 @@ namespace eval model {
     # figures with the schematic MDAC and flash; the fit runs no ramp.
     variable skew_ns {tt 0.116 ss_cold 0.603 ss_hot 0.346 ff_cold 0.174}
 
-    # Design values that no block run sets: beta from Cu and the estimated
-    # top-plate capacitance, the amplifier's noise share from its budget.
+    # Input-referred noise (uV rms), the noise bench's estimate from .noise
+    # with the extracted core. The model's amplifier share is what remains
+    # beside its own kT/C estimate, since the fit runs no .noise.
+    variable noise_uv {tt 176.1 ss_cold 165.1 ss_hot 196.6 ff_cold 154.8}
+
+    # beta from Cu and the estimated top-plate capacitance, a design value
     variable beta 0.22
-    variable amplifier_noise 70e-6
 
     # thresholds: preamplifier output at the strobe, interpolated between
     # two levels this far either side of each ideal threshold
@@ -212,11 +215,64 @@ proc model::write_block_deck {folder} {
         ".include $sources" \
         ".include [file join $folder block_decisions.sp]" \
         "XSTAGE INP INN VREFP VREFN VCM IBIAS PH1 PH1E PH2 OUTP OUTN UP4 UP5 UP6 DN1 DN2 DN3 VDD 0 model_block" \
-        "" ""] \n]
+        "" [floating_plates] "" ""] \n]
     append deck [control $stop $reads]\n
     set path [file join $folder block.sp]
     write_file $path $deck
     return $path
+}
+
+# Plates that only switches reach float at the period start, where the
+# operating point would put them at 0 V. The MDAC's bottom plates then rise
+# by 0.6 V as PH1 opens, and their charge through the top plates into VCMI
+# upsets the bias for several periods. Each gets its level after a PH2 with
+# zero residue instead: MDAC and next-stage units at VCM, the next stage's
+# top plates and comparator networks at VCM.
+proc model::floating_plates {} {
+    set lines [list "* floating plates at their levels after a zero residue"]
+    foreach side {P N} {
+        for {set unit 0} {$unit <= 3} {incr unit} {
+            lappend lines ".ic v(XSTAGE.XMDAC.B$side$unit)=0.6"
+        }
+    }
+    foreach side {XLP XLN} {
+        foreach node {BU1 BU2 BU3 BU4 TOP} {
+            lappend lines ".ic v(XLOAD.$side.$node)=0.6"
+        }
+        for {set k 1} {$k <= 6} {incr k} {
+            lappend lines ".ic v(XLOAD.$side.XK$k.CI)=0.6 v(XLOAD.$side.XK$k.TOP)=0.6"
+        }
+    }
+    return [join $lines \n]
+}
+
+# The flash's networks after PH2: input units at VCM, reference units at
+# their references, top plates at VRST.
+proc model::flash_plates {} {
+    variable root
+    set text [modelfit::read_text [file join $root benches parts start.sp]]
+    if {![regexp -line {^\.ic v\(XSTAGE\.VRST\)\s*=\s*(\S.*)$} $text -> vrst]} {
+        error "start.sp sets no VRST"
+    }
+    set wiring {
+        1 {VREFN VREFN VREFN VREFP VREFP VCM}
+        2 {VREFN VREFN VCM   VREFP VCM   VCM}
+        3 {VREFN VCM   VCM   VCM   VCM   VCM}
+        4 {VREFP VCM   VCM   VCM   VCM   VCM}
+        5 {VREFP VREFP VCM   VREFN VCM   VCM}
+        6 {VREFP VREFP VREFP VREFN VREFN VCM}
+    }
+    set level {VREFP 0.75 VREFN 0.45 VCM 0.6}
+    set lines [list "* flash networks after PH2"]
+    dict for {k references} $wiring {
+        set comparator XSTAGE.XFLASH.XC$k
+        lappend lines ".ic v($comparator.BIP)=0.6 v($comparator.BIN)=0.6"
+        lappend lines ".ic v($comparator.TP)=$vrst v($comparator.TN)=$vrst"
+        foreach node {B1P B2P B3P B1N B2N B3N} reference $references {
+            lappend lines ".ic v($comparator.$node)=[dict get $level $reference]"
+        }
+    }
+    return [join $lines \n]
 }
 
 # The operating point of the whole stage converges only with every latch of
@@ -266,7 +322,7 @@ proc model::write_stage_deck {folder} {
         ".include $sources" \
         "XSTAGE INP INN VREFP VREFN VCM IBIAS PH1 PH1E PH2 OUTP OUTN D2 D1 D0 VDD 0 stage" \
         "CD2 D2 0 5f" "CD1 D1 0 5f" "CD0 D0 0 5f" \
-        "" [decided_flash] "" ""] \n]
+        "" [decided_flash] "" [floating_plates] "" [flash_plates] "" ""] \n]
     append deck [control $stop $reads]\n
     set path [file join $folder stage.sp]
     write_file $path $deck
@@ -386,7 +442,7 @@ proc model::fit {folder} {
     variable read_ns
     variable skew_ns
     variable beta
-    variable amplifier_noise
+    variable noise_uv
 
     set text [modelfit::read_text [file join $folder block.log]]
     set reads [modelfit::conversions $text block_read]
@@ -449,9 +505,17 @@ proc model::fit {folder} {
         set before $cm
     }
 
+    set temperature [expr {$::env(SIGNOFF_TEMP) + 273.15}]
+    set sampled [expr {sqrt(2.0 * 1.380649e-23 * $temperature * 120e-15 / $beta) / 480e-15}]
+    set total [expr {[dict get $noise_uv $::env(SIGNOFF_CORNER)] * 1e-6}]
+    if {$total <= $sampled} {
+        error "the noise figure lies below the kT/C estimate"
+    }
+    set amplifier_noise [expr {sqrt($total ** 2 - $sampled ** 2)}]
+
     set loop [expr {1.0 + 1.0 / ($dc_gain * $beta)}]
     set parameters [dict merge $dynamics [dict create \
-        vref 0.3 unit_cap 120e-15 temperature [expr {$::env(SIGNOFF_TEMP) + 273.15}] \
+        vref 0.3 unit_cap 120e-15 temperature $temperature \
         input_gain [expr {$slope_in * $loop}] dac_gain [expr {-$slope_dac / 0.3 * $loop}] \
         offset [expr {$constant * $loop}] output_cubic $cubic dc_gain $dc_gain beta $beta \
         read_time [expr {$read_ns * 1e-9}] \
@@ -502,7 +566,7 @@ proc model::main {} {
     lassign [fit $folder] parameters rms worst block_drift slew_read tail_ns
     set parameters_file [file join $folder model.params]
     modelfit::write_parameters $parameters_file $parameters \
-        "stage model parameters at $::env(SIGNOFF_CORNER) ($::env(SIGNOFF_PROCESS), $::env(SIGNOFF_VDD) V, $::env(SIGNOFF_TEMP) C)\nfitted from block runs of the amplifier and MDAC with the extracted core\namplifier_noise and beta are design estimates, skew is the aperture bench figure"
+        "stage model parameters at $::env(SIGNOFF_CORNER) ($::env(SIGNOFF_PROCESS), $::env(SIGNOFF_VDD) V, $::env(SIGNOFF_TEMP) C)\nfitted from block runs of the amplifier and MDAC with the extracted core\nbeta is a design value, skew the aperture bench figure, amplifier_noise an\nestimate from the noise bench's .noise figure less the kT/C estimate"
     lassign [stage_step $folder] stage_residue cm cm_before
     set model_residue [simulate_model $folder $parameters_file]
     set fit_seconds [expr {([clock milliseconds] - $started) / 1000.0}]

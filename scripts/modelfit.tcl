@@ -376,7 +376,7 @@ namespace eval modelfit {
     variable dynamic_logs  {1   1     1    0             1           0           0}
     variable dynamic_low   {0.2e-9 50e6  1e7  -0.2 0.5e-9 -2.0 -2.0}
     variable dynamic_high  {10e-9  50e9  1e11  0.2 100e-9  2.0  2.0}
-    variable first_read_ns 4.0
+    variable first_read_ns 6.0
 }
 
 proc modelfit::to_coordinates {parameters} {

@@ -90,7 +90,54 @@ ss_cold, the common-mode loop's PH1 operating point at ss_cold and the stack
 margin. The drawn blocks each pass DRC and LVS in their own configurations
 (signoff/ota.toml, boost_n.toml, boost_p.toml, cmfb.toml).
 
-## 3 Use
+## 3 Real-number model
+
+The stage is also modelled in SystemVerilog (module `stage_model` in
+model/stage_model.sv), for records too long for ngspice. One call of
+`convert` samples the MDAC input with a kT/C draw, compares the flash input
+against six thresholds, forms the code from the frozen decisions, applies
+the DAC and integrates the amplification up to the read, 12.7 ns after PH2
+rises. The amplifier is a slew-limited loop with time constant tau and a
+second pole, tracking a target that settles a share of each step with a
+slower doublet time constant. The static target is the fitted input gain
+times the sampled input, less the fitted DAC gain times D Vref, plus an
+offset and a cubic term of the residue, divided by 1 + 1/(A beta). The model
+keeps the last residue, because the next stage's units start each PH2 from
+it. Its members are listed below.
+
+| Member | Kind | Function |
+|---|---|---|
+| PARAMS, SEED | parameters | parameter file when no plusarg names one, seed of the noise and offset draws |
+| +model_params=FILE | plusarg | parameter file, one "name value" pair a line in SI units, '#' starts a comment; an unknown name or an unparsed line is fatal |
+| undecided | int | comparator 1 to 6 held undecided (neither UP nor DN), 0 for none |
+| offset_sigma | real | sigma (V) of the seeded threshold offsets, drawn at time 0 and by `redraw()` |
+| noise_on | real | 0 turns both noise draws off |
+| convert(vin_mdac, vin_flash, code, residue) | task | one conversion: differential inputs at the MDAC's and the flash's instants, code 0 to 6, differential residue (V) |
+| skew_s() | function | flash sampling instant minus the MDAC's (s) |
+| full_scale() | function | Vref (V): the input full scale is +-Vref, and so is the residue range |
+
+Without a parameter file the model takes design values: ideal capacitor
+ratios, Vref = 0.3 V, thresholds at k Vref/8 (k = +-1, +-3, +-5), no offset
+draw, 80 dB of DC gain, tau of 1.0 ns and noise on.
+
+The model bench (`make model CORNER=...`) fits the parameters at one corner
+from ngspice runs with the extracted OTA, boosters and CMFB, and writes them
+to model.params in its run folder. The table below lists its runs.
+
+| Run | Circuit | What it gives |
+|---|---|---|
+| block | amplifier, MDAC, clocks and next-stage load; decisions from bench sources frozen through PH2 | six conversions at +300, -100, -300, +100, +300 and -30 mV with D = 3, -1, -3, 2, 3, -1 after four warm-up periods; the static terms from the reads at 12.7 ns, the dynamics from the reads from 6 ns on, the DC gain from the OTA input at the end of the two held steps |
+| thresholds | the thresholds bench's flash fixture, no mismatch | each threshold from the preamplifier output at the strobe, 8 mV either side |
+| stage | whole stage | the judged step, -300 mV then +300 mV in, read 12.7 ns after PH2 rises |
+
+The bench then runs the model on the stage run's sequence and prints
+residue_delta_mv, the difference of the two residues at the read. The
+flash skew comes from the aperture bench and the amplifier noise share
+from the noise bench, because the fit runs neither a ramp nor a .noise. The
+SNDR run, when scripts/sndr_run.tcl is present, is chained after the fit
+with the same parameter file.
+
+## 4 Use
 
 The whole stage at transistor level at the typical corner, with the 32 DC
 levels, their codes and residue errors:
@@ -102,6 +149,11 @@ to the kit rules LU.b and wide-metal spacing that the datasheet quotes:
 
     make layout
     make kit-rules
+
+The model fitted at one corner and run against the stage on the full-scale
+step (the default corner is tt):
+
+    make model CORNER=ss_hot
 
 The correction logic's Icarus bench and reset test, then the OpenROAD flow:
 
@@ -123,7 +175,7 @@ the sign-off command. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list in signoff/pending, which `make check` prints.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
@@ -131,6 +183,7 @@ on the list in signoff/pending, which `make check` prints.
 | layout/ | Magic Tcl scripts that draw the OTA, boosters and CMFB |
 | rtl/ | the correction logic and its Icarus benches |
 | flow/ | the OpenROAD flow script, its configuration and constraints |
+| model/ | the real-number model of the stage and its agreement bench |
 | benches/ | ngspice decks, with shared parts in benches/parts/ |
 | scripts/ | Tcl measurements, the clock generator, the check runner and the layout helpers |
 | tests/ | tcltest cases, tests/cases/ inputs and tests/faults/ patches |
