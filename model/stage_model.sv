@@ -36,7 +36,7 @@ module stage_model #(parameter string PARAMS = "", parameter int SEED = 1);
     real skew          = 0.0;        // flash instant minus the MDAC's
 
     // noise, input-referred rms
-    real amplifier_noise = 70e-6;    // OTA and PH2 switches, estimate from .noise
+    real amplifier_noise = 70e-6;    // OTA and PH2 switches, the budget
     real noise_on        = 1.0;
 
     // ------------------------------------------------------------------------

@@ -134,4 +134,31 @@ test parameters-missing {every parameter must have a value} -body {
     modelfit::write_parameters [file join [temporaryDirectory] model.params] {vref 0.3} "header"
 } -returnCodes error -match glob -result {no value for model parameter *}
 
+# ----------------------------------------------------------------------------
+# SystemVerilog model
+# ----------------------------------------------------------------------------
+
+proc model_binary {bench} {
+    set binary [makeFile {} $bench.vvp]
+    exec iverilog -g2012 -o $binary [file join $::root model stage_model.sv] [file join $::root model $bench.sv]
+    return $binary
+}
+
+test model-self-check {the model's own bench, undecided comparators included} -body {
+    set output [exec vvp -n [model_binary stage_model_tb]]
+    regexp -inline {\d+ failures} $output
+} -result {{0 failures}}
+
+test model-design-values {with no file the full-scale step settles near its ideal residue} -body {
+    set output [exec vvp -n [model_binary agreement_tb]]
+    set rows [measure::records $output model_row {conversion level code residue}]
+    lmap row $rows {format "%d %.4f" [lindex $row 2] [lindex $row 3]}
+} -result {{0 -0.2999} {6 0.2999}}
+
+test model-unknown-parameter {a name the model does not know is fatal} -body {
+    exec vvp -n [model_binary agreement_tb] +model_params=[file join $::cases model_unknown.params]
+} -returnCodes error -match glob -result {*unknown parameter bandwidth*}
+
+removeFile stage_model_tb.vvp
+removeFile agreement_tb.vvp
 cleanupTests
