@@ -109,7 +109,7 @@ The findings are listed in the order of the review.
      - major
      - The drawn OTA, boosters and CMFB are to be extracted by CI and
        included in the stage used by the settle and model benches.
-     - Not built yet; listed in signoff/pending.
+     - model bench at every corner, row model_agreement.
    * - S2
      - A comparator that decides late in PH2 changed UP or DN at the falling
        edge of PH2, where the code is registered.
@@ -297,8 +297,10 @@ schematics in every run. The table gives what each run showed.
        error at most 0.55 mV; no wrong code in the three stage runs
        (residue error 0.48, 0.38 and 0.26 mV).
    * - R4
-     - decisions bench at tt (schematic)
-     - mismatches = 0.
+     - decisions bench at tt (schematic); the model's own bench
+     - mismatches = 0. The model with each comparator held undecided in
+       turn gives a code within one of the ideal and the residue of that
+       code in all 350 cases.
    * - R5, T9
      - stage bench at every corner, with a settled start state and the
        warm-up at the last level
@@ -322,9 +324,12 @@ schematics in every run. The table gives what each run showed.
      - 196.6 uV (149.5 uV sampled, 127.7 uV amplifier), the five largest
        contributors printed; the top-plate switches lead the sampled part.
    * - S1
-     - settle, loops and noise benches with the extracted core
+     - settle, loops, noise and model benches with the extracted core
      - as R2 and R9; the stage configuration lists the four drawn blocks
-       with their layouts.
+       with their layouts. The model, fitted from block runs at each
+       corner, meets the whole stage on the full-scale step within 0.042,
+       0.020, 0.010 and 0.083 mV at tt, ss_cold, ss_hot and ff_cold against
+       0.15 mV.
    * - S4
      - thresholds bench, 20 samples at tt
      - mismatch_drift_uv 0 in every sample.
@@ -335,4 +340,5 @@ schematics in every run. The table gives what each run showed.
      - aperture bench at every corner (schematic)
      - skew 0.115, 0.602, 0.345 and 0.174 ns at tt, ss_cold, ss_hot and
        ff_cold against 0.3 ns (1.25 ns at ss_cold before the switch
-       change). Open.
+       change). Open. The model takes these figures as the flash's lag
+       behind the MDAC (skew_s), for the SNDR run.

@@ -63,7 +63,11 @@ figure. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot
 | Common-mode loop margin (deg) | >= 45 | extracted | 76.2 | no figure | 74.7 | 77.4 | open at ss_cold |
 | Start-up after a 100 ns supply ramp (ns) | <= 2000 | extracted | 73.7 | 123.7 | 98.7 | 73.7 | met |
 | Aperture skew, MDAC against flash (ns) | <= 0.3 | schematic | 0.116 | 0.603 | 0.346 | 0.174 | open |
-| Model against stage (mV) | <= 0.15 | model | | | | | not built |
+| Model against stage (mV) | <= 0.15 | model | 0.042 | 0.020 | 0.010 | 0.083 | met |
+
+The model row comes from single `signoff sim` runs of the model bench at
+each corner (section 3), which simulate the whole stage with the extracted
+core as well.
 
 The correction logic (rtl/correction.sv) is judged by its own benches, on
 which no analog corner bears. In the run of `signoff sim` for the logic and
@@ -132,6 +136,26 @@ to model.params in its run folder. The table below lists its runs.
 
 The bench then runs the model on the stage run's sequence and prints
 residue_delta_mv, the difference of the two residues at the read. The
+table below gives the fitted figures that the bench prints at each corner.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Stage residue of the +300 mV step after -300 mV (mV) | 300.27 | 299.98 | 299.61 | 300.56 |
+| Model residue of the same step (mV) | 300.23 | 299.96 | 299.62 | 300.47 |
+| DC gain from the held steps (dB) | 85.96 | 89.26 | 77.98 | 91.77 |
+| Input gain (V/V) | 4.0009 | 4.0004 | 4.0012 | 4.0020 |
+| Settling time constant from 4 ns to the read (ns) | 1.10 | 2.06 | 1.48 | 1.11 |
+| Fastest output slope (V/us) | 190 | 370 | 253 | 195 |
+| Largest threshold error, no mismatch (mV) | 0.002 | 0.004 | 0.002 | 0.002 |
+| Sampled noise, kT/C estimate (uV rms) | 140 | 123 | 153 | 123 |
+| Amplifier noise, from the noise bench (uV rms) | 107 | 110 | 123 | 93 |
+| Output common mode at the judged read, against VCM (mV) | -1.80 | -6.71 | 1.82 | -6.78 |
+| CPU time of the block, stage and thresholds runs and the fit (s) | 138, 154, 23, 9 | 152, 154, 27, 10 | 149, 276, 25, 12 | 145, 140, 24, 10 |
+
+The output common mode at the judged read moved by at most 0.33 mV from the
+read before it, and by at most 0.81 mV between neighbouring reads of the
+block run, at every corner. Its distance from VCM is the CMFB offset of
+design review T9. The
 flash skew comes from the aperture bench and the amplifier noise share
 from the noise bench, because the fit runs neither a ramp nor a .noise. The
 SNDR run, when scripts/sndr_run.tcl is present, is chained after the fit
