@@ -1119,3 +1119,20 @@ two, so every block read and the stage's judged read lie within 0.4 mV of
 the settled level at ss_hot. The
 stage and settle benches, which start from start.sp with uic, have the same
 floating plates.
+
+62. Model fitted to the start of amplification
+==============================================
+
+The first fits of the model bench at tt (extracted core) took the
+amplifier's dynamics from every read of the block run from 0.5 ns or 4 ns
+on. The model's slew-limited loop cannot follow the first nanoseconds,
+where the top plates and the next stage's units share charge, so the
+simplex bent the doublet and the second pole to fit them (a doublet share
+of -9.5 at 72 ps in one run) and left 0.15 to 0.27 mV of error at the read.
+The static terms, which are fitted to the reads less the model's own
+settling error, inherited it, and the model missed the stage on the
+full-scale step by 0.19 mV. Fitted from the reads from 6 ns on, the same
+logs gave 0.04 mV. The static terms fitted to the raw reads at 12.7 ns
+alone predicted the stage within 0.02 mV at tt, where settling ends well
+before the read, which showed that the dynamics, not the static terms, were
+at fault.

@@ -8,8 +8,8 @@ source [file join [file dirname [info script]] modelfit.tcl]
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # block run: warm-up at zero, then (input mV, DAC level) pairs; held
-    # conversions keep PH2 for the static reads
+    # block run: warm-up at zero, then (input mV, DAC level) pairs; two
+    # conversions hold PH2 for 30 ns, where the OTA input gives the DC gain
     variable block_warmup 3
     variable block_steps {
         { 300  3}

@@ -152,6 +152,11 @@ table below gives the fitted figures that the bench prints at each corner.
 | Output common mode at the judged read, against VCM (mV) | -1.80 | -6.71 | 1.82 | -6.78 |
 | CPU time of the block, stage and thresholds runs and the fit (s) | 138, 154, 23, 9 | 152, 154, 27, 10 | 149, 276, 25, 12 | 145, 140, 24, 10 |
 
+The planted fault tests/faults/mdac_unit_reference.patch ties the N-side
+high switch of DAC unit 3 to VREFP. Run on a patched copy at tt, the bench
+read residue_delta_mv at 115.4 mV, with the fitted DAC gain at 1.042 and the
+offset at 73.5 mV, so the row fails.
+
 The output common mode at the judged read moved by at most 0.33 mV from the
 read before it, and by at most 0.81 mV between neighbouring reads of the
 block run, at every corner. Its distance from VCM is the CMFB offset of
