@@ -610,10 +610,11 @@ proc model::main {} {
     }
     puts "model parameters: $parameters_file"
 
-    # The SNDR run is chained here when its script is present.
+    # The SNDR run is chained here when its script is present. Its exit
+    # status decides, not what it writes to stderr.
     set sndr [file join $root scripts sndr_run.tcl]
     if {[file exists $sndr]} {
-        puts [exec tclsh $sndr $parameters_file]
+        puts [exec -ignorestderr tclsh $sndr $parameters_file]
     }
 }
 
