@@ -134,11 +134,14 @@ proc model::common_deck {title folder} {
         ""] \n]
 }
 
-# Reads of one conversion, echoed as "tag conversion t_ns vdiff vcm vx".
+# Reads of one conversion, echoed as "tag conversion t_ns vdiff vcm vx". A
+# failed measure keeps its old value, so each read starts at 1 kV, which the
+# log reader refuses.
 proc model::read_lines {tag conversion rise_ns times} {
     set lines {}
     foreach t $times {
         set at [format %.4fe-9 [expr {$rise_ns + $t}]]
+        lappend lines "let read_d = 1e3" "let read_c = 1e3" "let read_x = 1e3"
         lappend lines "meas tran read_d find vdiff at=$at"
         lappend lines "meas tran read_c find vcm at=$at"
         lappend lines "meas tran read_x find vx at=$at"

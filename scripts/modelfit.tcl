@@ -41,6 +41,9 @@ proc modelfit::conversions {text tag} {
     set result [dict create]
     foreach row $rows {
         lassign $row conversion t_ns vdiff vcm vx
+        if {abs($vdiff) >= 100 || abs($vcm) >= 100 || abs($vx) >= 100} {
+            error "$tag of conversion $conversion at $t_ns ns was not measured"
+        }
         dict lappend result [expr {int($conversion)}] [list $t_ns $vdiff $vcm $vx]
     }
     dict for {conversion points} $result {

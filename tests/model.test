@@ -109,6 +109,10 @@ test block-log-garbled {a read with a field that is no number fails} -body {
     modelfit::conversions [case_text model_garbled.log] block_read
 } -returnCodes error -match glob -result {*no number*}
 
+test block-log-unmeasured {a read left at its 1 kV start fails} -body {
+    modelfit::conversions [case_text model_unmeasured.log] block_read
+} -returnCodes error -result {block_read of conversion 2 at 12.0 ns was not measured}
+
 test block-log-missing {a log that is not there fails} -body {
     modelfit::read_text [file join $::cases model_none.log]
 } -returnCodes error -match glob -result {no file at *}
