@@ -130,13 +130,17 @@ to model.params in its run folder. The table below lists its runs.
 
 | Run | Circuit | What it gives |
 |---|---|---|
-| block | amplifier, MDAC, clocks and next-stage load; decisions from bench sources frozen through PH2 | six conversions at +300, -100, -300, +100, +300 and -30 mV with D = 3, -1, -3, 2, 3, -1 after four warm-up periods; the static terms from the reads at 12.7 ns, the dynamics from the reads from 6 ns on, the DC gain from the OTA input at the end of the two held steps |
+| block | amplifier, MDAC, clocks and next-stage load; decisions from bench sources frozen through PH2 | six conversions at +300, -100, -300, +100, +300 and -30 mV with D = 3, -1, -3, 2, 3, -1 after three warm-up periods; the static terms from the reads at 12.7 ns, the dynamics from the reads from 6 ns on, the DC gain from the OTA input at the end of the two held steps |
 | thresholds | the thresholds bench's flash fixture, no mismatch | each threshold from the preamplifier output at the strobe, 8 mV either side |
-| stage | whole stage | the judged step, -300 mV then +300 mV in, read 12.7 ns after PH2 rises |
+| stage | whole stage | the judged step, -300 mV then +300 mV in after two warm-up periods, read 12.7 ns after PH2 rises |
 
 The bench then runs the model on the stage run's sequence and prints
 residue_delta_mv, the difference of the two residues at the read. The
-table below gives the fitted figures that the bench prints at each corner.
+flash skew comes from the aperture bench and the amplifier noise share
+from the noise bench, because the fit runs neither a ramp nor a .noise. The
+SNDR run, when scripts/sndr_run.tcl is present, is chained after the fit
+with the same parameter file. The table below gives the fitted figures that
+the bench prints at each corner.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -160,11 +164,7 @@ offset at 73.5 mV, so the row fails.
 The output common mode at the judged read moved by at most 0.33 mV from the
 read before it, and by at most 0.81 mV between neighbouring reads of the
 block run, at every corner. Its distance from VCM is the CMFB offset of
-design review T9. The
-flash skew comes from the aperture bench and the amplifier noise share
-from the noise bench, because the fit runs neither a ramp nor a .noise. The
-SNDR run, when scripts/sndr_run.tcl is present, is chained after the fit
-with the same parameter file.
+design review T9.
 
 ## 4 Use
 
