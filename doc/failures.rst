@@ -1064,7 +1064,8 @@ to 0.687 V, still 83 mV from the transient, so a starting guess alone does
 not pin it.
 
 60. Second operating point of the loops deck in PH1, traced
-===========================================================
+====================================================
+
 
 The PH1 operating point of the loops bench at ss_cold (extracted core) was
 printed node by node beside the transient's values at the end of PH1. The
@@ -1108,3 +1109,77 @@ in PH2 there, and its error changes over the corners (2.72 mV at tt and
 1.74 mV at ss_hot in the last CI run). The change was not kept, since it also lost the bank nodes'
 names in the extraction (the two banks became alike). The replica's error
 is not traced further.
+=======
+62. Start state lost at the first time step
+===========================================
+
+The first runs of the model bench at tt (extracted core) read both outputs
+at 1.11 V at t = 0 and the output common mode at 1.19 V through the first
+period, although start.sp sets the outputs to 0.597 V. A scratch deck with
+one cap_cmim showed the cause. The kit's cap_cmim puts its plate behind
+55 mohm to an internal node that no .ic reaches, so with uic that node
+starts at 0 V and pulls the plate node off its initial condition in the
+first step. Every node of start.sp that reaches a capacitor unit (top
+plates, CMFB banks, outputs through the next-stage load) starts wrong, and
+the stage and settle benches, which run start.sp with uic, start close to
+the railed state of note 49. The stage bench at tt read the outputs at
+1.11 V at t = 0 as well. Their ten warm-up periods hide it.
+
+The model bench runs without uic, so the operating point holds the .ic
+nodes and solves the rest. The amplifier and MDAC converge so by
+themselves. The whole stage converges only with every comparator's latch
+and output latch set to its decision at zero input (comparators 1 to 3
+above, 4 to 6 below) and the code at 3. Dynamic gmin stepping then finds
+it in about 35 s at tt.
+
+63. Common mode of the first conversions
+========================================
+
+With the start state of start.sp applied through the operating point, the
+block run of the model bench at tt (extracted core, amplifier and MDAC)
+read the output common mode at 0.640 V in the first period, 0.582 V in the
+second and 0.597 V from the fifth on, and the residue of the same
+conversion (+300 mV in, D = 3) at 300.734 mV in the second period and at
+300.250 mV in the sixth. At full scale the residue follows the common mode
+by about 0.03 mV for each mV (0.055 mV at ss_hot), so a conversion read
+before the common mode settles is off by far more than the 0.15 mV that the
+model is allowed. At ss_hot the first period read 0.825 V.
+
+A start state read from the same block after 30 zero-input periods gave the
+same common mode in every period within 0.4 mV, so the start state was not
+the cause. After the first period the top plates sat 70 mV low and VCMI
+5.7 mV low. The MDAC's bottom plates reach only switches, and at the start
+of a period all of them are open, so the operating point put the plates at
+0 V. When PH1 opened, they rose by 0.6 V, and the charge that this coupled
+through the top plates into VCMI (9.4 kohm with about 1.3 pF, note 55) upset
+the bias for several periods. The next stage's units and the flash's
+networks float in the same way.
+
+The model bench now gives these plates their levels after a PH2 with zero
+residue (MDAC and next-stage units at VCM, flash input units at VCM,
+reference units at their references, comparator top plates at VRST). At
+ss_hot the output common mode then read 0.6003 V in the first period,
+0.6029, 0.6025 and 0.6018 V in the next three and 0.6014 V after that,
+in the block run and in the whole stage alike. The block run converts at
+zero input for three periods before its first read and the stage run for
+two, so every block read and the stage's judged read lie within 0.4 mV of
+the settled level at ss_hot. The
+stage and settle benches, which start from start.sp with uic, have the same
+floating plates.
+
+64. Model fitted to the start of amplification
+==============================================
+
+The first fits of the model bench at tt (extracted core) took the
+amplifier's dynamics from every read of the block run from 0.5 ns or 4 ns
+on. The model's slew-limited loop cannot follow the first nanoseconds,
+where the top plates and the next stage's units share charge, so the
+simplex bent the doublet and the second pole to fit them (a doublet share
+of -9.5 at 72 ps in one run) and left 0.15 to 0.27 mV of error at the read.
+The static terms, which are fitted to the reads less the model's own
+settling error, inherited it, and the model missed the stage on the
+full-scale step by 0.19 mV. Fitted from the reads from 6 ns on, the same
+logs gave 0.04 mV. The static terms fitted to the raw reads at 12.7 ns
+alone predicted the stage within 0.02 mV at tt, where settling ends well
+before the read, which showed that the dynamics, not the static terms, were
+at fault.

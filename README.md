@@ -63,7 +63,11 @@ figure. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot
 | Common-mode loop margin (deg) | >= 45 | extracted | 76.2 | no figure | 74.7 | 77.4 | open at ss_cold |
 | Start-up after a 100 ns supply ramp (ns) | <= 2000 | extracted | 73.7 | 123.7 | 98.7 | 73.7 | met |
 | Aperture skew, MDAC against flash (ns) | <= 0.3 | schematic | 0.116 | 0.603 | 0.346 | 0.174 | open |
-| Model against stage (mV) | <= 0.15 | model | | | | | not built |
+| Model against stage (mV) | <= 0.15 | model | 0.042 | 0.020 | 0.010 | 0.083 | met |
+
+The model row comes from single `signoff sim` runs of the model bench at
+each corner (section 3), which simulate the whole stage with the extracted
+core as well.
 
 The correction logic (rtl/correction.sv) is judged by its own benches, on
 which no analog corner bears. In the run of `signoff sim` for the logic and
@@ -90,7 +94,79 @@ ss_cold, the common-mode loop's PH1 operating point at ss_cold and the stack
 margin. The drawn blocks each pass DRC and LVS in their own configurations
 (signoff/ota.toml, boost_n.toml, boost_p.toml, cmfb.toml).
 
-## 3 Use
+## 3 Real-number model
+
+The stage is also modelled in SystemVerilog (module `stage_model` in
+model/stage_model.sv), for records too long for ngspice. One call of
+`convert` samples the MDAC input with a kT/C draw, compares the flash input
+against six thresholds, forms the code from the frozen decisions, applies
+the DAC and integrates the amplification up to the read, 12.7 ns after PH2
+rises. The amplifier is a slew-limited loop with time constant tau and a
+second pole, tracking a target that settles a share of each step with a
+slower doublet time constant. The static target is the fitted input gain
+times the sampled input, less the fitted DAC gain times D Vref, plus an
+offset and a cubic term of the residue, divided by 1 + 1/(A beta). The model
+keeps the last residue, because the next stage's units start each PH2 from
+it. Its members are listed below.
+
+| Member | Kind | Function |
+|---|---|---|
+| PARAMS, SEED | parameters | parameter file when no plusarg names one, seed of the noise and offset draws |
+| +model_params=FILE | plusarg | parameter file, one "name value" pair a line in SI units, '#' starts a comment; an unknown name or an unparsed line is fatal |
+| undecided | int | comparator 1 to 6 held undecided (neither UP nor DN), 0 for none |
+| offset_sigma | real | sigma (V) of the seeded threshold offsets, drawn at time 0 and by `redraw()` |
+| noise_on | real | 0 turns both noise draws off |
+| convert(vin_mdac, vin_flash, code, residue) | task | one conversion: differential inputs at the MDAC's and the flash's instants, code 0 to 6, differential residue (V) |
+| skew_s() | function | flash sampling instant minus the MDAC's (s) |
+| full_scale() | function | Vref (V): the input full scale is +-Vref, and so is the residue range |
+
+Without a parameter file the model takes design values: ideal capacitor
+ratios, Vref = 0.3 V, thresholds at k Vref/8 (k = +-1, +-3, +-5), no offset
+draw, 80 dB of DC gain, tau of 1.0 ns and noise on.
+
+The model bench (`make model CORNER=...`) fits the parameters at one corner
+from ngspice runs with the extracted OTA, boosters and CMFB, and writes them
+to model.params in its run folder. The table below lists its runs.
+
+| Run | Circuit | What it gives |
+|---|---|---|
+| block | amplifier, MDAC, clocks and next-stage load; decisions from bench sources frozen through PH2 | six conversions at +300, -100, -300, +100, +300 and -30 mV with D = 3, -1, -3, 2, 3, -1 after three warm-up periods; the static terms from the reads at 12.7 ns, the dynamics from the reads from 6 ns on, the DC gain from the OTA input at the end of the two held steps |
+| thresholds | the thresholds bench's flash fixture, no mismatch | each threshold from the preamplifier output at the strobe, 8 mV either side |
+| stage | whole stage | the judged step, -300 mV then +300 mV in after two warm-up periods, read 12.7 ns after PH2 rises |
+
+The bench then runs the model on the stage run's sequence and prints
+residue_delta_mv, the difference of the two residues at the read. The
+flash skew comes from the aperture bench and the amplifier noise share
+from the noise bench, because the fit runs neither a ramp nor a .noise. The
+SNDR run, when scripts/sndr_run.tcl is present, is chained after the fit
+with the same parameter file. The table below gives the fitted figures that
+the bench prints at each corner.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Stage residue of the +300 mV step after -300 mV (mV) | 300.27 | 299.98 | 299.61 | 300.56 |
+| Model residue of the same step (mV) | 300.23 | 299.96 | 299.62 | 300.47 |
+| DC gain from the held steps (dB) | 85.96 | 89.26 | 77.98 | 91.77 |
+| Input gain (V/V) | 4.0009 | 4.0004 | 4.0012 | 4.0020 |
+| Settling time constant from 4 ns to the read (ns) | 1.10 | 2.06 | 1.48 | 1.11 |
+| Fastest output slope (V/us) | 190 | 370 | 253 | 195 |
+| Largest threshold error, no mismatch (mV) | 0.002 | 0.004 | 0.002 | 0.002 |
+| Sampled noise, kT/C estimate (uV rms) | 140 | 123 | 153 | 123 |
+| Amplifier noise, from the noise bench (uV rms) | 107 | 110 | 123 | 93 |
+| Output common mode at the judged read, against VCM (mV) | -1.80 | -6.71 | 1.82 | -6.78 |
+| CPU time of the block, stage and thresholds runs and the fit (s) | 138, 154, 23, 9 | 152, 154, 27, 10 | 149, 276, 25, 12 | 145, 140, 24, 10 |
+
+The planted fault tests/faults/mdac_unit_reference.patch ties the N-side
+high switch of DAC unit 3 to VREFP. Run on a patched copy at tt, the bench
+read residue_delta_mv at 115.4 mV, with the fitted DAC gain at 1.042 and the
+offset at 73.5 mV, so the row fails.
+
+The output common mode at the judged read moved by at most 0.33 mV from the
+read before it, and by at most 0.81 mV between neighbouring reads of the
+block run, at every corner. Its distance from VCM is the CMFB offset of
+design review T9.
+
+## 4 Use
 
 The whole stage at transistor level at the typical corner, with the 32 DC
 levels, their codes and residue errors:
@@ -102,6 +178,11 @@ to the kit rules LU.b and wide-metal spacing that the datasheet quotes:
 
     make layout
     make kit-rules
+
+The model fitted at one corner and run against the stage on the full-scale
+step (the default corner is tt):
+
+    make model CORNER=ss_hot
 
 The correction logic's Icarus bench and reset test, then the OpenROAD flow:
 
@@ -123,7 +204,7 @@ the sign-off command. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list in signoff/pending, which `make check` prints.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
@@ -131,6 +212,7 @@ on the list in signoff/pending, which `make check` prints.
 | layout/ | Magic Tcl scripts that draw the OTA, boosters and CMFB |
 | rtl/ | the correction logic and its Icarus benches |
 | flow/ | the OpenROAD flow script, its configuration and constraints |
+| model/ | the real-number model of the stage and its agreement bench |
 | benches/ | ngspice decks, with shared parts in benches/parts/ |
 | scripts/ | Tcl measurements, the clock generator, the check runner and the layout helpers |
 | tests/ | tcltest cases, tests/cases/ inputs and tests/faults/ patches |
