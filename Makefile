@@ -9,7 +9,7 @@ BLOCKS     := cmfb boost_n boost_p ota
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: typ check tests bench lengths parts clean layout kit-rules pictures logic logic-bench flow $(addprefix layout-,$(BLOCKS))
+.PHONY: typ check tests bench lengths parts clean layout kit-rules pictures logic logic-bench flow sndr $(addprefix layout-,$(BLOCKS))
 
 # Whole stage at typical: codes and residue errors
 typ:
@@ -56,6 +56,11 @@ kit-rules: layout
 pictures: layout
 	for block in $(BLOCKS); do \
 		$(PYTHON_EXE) scripts/layout_png.py build/layout/$$block.gds doc/layout_$$block.png 1000 || exit 1; done
+
+# SNDR of the model, with a fitted parameter file or design values:
+# make sndr PARAMS=FILE
+sndr:
+	tclsh scripts/sndr_run.tcl $(PARAMS)
 
 # Correction logic: Icarus benches, then the OpenROAD flow
 logic: logic-bench flow
