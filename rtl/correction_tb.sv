@@ -1,19 +1,35 @@
 // ============================================================================
-// correction_tb.sv  self-checking testbench of the correction logic
+// correction_tb.sv  correction logic around the stage model
 // ============================================================================
 
 `timescale 1ns / 1ps
 
 module correction_tb;
 
-    localparam int LATENCY  = 4;
-    localparam int PERIOD   = 25;
-    localparam int SAMPLES  = 20000;
-    localparam int RANDOM   = 4000;
-    localparam int REPORTED = 10;
+    localparam int  LATENCY      = 4;
+    localparam int  PERIOD       = 25;
+    localparam int  SAMPLES      = 24000;
+    localparam int  RANDOM       = 4000;
+    localparam int  REPORTED     = 10;
+    localparam int  RECORD       = 1024;
+    localparam int  CYCLES       = 509;
+    localparam real RATE         = 40.0e6;
+    localparam real PI           = 3.14159265358979323846;
 
-    // Input in units of Vref / 2**14, so full scale is +-16384
-    localparam int FS = 16384;
+    // Words from the model may differ from the ideal 10-bit quantiser of the
+    // MDAC's input by 2 LSB. The model cannot be made silent from a bench,
+    // and its noise (below 0.2 mV rms at the input, 0.34 LSB) moves a backend
+    // decision by one code at times, so 2 LSB leaves about 6 sigma. Words
+    // from exact arithmetic must match exactly.
+    localparam int  TOLERANCE    = 2;
+
+    // Threshold errors: 25 mV worst case of the threshold row taken as
+    // 3 sigma, so every draw lies well inside the Vref/8 correction range
+    localparam real OFFSET_SIGMA = 0.025 / 3.0;
+
+    // Aperture skew row limit and the slope of a full-scale sine at Nyquist
+    localparam real SKEW_LIMIT   = 0.3e-9;
+    localparam real SLOPE        = 37.5e6;
 
     logic       ph2b = 1'b0;
     logic       reset_n = 1'b0;
@@ -21,14 +37,18 @@ module correction_tb;
     logic [7:0] backend = '0;
     logic [9:0] word;
 
-    int code_of   [SAMPLES];
-    int backend_of[SAMPLES];
-    int expect_of [SAMPLES];
-    string case_of [SAMPLES];
-    int count = 0;
-    int failures = 0;
-    int seed = 7;
-    int offset[6] = '{0, 0, 0, 0, 0, 0};
+    int    code_of   [SAMPLES];
+    int    backend_of[SAMPLES];
+    int    exact_of  [SAMPLES];
+    int    ideal_of  [SAMPLES];
+    int    allowed_of[SAMPLES];
+    string case_of   [SAMPLES];
+    int    count = 0;
+    int    failures = 0;
+    int    worst_deviation = 0;
+    int    seed = 7;
+    real   vref;
+    bit    ready = 1'b0;
 
     correction #(.LATENCY(LATENCY)) dut (
         .ph2b    (ph2b),
@@ -37,6 +57,8 @@ module correction_tb;
         .backend (backend),
         .word    (word)
     );
+
+    stage_model #(.SEED(5)) model();
 
     // PH2B rises at the end of PH2, 24 ns into the period
     initial begin
@@ -50,54 +72,92 @@ module correction_tb;
     end
 
     initial begin
-        #(PERIOD * (SAMPLES + 20));
+        wait (ready);
+        #(PERIOD * (count + 20));
         $display("watchdog: the bench did not finish");
         $fatal(1);
     end
 
     // ------------------------------------------------------------------------
-    // Ideal stage and backend
+    // Ideal backend and quantiser
     // ------------------------------------------------------------------------
-
-    // Thresholds at k Vref / 8, each moved by its own offset
-    function automatic int stage_code(int x);
-        int result = 0;
-        for (int k = 0; k < 6; k++)
-            if (x >= (2 * k - 5) * FS / 8 + offset[k]) result++;
-        return result;
-    endfunction
 
     // The backend saturates at 0 and 255, so a residue of exactly +Vref
     // does not wrap.
-    function automatic int backend_word(int x);
-        int residue = 4 * x - (stage_code(x) - 3) * FS;
-        int result = (residue + FS) >>> 7;
-        if (result < 0)   result = 0;
-        if (result > 255) result = 255;
-        return result;
+    function automatic int backend_word(real residue);
+        real level = $floor((residue + vref) / (2.0 * vref) * 256.0);
+        if (level < 0.0)   return 0;
+        if (level > 255.0) return 255;
+        return $rtoi(level);
     endfunction
 
-    function automatic int ideal_word(int x);
-        int result = (x + FS) >>> 5;
-        if (result < 0)    result = 0;
-        if (result > 1023) result = 1023;
-        return result;
+    function automatic int ideal_word(real x);
+        real level = $floor((x + vref) / (2.0 * vref) * 1024.0);
+        if (level < 0.0)    return 0;
+        if (level > 1023.0) return 1023;
+        return $rtoi(level);
     endfunction
 
     function automatic int merged(int d, int b);
         return (128 * d + b > 1023) ? 1023 : 128 * d + b;
     endfunction
 
-    task automatic add(int d, int b, int expected, string name);
+    function automatic real uniform(real low, real high);
+        return low + (high - low) * $unsigned($random(seed)) / 4294967295.0;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Case records
+    // ------------------------------------------------------------------------
+
+    task automatic add(int d, int b, int ideal, int allowed, string name);
+        if (count >= SAMPLES) begin
+            $display("more than %0d samples", SAMPLES);
+            $fatal(1);
+        end
         code_of[count]    = d;
         backend_of[count] = b;
-        expect_of[count]  = expected;
+        exact_of[count]   = merged(d, b);
+        ideal_of[count]   = ideal;
+        allowed_of[count] = allowed;
         case_of[count]    = name;
         count++;
     endtask
 
-    task automatic add_input(int x, string name);
-        add(stage_code(x), backend_word(x), ideal_word(x), name);
+    task automatic add_word(int d, int b, string name);
+        add(d, b, merged(d, b), 0, name);
+    endtask
+
+    // The flash takes its input at its own instant; the word is judged
+    // against the input that the MDAC sampled.
+    task automatic add_input(real x_mdac, real x_flash, int allowed, string name);
+        int  d;
+        real residue;
+        model.convert(x_mdac, x_flash, d, residue);
+        add(d, backend_word(residue), ideal_word(x_mdac), allowed, name);
+    endtask
+
+    task automatic add_static(real x, string name);
+        add_input(x, x, TOLERANCE, name);
+    endtask
+
+    task automatic add_sine(real skew, string name);
+        real amplitude = 0.999 * vref;
+        real shift = skew * RATE;
+        for (int n = 0; n < RECORD; n++)
+            add_input(amplitude * $sin(2.0 * PI * CYCLES * n / RECORD),
+                      amplitude * $sin(2.0 * PI * CYCLES * (n + shift) / RECORD),
+                      TOLERANCE, name);
+    endtask
+
+    task automatic add_ramp(real skew, string name);
+        real x;
+        for (int n = 0; n < 500; n++) begin
+            x = uniform(-vref, vref);
+            add_input(x, x + SLOPE * skew, TOLERANCE, {name, " rising"});
+            x = uniform(-vref, vref);
+            add_input(x, x - SLOPE * skew, TOLERANCE, {name, " falling"});
+        end
     endtask
 
     // ------------------------------------------------------------------------
@@ -105,54 +165,69 @@ module correction_tb;
     // ------------------------------------------------------------------------
 
     initial begin
-        int boundary[6];
-        int x, d, b;
+        int  boundary[6];
+        real threshold, x;
 
+        // The model reads its parameters at time 0
+        #1;
+        vref = model.full_scale();
         boundary = '{0, 1, 127, 128, 254, 255};
 
-        // Code 7 is never produced by the encoder and must clamp
+        // Exact words, where code 7 is never produced by the encoder and must clamp
         for (int c = 0; c <= 7; c++)
             foreach (boundary[i])
-                add(c, boundary[i], merged(c, boundary[i]), $sformatf("code %0d", c));
+                add_word(c, boundary[i], $sformatf("code %0d", c));
 
-        add_input(-FS, "-FS");
-        add_input(FS, "+FS");
-        add_input(-FS * 105 / 100, "-1.05 FS");
-        add_input(FS * 105 / 100, "+1.05 FS");
+        for (int n = 0; n < RANDOM; n++)
+            add_word($unsigned($random(seed)) % 7, $unsigned($random(seed)) % 256, "random word");
 
-        for (x = -FS * 105 / 100; x <= FS * 105 / 100; x += 5)
-            add_input(x, "ramp");
-
-        for (int n = 0; n < RANDOM; n++) begin
-            d = $unsigned($random(seed)) % 7;
-            b = $unsigned($random(seed)) % 256;
-            add(d, b, merged(d, b), "random word");
+        // Full scale and beyond (design review R10)
+        repeat (4) begin
+            add_static(-vref, "-FS");
+            add_static(vref, "+FS");
+            add_input(-1.05 * vref, -1.05 * vref, 0, "-1.05 FS");
+            add_input(1.05 * vref, 1.05 * vref, 0, "+1.05 FS");
         end
 
-        for (int n = 0; n < RANDOM; n++) begin
-            x = $unsigned($random(seed)) % (2 * FS * 105 / 100 + 1) - FS * 105 / 100;
-            add_input(x, "random input");
-        end
+        // Model at design values
+        for (int n = 0; n <= 4000; n++)
+            add_static(-1.05 * vref + 2.1 * vref * n / 4000, "ramp");
 
-        // Threshold errors just inside the correction range of Vref / 8
+        for (int n = 0; n < RANDOM; n++)
+            add_static(uniform(-1.05 * vref, 1.05 * vref), "random input");
+
+        // Seeded threshold offsets
+        model.offset_sigma = OFFSET_SIGMA;
         for (int draw = 0; draw < 3; draw++) begin
-            foreach (offset[k])
-                case (draw)
-                    0:       offset[k] = FS / 8 - 1;
-                    1:       offset[k] = 1 - FS / 8;
-                    default: offset[k] = $random(seed) % (FS / 8);
-                endcase
-            for (int n = 0; n < 1000; n++) begin
-                x = $unsigned($random(seed)) % (2 * FS + 1) - FS;
-                add_input(x, $sformatf("threshold errors %0d", draw));
-            end
+            model.redraw();
+            for (int n = 0; n < 1000; n++)
+                add_static(uniform(-vref, vref), $sformatf("threshold offsets %0d", draw));
         end
+        model.offset_sigma = 0.0;
+        model.redraw();
 
-        if (ideal_word(FS) != 1023 || ideal_word(-FS) != 0 ||
-            ideal_word(FS * 105 / 100) != 1023 || ideal_word(-FS * 105 / 100) != 0) begin
-            $display("ideal converter misses 0 and 1023 at +-FS");
+        // Each comparator undecided near its threshold (design review R4)
+        for (int k = 1; k <= 6; k++) begin
+            model.undecided = k;
+            threshold = (2 * k - 7) * vref / 8.0;
+            for (int n = 0; n < 300; n++)
+                add_static(threshold + uniform(-0.9, 0.9) * vref / 8.0,
+                           $sformatf("comparator %0d undecided", k));
+        end
+        model.undecided = 0;
+
+        // Flash sampling after the MDAC (design review T13)
+        add_sine(model.skew_s(), "Nyquist sine, model skew");
+        add_sine(SKEW_LIMIT, "Nyquist sine, 0.3 ns skew");
+        add_ramp(model.skew_s(), "37.5 mV/ns, model skew");
+        add_ramp(SKEW_LIMIT, "37.5 mV/ns, 0.3 ns skew");
+
+        if (ideal_word(vref) != 1023 || ideal_word(-vref) != 0 ||
+            ideal_word(1.05 * vref) != 1023 || ideal_word(-1.05 * vref) != 0) begin
+            $display("ideal quantiser misses 0 and 1023 at +-FS");
             failures++;
         end
+        ready = 1'b1;
     end
 
     // ------------------------------------------------------------------------
@@ -162,9 +237,9 @@ module correction_tb;
     // Sample n's code is captured at edge n and its backend word arrives
     // LATENCY edges later, when the merged word is registered.
     initial begin
-        int n;
+        int n, deviation;
 
-        #1;
+        wait (ready);
         reset_n = 1'b0;
         #2;
         reset_n = 1'b1;
@@ -176,16 +251,20 @@ module correction_tb;
             #1;
             if (edge_number >= LATENCY) begin
                 n = edge_number - LATENCY;
-                if (word !== expect_of[n][9:0]) begin
+                deviation = (^word === 1'bx) ? 1024 : word - ideal_of[n];
+                if (deviation < 0) deviation = -deviation;
+                if (deviation > worst_deviation && allowed_of[n] > 0) worst_deviation = deviation;
+                if (word !== exact_of[n][9:0] || deviation > allowed_of[n]) begin
                     failures++;
                     if (failures <= REPORTED)
-                        $display("%s: code %0d, backend %0d gives %0d, expected %0d",
-                                 case_of[n], code_of[n], backend_of[n], word, expect_of[n]);
+                        $display("%s: code %0d, backend %0d gives %0d, expected %0d (ideal %0d)",
+                                 case_of[n], code_of[n], backend_of[n], word, exact_of[n], ideal_of[n]);
                 end
             end
         end
 
         $display("samples = %0d", count);
+        $display("ideal_deviation_lsb = %0d", worst_deviation);
         $display("failures = %0d", failures);
         $finish;
     end
