@@ -58,7 +58,9 @@ The findings are listed in the order of the review.
      - Output latches freeze UP and DN; the code and the DAC both use the
        frozen DN1 to DN3 and UP4 to UP6.
      - decisions bench, each comparator held undecided in turn, run by
-       make check (decisions.mismatches).
+       make check (decisions.mismatches). The logic bench holds each
+       comparator of the stage model undecided in turn, with inputs within
+       Vref/8 of its threshold (row logic_bench).
    * - R5
      - A transient that counts from t = 0 scores the start-up of the
        switched-capacitor CMFB.
@@ -95,8 +97,10 @@ The findings are listed in the order of the review.
      - A residue of exactly +Vref at +FS wraps the backend word.
      - minor
      - Backend saturates, correction clamps to 0 to 1023.
-     - logic bench, +-FS and +-1.05 FS through an ideal stage and a
-       saturating backend: 0 failures (row logic_bench).
+     - logic bench, +-FS and +-1.05 FS through the stage model at design
+       values and a saturating backend, expecting 0 and 1023 (row
+       logic_bench). The earlier bench, with an ideal stage written in it,
+       read 0 failures. No run around the model is recorded yet.
    * - R11
      - CI time close to its budget.
      - minor
@@ -250,7 +254,10 @@ from the schematic unless it says extracted.
        at ff_cold.
      - aperture bench, row aperture_skew: 0.115 ns at tt, 0.602 ns at
        ss_cold, 0.345 ns at ss_hot and 0.174 ns at ff_cold. Open, the flash
-       samples about 0.4 ns later than the MDAC at the slow corners.
+       samples about 0.4 ns later than the MDAC at the slow corners. The
+       logic bench and make sndr give the stage model's flash its input
+       skew_s() after the MDAC's; the logic bench adds a full-scale sine
+       near Nyquist and 37.5 mV/ns ramps with the 0.3 ns of the row.
    * - T14
      - Opening the flash input switches first stores input-dependent
        charge.

@@ -66,12 +66,15 @@ figure. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot
 | Model against stage (mV) | <= 0.15 | model | | | | | not built |
 
 The correction logic (rtl/correction.sv) is judged by its own benches, on
-which no analog corner bears. In the run of `signoff sim` for the logic and
-flow benches on this revision the Icarus bench read 0 failures over 17,934
-samples (ideal stage and backend written in the bench, since the model is
-not built yet), the reset test 0 unknown output bits, and the stock ORFS
-flow on sg13g2_stdcell (slow and fast corners, 5 % derate) 0 route and 0
-antenna violations, 11.79 ns of setup slack and 0.141 ns of hold slack.
+which no analog corner bears. The Icarus bench now drives it from the stage
+model (model/stage_model.sv) at design values, and no run of it around the
+model is recorded yet. Its last recorded run, in `signoff sim` of commit
+46311b1 with an ideal stage and backend written in the bench, read 0
+failures over 17,934 samples. The reset test read 0 unknown output bits in
+that run, and the stock ORFS flow on sg13g2_stdcell (slow and fast corners,
+5 % derate) 0 route and 0 antenna violations, 11.79 ns of setup slack and
+0.141 ns of hold slack. The SNDR row is a stretch row of the model and has
+no figure yet.
 
 The same benches at ss_hot with every block as a schematic (`signoff sim
 --schematic` of commit 88d9029, whose circuits 4434305 keeps) give the
@@ -107,6 +110,48 @@ The correction logic's Icarus bench and reset test, then the OpenROAD flow:
 
     make logic
 
+The Icarus bench (rtl/correction_tb.sv, `make logic-bench`) runs the
+correction logic around the stage model at design values. The model's code
+goes to the logic, and its residue goes through an ideal 8-bit backend that
+saturates at 0 and 255. Every output word must equal 128 D + B (clamped to
+1023) of its own sample exactly, and must lie within 2 LSB of an ideal
+10-bit quantiser of the MDAC's input. The model cannot be made silent from a
+bench, and its noise, which the specification holds below 0.2 mV rms at
+the input (0.34 LSB), moves a backend decision by one code at times, so
+2 LSB leaves about 6 sigma. The cases are listed below.
+
+| Case | Inputs | Expected |
+|---|---|---|
+| Exact words | codes 0 to 7 with backend words 0, 1, 127, 128, 254, 255, and 4,000 random words | 128 D + B, clamped to 1023 |
+| Full scale (design review R10) | +-FS and +-1.05 FS | 0 and 1023 (exactly at +-1.05 FS) |
+| Design values | a ramp and 4,000 random inputs over +-1.05 FS | ideal quantiser |
+| Threshold offsets | three seeded draws at 8.33 mV sigma (the 25 mV threshold limit as 3 sigma), 1,000 inputs each | ideal quantiser |
+| Undecided comparator (R4) | each comparator held undecided in turn, 300 inputs within 0.9 Vref/8 of its threshold | ideal quantiser |
+| Aperture skew (T13) | a full-scale sine of 509 cycles in 1,024 samples, and 37.5 mV/ns ramps of both slopes, with the flash sampling the model's skew_s() and 0.3 ns after the MDAC | ideal quantiser |
+
+The bench prints `failures = N` (row logic_bench) and the largest distance
+from the ideal quantiser as `ideal_deviation_lsb`. The reset test
+(rtl/correction_reset_tb.sv) prints `reset_unknowns = N` (row logic_reset).
+The planted fault tests/faults/correction_delay_short.patch merges each
+backend word with the next sample's code, and the bench must fail on it.
+
+The SNDR of the model, from a coherent 1,024-sample sine of 509 cycles at
+-0.5 dBFS and 40 MS/s through the stage model and an ideal 8-bit backend
+that saturates:
+
+    make sndr
+    make sndr PARAMS=FILE
+
+Without PARAMS the model runs with its design values, and with PARAMS it
+reads the fitted parameter file. The first line of the output says which.
+The flash takes the sine skew_s() after the MDAC. scripts/sndr_run.tcl
+prints `sndr_db`, `sfdr_db` and `enob_bits`, then `sndr_offsets_db`, a
+separate case with the six thresholds drawn at 8.33 mV sigma at a fixed
+seed. The model bench runs the same script with its fitted parameters at
+each corner, so the stretch row sndr takes its figure from that bench.
+Any failure (a missing parameter file, a compile error, a fatal error in the
+model, a missing or garbled line) stops the script with a non-zero exit.
+
 Every test, then `make layout` and `signoff run` on each configuration in
 signoff/, ending with a line 'N passed, N failed':
 
@@ -129,6 +174,7 @@ on the list in signoff/pending, which `make check` prints.
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block |
 | layout/ | Magic Tcl scripts that draw the OTA, boosters and CMFB |
+| model/ | the stage model and its SNDR bench |
 | rtl/ | the correction logic and its Icarus benches |
 | flow/ | the OpenROAD flow script, its configuration and constraints |
 | benches/ | ngspice decks, with shared parts in benches/parts/ |
