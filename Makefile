@@ -67,6 +67,7 @@ logic: logic-bench flow
 
 logic-bench:
 	@mkdir -p build/logic
+	@test -f model/stage_model.sv || { echo "logic bench: model/stage_model.sv is missing"; exit 1; }
 	iverilog -g2012 -o build/logic/bench.vvp model/stage_model.sv rtl/correction.sv rtl/correction_tb.sv
 	vvp -n build/logic/bench.vvp
 	iverilog -g2012 -o build/logic/reset.vvp rtl/correction.sv rtl/correction_reset_tb.sv
