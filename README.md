@@ -66,7 +66,7 @@ figure. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot
 | Model against stage (mV) | <= 0.15 | model | | | | | not built |
 
 The correction logic (rtl/correction.sv) is judged by its own benches, on
-which no analog corner bears. The Icarus bench now drives it from the stage
+which no analog corner bears. The Icarus bench drives it from the stage
 model (model/stage_model.sv) at design values, and no run of it around the
 model is recorded yet. Its last recorded run, in `signoff sim` of commit
 46311b1 with an ideal stage and backend written in the bench, read 0
@@ -143,12 +143,13 @@ that saturates:
     make sndr PARAMS=FILE
 
 Without PARAMS the model runs with its design values, and with PARAMS it
-reads the fitted parameter file. The first line of the output says which.
+reads the fitted parameter file. The script's first line says which.
 The flash takes the sine skew_s() after the MDAC. scripts/sndr_run.tcl
 prints `sndr_db`, `sfdr_db` and `enob_bits`, then `sndr_offsets_db`, a
 separate case with the six thresholds drawn at 8.33 mV sigma at a fixed
-seed. The model bench runs the same script with its fitted parameters at
-each corner, so the stretch row sndr takes its figure from that bench.
+seed. The stretch row sndr reads its figure from the model bench
+(model.sndr_db), which must run this script with its fitted parameters at
+each corner.
 Any failure (a missing parameter file, a compile error, a fatal error in the
 model, a missing or garbled line) stops the script with a non-zero exit.
 
