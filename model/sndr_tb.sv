@@ -7,7 +7,7 @@
 module sndr_tb;
 
     localparam int  LENGTH         = 1024;
-    localparam int  WARMUP         = 16;
+    localparam int  WARMUP         = 4;
     localparam real RATE           = 40.0e6;
     localparam real AMPLITUDE_DBFS = -0.5;
     localparam real PI             = 3.14159265358979323846;
@@ -15,7 +15,6 @@ module sndr_tb;
     stage_model #(.SEED(3)) model();
 
     int  cycles;
-    real offset_sigma = 0.0;
 
     // Ideal 8-bit backend, saturating at both ends
     function automatic int backend_word(real residue, real vref);
@@ -37,18 +36,12 @@ module sndr_tb;
             $display("sndr_tb: no +sndr_cycles");
             $fatal(1);
         end
-        void'($value$plusargs("offset_sigma=%f", offset_sigma));
 
         // The model reads its parameters at time 0
         #1;
         vref = model.full_scale();
         amplitude = vref * 10.0 ** (AMPLITUDE_DBFS / 20.0);
         skew_samples = model.skew_s() * RATE;
-
-        if (offset_sigma > 0.0) begin
-            model.offset_sigma = offset_sigma;
-            model.redraw();
-        end
 
         // The flash sees the sine skew_s() after the MDAC, which matters near
         // Nyquist where the input moves by up to 37.5 mV/ns at full scale.

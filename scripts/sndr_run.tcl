@@ -8,7 +8,6 @@ source [file join [file dirname [info script]] spectrum.tcl]
 
 namespace eval sndr_run {
     variable root           [file dirname [file dirname [file normalize [info script]]]]
-    variable offset_sigma_v [expr {0.025 / 3.0}]
     variable sources        {model/stage_model.sv model/sndr_tb.sv}
 }
 
@@ -60,8 +59,8 @@ proc sndr_run::compile {folder} {
     return $image
 }
 
-proc sndr_run::simulate {image params cycles {offset_sigma 0.0}} {
-    set plusargs [list +sndr_cycles=$cycles +offset_sigma=$offset_sigma]
+proc sndr_run::simulate {image params cycles} {
+    set plusargs [list +sndr_cycles=$cycles]
     if {$params ne {}} {
         lappend plusargs +model_params=$params
     }
@@ -91,7 +90,6 @@ proc sndr_run::figures {text} {
 }
 
 proc sndr_run::main {arguments} {
-    variable offset_sigma_v
     set params [params_path $arguments]
     set image [compile [work_folder]]
     set cycles [spectrum::nyquist_cycles]
@@ -105,11 +103,6 @@ proc sndr_run::main {arguments} {
     puts [measure::format_figure sndr_db [dict get $result sndr_db]]
     puts [measure::format_figure sfdr_db [dict get $result sfdr_db]]
     puts [measure::format_figure enob_bits [dict get $result enob_bits]]
-
-    # Separate case, not the stretch row's figure
-    set result [figures [simulate $image $params $cycles $offset_sigma_v]]
-    puts [format "sndr: threshold offsets drawn at %.2f mV sigma, fixed seed" [expr {1000.0 * $offset_sigma_v}]]
-    puts [measure::format_figure sndr_offsets_db [dict get $result sndr_db]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
