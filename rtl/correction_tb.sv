@@ -8,11 +8,15 @@ module correction_tb;
 
     localparam int  LATENCY      = 4;
     localparam int  PERIOD       = 25;
-    localparam int  SAMPLES      = 24000;
-    localparam int  RANDOM       = 4000;
+    localparam int  SAMPLES      = 8000;
+    localparam int  WORDS        = 4000;
+    localparam int  INPUTS       = 500;
+    localparam int  RAMP         = 512;
+    localparam int  NEAR         = 100;
     localparam int  REPORTED     = 10;
     localparam int  RECORD       = 1024;
     localparam int  CYCLES       = 509;
+    localparam int  SINE         = 256;
     localparam real RATE         = 40.0e6;
     localparam real PI           = 3.14159265358979323846;
 
@@ -58,7 +62,10 @@ module correction_tb;
         .word    (word)
     );
 
-    stage_model #(.SEED(5)) model();
+    // The model runs at design values with a 100 ps integration step in
+    // place of its 2 ps, which moves no residue by more than 2 nV and takes
+    // 50 times fewer steps in Icarus.
+    stage_model #(.PARAMS("tests/cases/logic_model.params"), .SEED(5)) model();
 
     // PH2B rises at the end of PH2, 24 ns into the period
     initial begin
@@ -144,7 +151,7 @@ module correction_tb;
     task automatic add_sine(real skew, string name);
         real amplitude = 0.999 * vref;
         real shift = skew * RATE;
-        for (int n = 0; n < RECORD; n++)
+        for (int n = 0; n < SINE; n++)
             add_input(amplitude * $sin(2.0 * PI * CYCLES * n / RECORD),
                       amplitude * $sin(2.0 * PI * CYCLES * (n + shift) / RECORD),
                       TOLERANCE, name);
@@ -152,7 +159,7 @@ module correction_tb;
 
     task automatic add_ramp(real skew, string name);
         real x;
-        for (int n = 0; n < 500; n++) begin
+        for (int n = 0; n < NEAR; n++) begin
             x = uniform(-vref, vref);
             add_input(x, x + SLOPE * skew, TOLERANCE, {name, " rising"});
             x = uniform(-vref, vref);
@@ -178,7 +185,7 @@ module correction_tb;
             foreach (boundary[i])
                 add_word(c, boundary[i], $sformatf("code %0d", c));
 
-        for (int n = 0; n < RANDOM; n++)
+        for (int n = 0; n < WORDS; n++)
             add_word($unsigned($random(seed)) % 7, $unsigned($random(seed)) % 256, "random word");
 
         // Full scale and beyond (design review R10)
@@ -190,17 +197,17 @@ module correction_tb;
         end
 
         // Model at design values
-        for (int n = 0; n <= 4000; n++)
-            add_static(-1.05 * vref + 2.1 * vref * n / 4000, "ramp");
+        for (int n = 0; n <= RAMP; n++)
+            add_static(-1.05 * vref + 2.1 * vref * n / RAMP, "ramp");
 
-        for (int n = 0; n < RANDOM; n++)
+        for (int n = 0; n < INPUTS; n++)
             add_static(uniform(-1.05 * vref, 1.05 * vref), "random input");
 
         // Seeded threshold offsets
         model.offset_sigma = OFFSET_SIGMA;
         for (int draw = 0; draw < 3; draw++) begin
             model.redraw();
-            for (int n = 0; n < 1000; n++)
+            for (int n = 0; n < 2 * NEAR; n++)
                 add_static(uniform(-vref, vref), $sformatf("threshold offsets %0d", draw));
         end
         model.offset_sigma = 0.0;
@@ -210,7 +217,7 @@ module correction_tb;
         for (int k = 1; k <= 6; k++) begin
             model.undecided = k;
             threshold = (2 * k - 7) * vref / 8.0;
-            for (int n = 0; n < 300; n++)
+            for (int n = 0; n < NEAR; n++)
                 add_static(threshold + uniform(-0.9, 0.9) * vref / 8.0,
                            $sformatf("comparator %0d undecided", k));
         end

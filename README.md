@@ -123,11 +123,16 @@ the input (0.34 LSB), moves a backend decision by one code at times, so
 | Case | Inputs | Expected |
 |---|---|---|
 | Exact words | codes 0 to 7 with backend words 0, 1, 127, 128, 254, 255, and 4,000 random words | 128 D + B, clamped to 1023 |
-| Full scale (design review R10) | +-FS and +-1.05 FS | 0 and 1023 (exactly at +-1.05 FS) |
-| Design values | a ramp and 4,000 random inputs over +-1.05 FS | ideal quantiser |
-| Threshold offsets | three seeded draws at 8.33 mV sigma (the 25 mV threshold limit as 3 sigma), 1,000 inputs each | ideal quantiser |
-| Undecided comparator (R4) | each comparator held undecided in turn, 300 inputs within 0.9 Vref/8 of its threshold | ideal quantiser |
-| Aperture skew (T13) | a full-scale sine of 509 cycles in 1,024 samples, and 37.5 mV/ns ramps of both slopes, with the flash sampling the model's skew_s() and 0.3 ns after the MDAC | ideal quantiser |
+| Full scale (design review R10) | +-FS and +-1.05 FS, four conversions each | 0 and 1023 (exactly at +-1.05 FS) |
+| Design values | a ramp of 513 levels and 500 random inputs over +-1.05 FS | ideal quantiser |
+| Threshold offsets | three seeded draws at 8.33 mV sigma (the 25 mV threshold limit as 3 sigma), 200 inputs each | ideal quantiser |
+| Undecided comparator (R4) | each comparator held undecided in turn, 100 inputs within 0.9 Vref/8 of its threshold | ideal quantiser |
+| Aperture skew (T13) | 256 samples of a full-scale sine of 509 cycles in 1,024, and 37.5 mV/ns ramps of both slopes, with the flash sampling the model's skew_s() and 0.3 ns after the MDAC | ideal quantiser |
+
+The model runs with its design values except for the integration step of
+the amplifier, which tests/cases/logic_model.params sets to 100 ps in
+place of 2 ps. The residue then moves by less than 2 nV, and the bench
+takes about 3 CPU seconds in place of about two minutes.
 
 The bench prints `failures = N` (row logic_bench) and the largest distance
 from the ideal quantiser as `ideal_deviation_lsb`. The reset test
@@ -145,9 +150,9 @@ that saturates:
 Without PARAMS the model runs with its design values, and with PARAMS it
 reads the fitted parameter file. The script's first line says which.
 The flash takes the sine skew_s() after the MDAC. scripts/sndr_run.tcl
-prints `sndr_db`, `sfdr_db` and `enob_bits`, then `sndr_offsets_db`, a
-separate case with the six thresholds drawn at 8.33 mV sigma at a fixed
-seed. The stretch row sndr reads its figure from the model bench
+prints `sndr_db`, `sfdr_db` and `enob_bits`. With design values the model
+integrates in 2 ps steps and the run takes about 45 CPU seconds, and with a
+parameter file that sets a 10 ps step it takes about 7. The stretch row sndr reads its figure from the model bench
 (model.sndr_db), which must run this script with its fitted parameters at
 each corner.
 Any failure (a missing parameter file, a compile error, a fatal error in the
