@@ -99,8 +99,8 @@ The findings are listed in the order of the review.
      - Backend saturates, correction clamps to 0 to 1023.
      - logic bench, +-FS and +-1.05 FS through the stage model at design
        values and a saturating backend, expecting 0 and 1023 (row
-       logic_bench). The earlier bench, with an ideal stage written in it,
-       read 0 failures. No run around the model is recorded yet.
+       logic_bench). 0 failures around the stage model of commit 9c56542,
+       as the earlier bench with an ideal stage written in it.
    * - R11
      - CI time close to its budget.
      - minor

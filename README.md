@@ -65,17 +65,6 @@ figure. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot
 | Aperture skew, MDAC against flash (ns) | <= 0.3 | schematic | 0.116 | 0.603 | 0.346 | 0.174 | open |
 | Model against stage (mV) | <= 0.15 | model | | | | | not built |
 
-The correction logic (rtl/correction.sv) is judged by its own benches, on
-which no analog corner bears. The Icarus bench drives it from the stage
-model (model/stage_model.sv) at design values, and no run of it around the
-model is recorded yet. Its last recorded run, in `signoff sim` of commit
-46311b1 with an ideal stage and backend written in the bench, read 0
-failures over 17,934 samples. The reset test read 0 unknown output bits in
-that run, and the stock ORFS flow on sg13g2_stdcell (slow and fast corners,
-5 % derate) 0 route and 0 antenna violations, 11.79 ns of setup slack and
-0.141 ns of hold slack. The SNDR row is a stretch row of the model and has
-no figure yet.
-
 The same benches at ss_hot with every block as a schematic (`signoff sim
 --schematic` of commit 88d9029, whose circuits 4434305 keeps) give the
 comparison of the two views below, at the corner where the amplifier rows
@@ -86,6 +75,30 @@ are tightest.
 | Residue settling error (mV) | <= 0.29 | 0.004 | 0.188 |
 | OTA DC gain, least segment (dB) | >= 72 | 77.25 | 76.95 |
 | Input noise, estimate from .noise (uV rms) | <= 200 | 198.8 | 196.6 |
+
+The correction logic (rtl/correction.sv) is judged by its own benches, on
+which no analog corner bears. The Icarus bench drives it from the stage
+model (model/stage_model.sv) at design values. In `signoff sim` of the logic
+bench on this revision merged with the stage model of commit 9c56542, in a
+clean clone, it read 0 failures over 7,189 samples, with no word more than
+1 LSB from the ideal quantiser, and the reset test 0 unknown output bits
+(about 3 CPU seconds for both). The stock ORFS flow on sg13g2_stdcell (slow and
+fast corners, 5 % derate), last run on commit 46311b1, read 0 route and 0
+antenna violations, 11.79 ns of setup slack and 0.141 ns of hold slack.
+
+The SNDR row (stretch, at least 57 dB) is read from the model. The model
+bench of the same merge, which runs scripts/sndr_run.tcl with the
+parameters that it fits at each corner, gave the figures below. At ff_cold its whole-stage run stopped on a timestep too
+small at VREFP, and the bench printed no figure.
+
+| Corner | SNDR (dB) | SFDR (dB) | Flash skew (ns) |
+|---|---|---|---|
+| tt | 58.52 | 76.35 | 0.116 |
+| ss_cold | 58.89 | 76.95 | 0.603 |
+| ss_hot | 57.88 | 76.60 | 0.346 |
+| ff_cold | no figure | no figure | |
+
+With design values the same model gives 58.58 dB (`make sndr`).
 
 The project's own rows from the design review that still miss are on
 signoff/pending: output common mode, aperture skew, booster speed at
