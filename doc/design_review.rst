@@ -99,7 +99,7 @@ The findings are listed in the order of the review.
      - Backend saturates, correction clamps to 0 to 1023.
      - logic bench, +-FS and +-1.05 FS through the stage model at design
        values and a saturating backend, expecting 0 and 1023 (row
-       logic_bench). 0 failures around the stage model of commit 9c56542,
+       logic_bench). 0 failures around the stage model of commit 6e0e412,
        as the earlier bench with an ideal stage written in it.
    * - R11
      - CI time close to its budget.

@@ -79,26 +79,26 @@ are tightest.
 The correction logic (rtl/correction.sv) is judged by its own benches, on
 which no analog corner bears. The Icarus bench drives it from the stage
 model (model/stage_model.sv) at design values. In `signoff sim` of the logic
-bench on this revision merged with the stage model of commit 9c56542, in a
+bench on this revision merged with the stage model of commit 6e0e412, in a
 clean clone, it read 0 failures over 7,189 samples, with no word more than
 1 LSB from the ideal quantiser, and the reset test 0 unknown output bits
-(about 3 CPU seconds for both). The stock ORFS flow on sg13g2_stdcell (slow and
-fast corners, 5 % derate), last run on commit 46311b1, read 0 route and 0
-antenna violations, 11.79 ns of setup slack and 0.141 ns of hold slack.
+(about 3 CPU seconds for both). The stock ORFS flow on sg13g2_stdcell (slow
+and fast corners, 5 % derate), last run on commit 46311b1, read 0 route and
+0 antenna violations, 11.79 ns of setup slack and 0.141 ns of hold slack.
 
 The SNDR row (stretch, at least 57 dB) is read from the model. The model
 bench of the same merge, which runs scripts/sndr_run.tcl with the
-parameters that it fits at each corner, gave the figures below. At ff_cold its whole-stage run stopped on a timestep too
-small at VREFP, and the bench printed no figure.
+parameters that it fits at each corner, gave the figures below. The SNDR
+run takes 9 to 12 CPU seconds of each corner's model bench.
 
 | Corner | SNDR (dB) | SFDR (dB) | Flash skew (ns) |
 |---|---|---|---|
-| tt | 58.52 | 76.35 | 0.116 |
-| ss_cold | 58.89 | 76.95 | 0.603 |
-| ss_hot | 57.88 | 76.60 | 0.346 |
-| ff_cold | no figure | no figure | |
+| tt | 58.09 | 76.91 | 0.116 |
+| ss_cold | 58.33 | 76.41 | 0.603 |
+| ss_hot | 57.41 | 75.72 | 0.346 |
+| ff_cold | 58.75 | 78.30 | 0.174 |
 
-With design values the same model gives 58.58 dB (`make sndr`).
+With design values the same model gives 58.44 dB (`make sndr`).
 
 The project's own rows from the design review that still miss are on
 signoff/pending: output common mode, aperture skew, booster speed at
@@ -165,7 +165,7 @@ reads the fitted parameter file. The script's first line says which.
 The flash takes the sine skew_s() after the MDAC. scripts/sndr_run.tcl
 prints `sndr_db`, `sfdr_db` and `enob_bits`. With design values the model
 integrates in 2 ps steps and the run takes about 45 CPU seconds, and with a
-parameter file that sets a 10 ps step it takes about 7. The stretch row sndr reads its figure from the model bench
+parameter file that sets a 10 ps step about 10. The stretch row sndr reads its figure from the model bench
 (model.sndr_db), which must run this script with its fitted parameters at
 each corner.
 Any failure (a missing parameter file, a compile error, a fatal error in the
