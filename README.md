@@ -69,14 +69,6 @@ The model row comes from single `signoff sim` runs of the model bench at
 each corner (section 3), which simulate the whole stage with the extracted
 core as well.
 
-The correction logic (rtl/correction.sv) is judged by its own benches, on
-which no analog corner bears. In the run of `signoff sim` for the logic and
-flow benches on this revision the Icarus bench read 0 failures over 17,934
-samples (ideal stage and backend written in the bench, since the model is
-not built yet), the reset test 0 unknown output bits, and the stock ORFS
-flow on sg13g2_stdcell (slow and fast corners, 5 % derate) 0 route and 0
-antenna violations, 11.79 ns of setup slack and 0.141 ns of hold slack.
-
 The same benches at ss_hot with every block as a schematic (`signoff sim
 --schematic` of commit 88d9029, whose circuits 4434305 keeps) give the
 comparison of the two views below, at the corner where the amplifier rows
@@ -87,6 +79,30 @@ are tightest.
 | Residue settling error (mV) | <= 0.29 | 0.004 | 0.188 |
 | OTA DC gain, least segment (dB) | >= 72 | 77.25 | 76.95 |
 | Input noise, estimate from .noise (uV rms) | <= 200 | 198.8 | 196.6 |
+
+The correction logic (rtl/correction.sv) is judged by its own benches, on
+which no analog corner bears. The Icarus bench drives it from the stage
+model (model/stage_model.sv) at design values. In `signoff sim` of the logic
+bench on this revision merged with the stage model of commit 6e0e412, in a
+clean clone, it read 0 failures over 7,189 samples, with no word more than
+1 LSB from the ideal quantiser, and the reset test 0 unknown output bits
+(about 3 CPU seconds for both). The stock ORFS flow on sg13g2_stdcell (slow
+and fast corners, 5 % derate), last run on commit 46311b1, read 0 route and
+0 antenna violations, 11.79 ns of setup slack and 0.141 ns of hold slack.
+
+The SNDR row (stretch, at least 57 dB) is read from the model. The model
+bench of the same merge, which runs scripts/sndr_run.tcl with the
+parameters that it fits at each corner, gave the figures below. The SNDR
+run takes 9 to 12 CPU seconds of each corner's model bench.
+
+| Corner | SNDR (dB) | SFDR (dB) | Flash skew (ns) |
+|---|---|---|---|
+| tt | 58.09 | 76.91 | 0.116 |
+| ss_cold | 58.33 | 76.41 | 0.603 |
+| ss_hot | 57.41 | 75.72 | 0.346 |
+| ff_cold | 58.75 | 78.30 | 0.174 |
+
+With design values the same model gives 58.44 dB (`make sndr`).
 
 The project's own rows from the design review that still miss are on
 signoff/pending: output common mode, aperture skew, booster speed at
@@ -188,6 +204,54 @@ The correction logic's Icarus bench and reset test, then the OpenROAD flow:
 
     make logic
 
+The Icarus bench (rtl/correction_tb.sv, `make logic-bench`) runs the
+correction logic around the stage model at design values. The model's code
+goes to the logic, and its residue goes through an ideal 8-bit backend that
+saturates at 0 and 255. Every output word must equal 128 D + B (clamped to
+1023) of its own sample exactly, and must lie within 2 LSB of an ideal
+10-bit quantiser of the MDAC's input. The model cannot be made silent from a
+bench, and its noise, which the specification holds below 0.2 mV rms at
+the input (0.34 LSB), moves a backend decision by one code at times, so
+2 LSB leaves about 6 sigma. The cases are listed below.
+
+| Case | Inputs | Expected |
+|---|---|---|
+| Exact words | codes 0 to 7 with backend words 0, 1, 127, 128, 254, 255, and 4,000 random words | 128 D + B, clamped to 1023 |
+| Full scale (design review R10) | +-FS and +-1.05 FS, four conversions each | 0 and 1023 (exactly at +-1.05 FS) |
+| Design values | a ramp of 513 levels and 500 random inputs over +-1.05 FS | ideal quantiser |
+| Threshold offsets | three seeded draws at 8.33 mV sigma (the 25 mV threshold limit as 3 sigma), 200 inputs each | ideal quantiser |
+| Undecided comparator (R4) | each comparator held undecided in turn, 100 inputs within 0.9 Vref/8 of its threshold | ideal quantiser |
+| Aperture skew (T13) | 256 samples of a full-scale sine of 509 cycles in 1,024, and 37.5 mV/ns ramps of both slopes, with the flash sampling the model's skew_s() and 0.3 ns after the MDAC | ideal quantiser |
+
+The model runs with its design values except for the integration step of
+the amplifier, which tests/cases/logic_model.params sets to 100 ps in
+place of 2 ps. The residue then moves by less than 2 nV, and the bench
+takes about 3 CPU seconds in place of about two minutes.
+
+The bench prints `failures = N` (row logic_bench) and the largest distance
+from the ideal quantiser as `ideal_deviation_lsb`. The reset test
+(rtl/correction_reset_tb.sv) prints `reset_unknowns = N` (row logic_reset).
+The planted fault tests/faults/correction_delay_short.patch merges each
+backend word with the next sample's code, and the bench must fail on it.
+
+The SNDR of the model, from a coherent 1,024-sample sine of 509 cycles at
+-0.5 dBFS and 40 MS/s through the stage model and an ideal 8-bit backend
+that saturates:
+
+    make sndr
+    make sndr PARAMS=FILE
+
+Without PARAMS the model runs with its design values, and with PARAMS it
+reads the fitted parameter file. The script's first line says which.
+The flash takes the sine skew_s() after the MDAC. scripts/sndr_run.tcl
+prints `sndr_db`, `sfdr_db` and `enob_bits`. With design values the model
+integrates in 2 ps steps and the run takes about 45 CPU seconds, and with a
+parameter file that sets a 10 ps step about 10. The stretch row sndr reads its figure from the model bench
+(model.sndr_db), which must run this script with its fitted parameters at
+each corner.
+Any failure (a missing parameter file, a compile error, a fatal error in the
+model, a missing or garbled line) stops the script with a non-zero exit.
+
 Every test, then `make layout` and `signoff run` on each configuration in
 signoff/, ending with a line 'N passed, N failed':
 
@@ -210,6 +274,7 @@ on the list in signoff/pending, which `make check` prints.
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block |
 | layout/ | Magic Tcl scripts that draw the OTA, boosters and CMFB |
+| model/ | the stage model and its SNDR bench |
 | rtl/ | the correction logic and its Icarus benches |
 | flow/ | the OpenROAD flow script, its configuration and constraints |
 | model/ | the real-number model of the stage and its agreement bench |
