@@ -9,7 +9,7 @@ BLOCKS     := cmfb boost_n boost_p ota
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: typ check tests bench model lengths parts clean layout kit-rules pictures logic logic-bench flow sndr $(addprefix layout-,$(BLOCKS))
+.PHONY: typ check tests bench model lengths parts clean layout kit-rules pictures plots logic logic-bench flow sndr $(addprefix layout-,$(BLOCKS))
 
 # Whole stage at typical: codes and residue errors
 typ:
@@ -55,6 +55,14 @@ $(addprefix layout-,$(BLOCKS)): layout-%:
 # Margins to the kit rules LU.b and wide-metal spacing, for the datasheet
 kit-rules: layout
 	$(PYTHON_EXE) scripts/kit_rules.py $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
+
+# Datasheet plots from the runs of make typ and make sndr
+STAGE_LOG := build/signoff/biopipestage.sim.stage/spec/stage/tt/post.log
+SNDR_LOG  := build/sndr/sndr.log
+
+plots:
+	tclsh scripts/plots.tcl residue $(STAGE_LOG) doc/residue.png
+	tclsh scripts/plots.tcl spectrum $(SNDR_LOG) doc/spectrum.png
 
 # Pictures of the drawn blocks in doc/
 pictures: layout

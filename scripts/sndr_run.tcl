@@ -91,7 +91,8 @@ proc sndr_run::figures {text} {
 
 proc sndr_run::main {arguments} {
     set params [params_path $arguments]
-    set image [compile [work_folder]]
+    set folder [work_folder]
+    set image [compile $folder]
     set cycles [spectrum::nyquist_cycles]
 
     if {$params eq {}} {
@@ -99,7 +100,11 @@ proc sndr_run::main {arguments} {
     } else {
         puts "sndr: stage model with the parameters of $params"
     }
-    set result [figures [simulate $image $params $cycles]]
+    set text [simulate $image $params $cycles]
+    set channel [open [file join $folder sndr.log] w]
+    puts -nonewline $channel $text
+    close $channel
+    set result [figures $text]
     puts [measure::format_figure sndr_db [dict get $result sndr_db]]
     puts [measure::format_figure sfdr_db [dict get $result sfdr_db]]
     puts [measure::format_figure enob_bits [dict get $result enob_bits]]
