@@ -80,6 +80,10 @@ The findings are listed in the order of the review.
      - major
      - Those nodes are held at their transient values through 1 Tohm.
      - loops and noise decks print op_delta_mv beside the held values.
+       The loops deck also pins the outputs to their transient levels by
+       DC chokes in the PH1 operating point, which had found a second
+       solution at ss_cold (failure note 60); cm_loop then read
+       69.58 degrees there (signoff sim, extracted core).
    * - R8
      - At ss_hot the cascodes leave saturation at the output extremes.
      - major
@@ -226,7 +230,11 @@ from the schematic unless it says extracted.
      - Output common mode 3.5 to 11.4 mV off VCM.
      - minor
      - Load replica with the stack's own drain voltages.
-     - Project row output_common_mode, at most 5 mV (section 4).
+     - Project row output_common_mode, at most 5 mV (section 4). Open at
+       7.74 mV (ss_cold) and 7.63 mV (ff_cold) in the CI run of 46311b1.
+       With both CMFB banks sensing in PH2 (scratch run, ss_cold) it read
+       6.2 to 6.9 mV, so the replica that makes VBCM sets it, not the two
+       phases (failure note 61).
    * - T10
      - CI took 229 CPU minutes.
      - major

@@ -1,0 +1,528 @@
+=========================================
+biopipestage, 2.5-bit pipelined ADC stage
+=========================================
+
+1. Description
+==============
+
+biopipestage is the front stage of a 10-bit, 40 MS/s pipelined ADC on IHP
+SG13G2, built from sg13_lv devices at 1.2 V. It resolves 2.5 bits (stage code
+0 to 6) and passes on the residue 4 Vin - D Vref, with D = code - 3 and
+Vref = 0.3 V, so that the backend sees the same 0.6 Vpp differential full
+scale as the input.
+
+The input is sampled on the bottom plates of a flip-around MDAC of four
+120 fF units a side, with the top plates opened first at the early edge
+PH1E. At the same edge a flash of six comparators samples the input through
+switched-capacitor threshold networks that set the thresholds at
+k Vref / 8 (k = +-1, +-3, +-5) from VREFP, VREFN and VCM alone. Each
+comparator is a static preamplifier in front of a StrongARM latch, and an
+output latch freezes its decision at the rise of PH2. In PH2 one unit flips
+around a gain-boosted telescopic OTA and the other three go to VREFP, VREFN
+or VCM as the frozen decisions select. The code is formed from the same
+frozen signals as the DAC selects, so an undecided comparator gives a code
+that matches the DAC.
+
+The OTA has an NMOS input pair, NMOS and PMOS cascodes each regulated by a
+folded-cascode booster, and a two-bank switched-capacitor common-mode
+feedback. Its bias generator derives the cascode references, the replica
+input common mode VCMI and the comparators' reset level VRST from the 20 uA
+bias current. The OTA core with its bias, both boosters and the CMFB are
+drawn in Magic, and every stage figure of section 4 that involves them is
+read on their extracted netlists.
+
+The correction logic merges the stage code with an 8-bit backend word into
+the 10-bit output (section 8).
+
+2. Ports
+========
+
+The stage is the subcircuit ``stage`` in ip/stage.spice. Its ports are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - INP, INN
+     - in
+     - differential input, 0.6 Vpp full scale around VCM
+   * - VREFP, VREFN, VCM
+     - in
+     - references, 0.75 V, 0.45 V and 0.60 V
+   * - IBIAS
+     - in
+     - bias current, 20 uA into the pin
+   * - PH1, PH1E, PH2
+     - in
+     - non-overlapping clocks with a 25 ns period (section 3)
+   * - OUTP, OUTN
+     - out
+     - residue, 4 Vin - D Vref, read by the next stage at the end of PH2
+   * - D2, D1, D0
+     - out
+     - stage code 0 to 6, held from the rise of PH2 to the next rise of PH1
+   * - VDD, VSS
+     - supply
+     - 1.14 V to 1.26 V
+
+3. Operating conditions
+=======================
+
+The stage is specified over the conditions below. The four corners of
+section 4 lie at their ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+   * - Supply VDD (V)
+     - 1.14
+     - 1.20
+     - 1.26
+   * - Temperature (C)
+     - -40
+     - 27
+     - 85
+   * - Conversion rate (MS/s)
+     - 
+     - 40
+     - 
+   * - PH1 high (ns)
+     - 
+     - 10.0
+     - 
+   * - PH1E, end before the fall of PH1 (ns)
+     - 
+     - 0.3
+     - 
+   * - PH2 high (ns)
+     - 
+     - 13.0
+     - 
+   * - Gaps between PH1 and PH2 (ns)
+     - 
+     - 1.0
+     - 
+   * - Residue read after the rise of PH2 (ns)
+     - 
+     - 12.7
+     - 
+
+The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
+85 C) and ff_cold (1.26 V, -40 C), each with the kit's matching MOS,
+resistor and capacitor corner.
+
+4. Performance
+==============
+
+The table below gives every row of the specification and the project's own
+rows from the design review, at the four corners. It is generated from the
+``signoff run`` named in its first line. The OTA, both boosters and the CMFB
+are their extracted netlists (capacitance) in every stage bench, while
+comparators, MDAC, clocks and encoder are schematics with junction areas and
+estimated wire loads. The rows threshold, decision_delay, search_drift,
+undecided_code and aperture_skew therefore come from schematics alone. The
+rows model_agreement and sndr come from the model bench (section 7), and
+logic_bench, logic_reset, route, antenna, setup_slack and hold_slack from
+the logic benches (section 8), on which no analog corner bears.
+
+.. include:: results.rst
+
+The residue of the 32 levels of the stage bench at tt is shown below
+(``make typ``, extracted core).
+
+.. image:: residue.png
+
+Rows that are not met stay on signoff/pending with their traces and the
+attempts made, which doc/failures.rst records. At the time of that run they
+were output_common_mode (7.74 mV at ss_cold and 7.63 mV at ff_cold against
+5 mV), aperture_skew (0.603 ns at ss_cold against 0.3 ns), booster_speed
+(0.926 at ss_cold against 1.0), cm_loop at ss_cold (no figure, since met at
+69.58 degrees after failure note 60) and stack_margin (-46 mV at ss_hot on
+the schematic, no figure on the extracted core).
+
+5. Amplifier
+============
+
+The OTA draws 720 uA in its tail. The booster of the NMOS cascodes carries
+152 fF of compensation, which holds its margin at ff_cold and sets its
+crossing at ss_cold. The five largest noise contributors are printed by the
+noise bench at each corner. At ss_hot the sampled kT/C of the 480 fF a side
+and the OTA's input pair dominate.
+
+The least Vds - Vdsat of the telescopic stack at +-0.3 V output reads
+-46 mV at ss_hot on the schematic (scratch run of the gain bench). The five
+saturation voltages add up to the whole headroom there, and three attempts
+are recorded in doc/failures.rst. The gain row is still met at ss_hot
+(76.95 dB extracted).
+
+6. Comparators
+==============
+
+Each comparator's threshold network uses 3 um x 3 um cap_cmim units, which
+lie below the 7 um to 75 um side that the kit's capacitor model states. Their
+value and mismatch are therefore extrapolated. The threshold row is judged
+over 20 fixed-seed mismatch samples at tt, and the systematic error without
+mismatch at every corner. The correction range of Vref / 8 = 37.5 mV leaves
+12.5 mV beyond the 25 mV threshold limit for skew and noise.
+
+7. Model
+========
+
+model/stage_model.sv holds the stage as a real-number SystemVerilog model
+for records too long for ngspice. One call of ``convert`` samples the MDAC
+input with a kT/C draw, compares the flash input against six thresholds,
+forms the code from the frozen decisions, applies the DAC and integrates the
+amplification up to the read, 12.7 ns after PH2 rises. The amplifier is a
+slew-limited loop with time constant tau and a second pole, tracking a
+target that settles a share of each step with a slower doublet time
+constant. The static target is::
+
+    Vres = (Gin Vin - Gdac D Vref + Vos + k3 Vres^3) / (1 + 1 / (A beta))
+
+with the fitted input gain Gin, DAC gain Gdac, offset Vos and cubic term k3.
+The model keeps the last residue, because the next stage's units start each
+PH2 from it. Its members are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Member
+     - Kind
+     - Function
+   * - PARAMS, SEED
+     - parameters
+     - parameter file when no plusarg names one, seed of the noise and offset draws
+   * - +model_params=FILE
+     - plusarg
+     - parameter file, one "name value" pair a line in SI units; an unknown name or an unparsed line is fatal
+   * - undecided
+     - int
+     - comparator 1 to 6 held undecided (neither UP nor DN), 0 for none
+   * - offset_sigma
+     - real
+     - sigma (V) of the seeded threshold offsets, drawn at time 0 and by ``redraw()``
+   * - noise_on
+     - real
+     - 0 turns both noise draws off
+   * - convert(vin_mdac, vin_flash, code, residue)
+     - task
+     - one conversion with the inputs at the MDAC's and the flash's sampling instants
+   * - skew_s()
+     - function
+     - flash sampling instant minus the MDAC's (s)
+   * - full_scale()
+     - function
+     - Vref (V), the input and residue full scale
+
+Without a parameter file the model takes design values: ideal capacitor
+ratios, Vref = 0.3 V, thresholds at k Vref / 8, no offset draw, 80 dB of DC
+gain, tau of 1.0 ns and noise on.
+
+The model bench (``make model CORNER=...``, a command bench of the stage
+configuration) fits the parameters at its corner from three ngspice runs
+with the extracted OTA, boosters and CMFB, and writes them to model.params
+in its run folder only. The runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 52
+
+   * - Run
+     - Circuit
+     - What it gives
+   * - block
+     - amplifier, MDAC, clocks and next-stage load, decisions from bench
+       sources frozen through PH2
+     - six conversions at +300, -100, -300, +100, +300 and -30 mV with
+       D = 3, -1, -3, 2, 3, -1, none of them the judged step; static terms
+       from the reads at 12.7 ns, dynamics from the reads from 6 ns on, DC
+       gain from the OTA input at the end of two held steps
+   * - thresholds
+     - flash fixture of the thresholds bench, no mismatch
+     - each threshold, from the preamplifier output at the strobe
+   * - stage
+     - whole stage
+     - the judged step, -300 mV then +300 mV, read 12.7 ns after PH2 rises
+
+The block and stage runs start from an operating point with every floating
+plate at its level after a PH2 with zero residue (failure note 63) and warm
+up for three and two periods, fewer than the ten periods of the other
+transient benches. Their output common mode lies within 0.4 mV of its
+settled level from the first period on at ss_hot, which is what the ten
+periods are there to reach.
+
+The bench runs the model on the stage run's sequence and prints
+residue_delta_mv, the difference of the two residues at the read (row
+model_agreement). The flash skew is the aperture bench's figure at the
+corner and the amplifier's noise share the noise bench's figure less the
+kT/C estimate, because the fit runs neither a ramp nor a .noise; both are
+labelled as such in the parameter file. The same bench then runs a coherent
+1024-sample sine of 509 cycles at -0.5 dBFS through the model with an ideal
+8-bit backend that saturates at 0 and 255 (design review R10), with the
+flash sampling skew_s() after the MDAC, and prints sndr_db (row sndr,
+stretch). The fitted figures of single ``signoff sim`` runs of the model
+bench are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Stage residue of the +300 mV step after -300 mV (mV)
+     - 300.27
+     - 299.98
+     - 299.61
+     - 300.56
+   * - Model residue of the same step (mV)
+     - 300.23
+     - 299.96
+     - 299.62
+     - 300.47
+   * - DC gain from the held steps (dB)
+     - 85.96
+     - 89.26
+     - 77.98
+     - 91.77
+   * - Input gain (V/V)
+     - 4.0009
+     - 4.0004
+     - 4.0012
+     - 4.0020
+   * - Settling time constant from 4 ns to the read (ns)
+     - 1.10
+     - 2.06
+     - 1.48
+     - 1.11
+   * - Fastest output slope (V/us)
+     - 190
+     - 370
+     - 253
+     - 195
+   * - Sampled noise, kT/C estimate (uV rms)
+     - 140
+     - 123
+     - 153
+     - 123
+   * - Amplifier noise, from the noise bench (uV rms)
+     - 107
+     - 110
+     - 123
+     - 93
+   * - SNDR of the model (dB)
+     - 58.09
+     - 58.33
+     - 57.41
+     - 58.75
+
+The spectrum of the model with design values (``make sndr``, 58.4 dB) is
+shown below.
+
+.. image:: spectrum.png
+
+The planted fault tests/faults/mdac_unit_reference.patch ties the N-side
+high switch of DAC unit 3 to VREFP. On a patched copy at tt the bench read
+residue_delta_mv at 115.4 mV, with the fitted DAC gain at 1.042, so the row
+fails.
+
+8. Correction logic
+===================
+
+rtl/correction.sv registers the stage code on the rise of PH2's complement,
+delays it by the backend latency (LATENCY, 4 periods by default) and forms
+128 D + B clamped to 0 to 1023. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - ph2b
+     - in
+     - complement of PH2, code registered on its rise
+   * - reset_n
+     - in
+     - asynchronous reset, active low
+   * - code[2:0]
+     - in
+     - stage code 0 to 6
+   * - backend[7:0]
+     - in
+     - backend word of the sample LATENCY periods earlier
+   * - word[9:0]
+     - out
+     - 128 D + B, clamped to 0 to 1023
+
+The Icarus testbench (rtl/correction_tb.sv, ``make logic-bench``) drives the
+logic from the stage model at design values, with the model's residue
+through the ideal saturating 8-bit backend. Every word must equal 128 D + B
+of its own sample exactly and lie within 2 LSB of an ideal 10-bit quantiser
+of the input. The model's noise cannot be turned off through its interface,
+and at about 0.34 LSB rms it moves a backend decision by one code at times,
+so 2 LSB leaves about 6 sigma. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Case
+     - Inputs
+     - Expected
+   * - Exact words
+     - codes 0 to 7 with backend words 0, 1, 127, 128, 254, 255, and 4,000
+       random words
+     - 128 D + B, clamped to 1023
+   * - Full scale (R10)
+     - +-FS and +-1.05 FS
+     - 0 and 1023
+   * - Design values
+     - a ramp of 513 levels and 500 random inputs over +-1.05 FS
+     - ideal quantiser
+   * - Threshold offsets
+     - three seeded draws at 8.33 mV sigma, 200 inputs each
+     - ideal quantiser
+   * - Undecided comparator (R4)
+     - each comparator held undecided in turn, 100 inputs near its threshold
+     - ideal quantiser
+   * - Aperture skew (T13)
+     - near-Nyquist sine and 37.5 mV/ns ramps, flash at skew_s() and at
+       0.3 ns after the MDAC
+     - ideal quantiser
+
+The reset test (rtl/correction_reset_tb.sv) fails on any unknown output bit
+after reset. The planted fault tests/faults/correction_delay_short.patch
+merges each backend word with the next sample's code, and the bench fails
+on it. The stock OpenROAD flow on sg13g2_stdcell (flow/, one short script)
+runs at the slow and fast corners with a 5 % derate.
+
+9. Layout
+=========
+
+The four drawn blocks pass DRC on the kit's deck and LVS in Netgen in their
+own configurations (signoff/ota.toml, boost_n.toml, boost_p.toml and
+cmfb.toml). Their sizes and the margins to the kit rules that the
+specification asks to be measured (``make kit-rules``, run on the layouts of
+this revision) are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 20 21 21
+
+   * - Block
+     - Size (um)
+     - LU.b, farthest N+ from a tie (um)
+     - Least space beside wide Metal1 (um)
+     - Least space beside wide Metal5 (um)
+   * - ota
+     - 167.37 x 104.37
+     - 5.88 (limit 20)
+     - 0.315 (rule 0.22)
+     - 1.000 (rule 0.24)
+   * - boost_n
+     - 124.04 x 34.99
+     - 5.88 (limit 20)
+     - 0.370 (rule 0.22)
+     - 1.000 (rule 0.24)
+   * - boost_p
+     - 155.84 x 34.59
+     - 5.88 (limit 20)
+     - 0.375 (rule 0.22)
+     - 1.000 (rule 0.24)
+   * - cmfb
+     - 100.92 x 28.09
+     - 1.66 (limit 20)
+     - 0.315 (rule 0.22)
+     - 1.000 (rule 0.24)
+
+No block has Metal2 to Metal4 wider than 0.39 um or TopMetal2 wider than
+5 um, so those rules do not apply. Pictures of the blocks are
+doc/layout_ota.png, doc/layout_boost_n.png, doc/layout_boost_p.png and
+doc/layout_cmfb.png.
+
+10. Energy per conversion
+=========================
+
+At 1.629 mW and 40 MS/s the stage spends 40.7 pJ per conversion at tt,
+including its OTA, bias, comparators and clock buffers (stage bench,
+extracted core). The only published comparison on hand is Table 4-7 of
+"Design of an Operational Amplifier for High Performance Pipelined ADCs in
+65nm CMOS" (Payami, 2012), which lists amplifiers for pipelined ADCs rather
+than whole 10-bit converters. Its 12-bit, 40 MHz entry (90 dB of DC gain at a
+feedback gain of 4, 260 MHz GBW) draws 3.9 mW for the amplifier alone, or
+97.5 pJ per conversion, and the thesis's own 65 nm amplifier 135 mW at
+300 MHz, or 450 pJ. No 10-bit converter with a measured energy figure is in
+the references, so no figure of merit is quoted.
+
+11. Verification
+================
+
+Every figure of this datasheet comes from ngspice benches (benches/) run by
+``signoff``, from the model bench, or from the Icarus and OpenROAD benches of
+the logic. The CPU time of each bench, measured by single ``signoff sim``
+runs over the four corners (the thresholds bench with its 20 samples), is
+listed below. The planted faults rerun their rows on patched copies on top
+of this: boost_n_loop (loops bench), model_agreement (model bench), the
+CMFB's LVS and logic_bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Bench
+     - CPU minutes, four corners
+     - Runs
+   * - stage
+     - 72
+     - 32 levels and a repeated first level after 10 warm-up periods
+   * - thresholds
+     - 38
+     - four corners and 20 mismatch samples at tt
+   * - aperture
+     - 32
+     - ramps through each threshold
+   * - settle
+     - 27
+     - full-scale steps against PH2 held
+   * - loops
+     - 21
+     - PH1 and PH2 operating points, AC loop gains
+   * - startup
+     - 20
+     - supply ramp from zero
+   * - gain
+     - 13
+     - PH2 held 200 and 400 ns
+   * - noise
+     - 12
+     - .noise in both phases
+   * - decisions
+     - 9
+     - each comparator held undecided
+   * - model
+     - 25
+     - block, thresholds and stage runs, fit, agreement and SNDR
+   * - flow
+     - 3.5
+     - OpenROAD at the slow and fast corners, no analog corner
+   * - logic
+     - 0.1
+     - Icarus bench around the model and reset test, no analog corner
+
+The whole CI run on a clean clone of 46311b1 took 308 CPU minutes and
+45 minutes of wall time on 8 cores, against the project's budget of
+200 CPU minutes. That budget is not met and stands on signoff/pending.

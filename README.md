@@ -113,74 +113,12 @@ margin. The drawn blocks each pass DRC and LVS in their own configurations
 ## 3 Real-number model
 
 The stage is also modelled in SystemVerilog (module `stage_model` in
-model/stage_model.sv), for records too long for ngspice. One call of
-`convert` samples the MDAC input with a kT/C draw, compares the flash input
-against six thresholds, forms the code from the frozen decisions, applies
-the DAC and integrates the amplification up to the read, 12.7 ns after PH2
-rises. The amplifier is a slew-limited loop with time constant tau and a
-second pole, tracking a target that settles a share of each step with a
-slower doublet time constant. The static target is the fitted input gain
-times the sampled input, less the fitted DAC gain times D Vref, plus an
-offset and a cubic term of the residue, divided by 1 + 1/(A beta). The model
-keeps the last residue, because the next stage's units start each PH2 from
-it. Its members are listed below.
-
-| Member | Kind | Function |
-|---|---|---|
-| PARAMS, SEED | parameters | parameter file when no plusarg names one, seed of the noise and offset draws |
-| +model_params=FILE | plusarg | parameter file, one "name value" pair a line in SI units, '#' starts a comment; an unknown name or an unparsed line is fatal |
-| undecided | int | comparator 1 to 6 held undecided (neither UP nor DN), 0 for none |
-| offset_sigma | real | sigma (V) of the seeded threshold offsets, drawn at time 0 and by `redraw()` |
-| noise_on | real | 0 turns both noise draws off |
-| convert(vin_mdac, vin_flash, code, residue) | task | one conversion: differential inputs at the MDAC's and the flash's instants, code 0 to 6, differential residue (V) |
-| skew_s() | function | flash sampling instant minus the MDAC's (s) |
-| full_scale() | function | Vref (V): the input full scale is +-Vref, and so is the residue range |
-
-Without a parameter file the model takes design values: ideal capacitor
-ratios, Vref = 0.3 V, thresholds at k Vref/8 (k = +-1, +-3, +-5), no offset
-draw, 80 dB of DC gain, tau of 1.0 ns and noise on.
-
-The model bench (`make model CORNER=...`) fits the parameters at one corner
-from ngspice runs with the extracted OTA, boosters and CMFB, and writes them
-to model.params in its run folder. The table below lists its runs.
-
-| Run | Circuit | What it gives |
-|---|---|---|
-| block | amplifier, MDAC, clocks and next-stage load; decisions from bench sources frozen through PH2 | six conversions at +300, -100, -300, +100, +300 and -30 mV with D = 3, -1, -3, 2, 3, -1 after three warm-up periods; the static terms from the reads at 12.7 ns, the dynamics from the reads from 6 ns on, the DC gain from the OTA input at the end of the two held steps |
-| thresholds | the thresholds bench's flash fixture, no mismatch | each threshold from the preamplifier output at the strobe, 8 mV either side |
-| stage | whole stage | the judged step, -300 mV then +300 mV in after two warm-up periods, read 12.7 ns after PH2 rises |
-
-The bench then runs the model on the stage run's sequence and prints
-residue_delta_mv, the difference of the two residues at the read. The
-flash skew comes from the aperture bench and the amplifier noise share
-from the noise bench, because the fit runs neither a ramp nor a .noise. The
-SNDR run, when scripts/sndr_run.tcl is present, is chained after the fit
-with the same parameter file. The table below gives the fitted figures that
-the bench prints at each corner.
-
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Stage residue of the +300 mV step after -300 mV (mV) | 300.27 | 299.98 | 299.61 | 300.56 |
-| Model residue of the same step (mV) | 300.23 | 299.96 | 299.62 | 300.47 |
-| DC gain from the held steps (dB) | 85.96 | 89.26 | 77.98 | 91.77 |
-| Input gain (V/V) | 4.0009 | 4.0004 | 4.0012 | 4.0020 |
-| Settling time constant from 4 ns to the read (ns) | 1.10 | 2.06 | 1.48 | 1.11 |
-| Fastest output slope (V/us) | 190 | 370 | 253 | 195 |
-| Largest threshold error, no mismatch (mV) | 0.002 | 0.004 | 0.002 | 0.002 |
-| Sampled noise, kT/C estimate (uV rms) | 140 | 123 | 153 | 123 |
-| Amplifier noise, from the noise bench (uV rms) | 107 | 110 | 123 | 93 |
-| Output common mode at the judged read, against VCM (mV) | -1.80 | -6.71 | 1.82 | -6.78 |
-| CPU time of the block, stage and thresholds runs and the fit (s) | 138, 154, 23, 9 | 152, 154, 27, 10 | 149, 276, 25, 12 | 145, 140, 24, 10 |
-
-The planted fault tests/faults/mdac_unit_reference.patch ties the N-side
-high switch of DAC unit 3 to VREFP. Run on a patched copy at tt, the bench
-read residue_delta_mv at 115.4 mV, with the fitted DAC gain at 1.042 and the
-offset at 73.5 mV, so the row fails.
-
-The output common mode at the judged read moved by at most 0.33 mV from the
-read before it, and by at most 0.81 mV between neighbouring reads of the
-block run, at every corner. Its distance from VCM is the CMFB offset of
-design review T9.
+model/stage_model.sv), for records too long for ngspice. The model bench
+fits its parameters at each corner from ngspice block runs with the
+extracted core, runs it against the whole stage on the full-scale step
+(row model_agreement) and runs the coherent sine for the SNDR (row sndr).
+doc/datasheet.rst (section 7) gives its equations, interface, runs and
+fitted figures.
 
 ## 4 Use
 
@@ -205,34 +143,9 @@ The correction logic's Icarus bench and reset test, then the OpenROAD flow:
     make logic
 
 The Icarus bench (rtl/correction_tb.sv, `make logic-bench`) runs the
-correction logic around the stage model at design values. The model's code
-goes to the logic, and its residue goes through an ideal 8-bit backend that
-saturates at 0 and 255. Every output word must equal 128 D + B (clamped to
-1023) of its own sample exactly, and must lie within 2 LSB of an ideal
-10-bit quantiser of the MDAC's input. The model cannot be made silent from a
-bench, and its noise, which the specification holds below 0.2 mV rms at
-the input (0.34 LSB), moves a backend decision by one code at times, so
-2 LSB leaves about 6 sigma. The cases are listed below.
-
-| Case | Inputs | Expected |
-|---|---|---|
-| Exact words | codes 0 to 7 with backend words 0, 1, 127, 128, 254, 255, and 4,000 random words | 128 D + B, clamped to 1023 |
-| Full scale (design review R10) | +-FS and +-1.05 FS, four conversions each | 0 and 1023 (exactly at +-1.05 FS) |
-| Design values | a ramp of 513 levels and 500 random inputs over +-1.05 FS | ideal quantiser |
-| Threshold offsets | three seeded draws at 8.33 mV sigma (the 25 mV threshold limit as 3 sigma), 200 inputs each | ideal quantiser |
-| Undecided comparator (R4) | each comparator held undecided in turn, 100 inputs within 0.9 Vref/8 of its threshold | ideal quantiser |
-| Aperture skew (T13) | 256 samples of a full-scale sine of 509 cycles in 1,024, and 37.5 mV/ns ramps of both slopes, with the flash sampling the model's skew_s() and 0.3 ns after the MDAC | ideal quantiser |
-
-The model runs with its design values except for the integration step of
-the amplifier, which tests/cases/logic_model.params sets to 100 ps in
-place of 2 ps. The residue then moves by less than 2 nV, and the bench
-takes about 3 CPU seconds in place of about two minutes.
-
-The bench prints `failures = N` (row logic_bench) and the largest distance
-from the ideal quantiser as `ideal_deviation_lsb`. The reset test
-(rtl/correction_reset_tb.sv) prints `reset_unknowns = N` (row logic_reset).
-The planted fault tests/faults/correction_delay_short.patch merges each
-backend word with the next sample's code, and the bench must fail on it.
+correction logic around the stage model at design values and checks every
+word against 128 D + B and against an ideal 10-bit quantiser within 2 LSB;
+doc/datasheet.rst (section 8) lists its cases.
 
 The SNDR of the model, from a coherent 1,024-sample sine of 509 cycles at
 -0.5 dBFS and 40 MS/s through the stage model and an ideal 8-bit backend
@@ -282,4 +195,4 @@ on the list in signoff/pending, which `make check` prints.
 | scripts/ | Tcl measurements, the clock generator, the check runner and the layout helpers |
 | tests/ | tcltest cases, tests/cases/ inputs and tests/faults/ patches |
 | signoff/ | the stage and block configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, crossings and layout pictures |
+| doc/ | datasheet (with its generated results table and plots), design review, design failures, crossings and layout pictures |
