@@ -137,7 +137,8 @@ the logic benches (section 8), on which no analog corner bears.
 .. include:: results.rst
 
 The residue of the 32 levels of the stage bench at tt is shown below
-(``make typ``, extracted core).
+(``make typ``, extracted core). This plot and the spectrum of section 7 are
+drawn by scripts/plots.tcl from those runs (``make plots``).
 
 .. image:: residue.png
 

@@ -100,7 +100,7 @@ proc plots::write {draw output} {
     variable width
     variable height
     variable font
-    exec convert -size ${width}x$height xc:white -font $font -draw [join $draw \n] $output
+    exec convert -size ${width}x$height xc:white -font $font -draw [join $draw \n] +dither -colors 16 PNG8:$output
 }
 
 # ----------------------------------------------------------------------------
