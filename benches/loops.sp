@@ -15,10 +15,12 @@ loops bench: phase margin of the main, booster and common-mode loops
 
 * In P1 the outputs are free in DC, and at ss_cold the operating point found
 * a second solution with a railed booster and both outputs near 0.25 V, even
-* from starting guesses. A 1 kH choke from each output to its transient level
-* pins the P1 operating point to the transient's solution and is above
-* 600 Mohm from 100 kHz up, where the AC runs start. The series resistors keep
-* the chokes open during the transient and in P2.
+* from starting guesses. In P2 the tracking holds left the outputs 2.5 mV
+* from the transient at ff, 1.14 V and 85 C. A 1 kH choke from each output to
+* its transient level pins the operating point of both phases to the
+* transient's solution and is above 600 Mohm from 100 kHz up, where the AC
+* runs start. The series resistors keep the chokes open during the
+* transient.
 VCHOKEP  CHOKEP_REF 0 DC 0.6
 VCHOKEN  CHOKEN_REF 0 DC 0.6
 RCHOKEP  OUTP    CHOKEP  1e15 noisy=0
@@ -176,12 +178,10 @@ foreach phase 2 1
   alter v.xhtopp.vsense dc = tran_now[held]
   alter v.xhtopn.vsense dc = tran_now[held + 1]
   alter v.xhcmctl.vsense dc = (tran_now[held] + tran_now[held + 1]) / 2
-  if $phase = 1
-    alter vchokep dc = tran_now[held]
-    alter vchoken dc = tran_now[held + 1]
-    alter rchokep resistance = 1
-    alter rchoken resistance = 1
-  end
+  alter vchokep dc = tran_now[held]
+  alter vchoken dc = tran_now[held + 1]
+  alter rchokep resistance = 1
+  alter rchoken resistance = 1
 
   * VCMI held at its transient value, then the hold's current alone
   alter vcmihold dc = tran_now[held + 2]
@@ -318,8 +318,8 @@ foreach phase 2 1
     setplot const
   end
 
-  * The outputs' own level is free in DC, and an operating point far from the
-  * transient's is another solution of the stack, so its margins are left out.
+  * An operating point far from the transient's is another solution of the
+  * stack, so its margins are left out, in case the chokes fail to pin it.
   if phase_out_worst > 20
     echo "ph$phase operating point puts the outputs $&phase_out_worst mV from the transient, margins left out"
   else

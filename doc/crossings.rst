@@ -132,8 +132,14 @@ listed below against the rows' bounds.
      -
 
 The main loop crosses unity at 150 MHz at X1 and X4 and at 107 MHz at X2 and
-X3. The op_delta misses at X1 and X2 come from the same held nodes as at
-ss_cold and ss_hot, where the row is already open.
+X3. The op_delta misses at X1 and X2 came from the held nodes that follow the
+outputs. After the loops deck pinned the outputs to their transient levels
+by DC chokes in both phases (failure note 60), ``tclsh scripts/crossings.tcl
+x1_loops`` and ``x2_loops`` read op_delta_mv at 0.18 mV and 0.60 mV. The
+table above predates the booster capacitor of failure note 43. In the same
+reruns the main loop read 91.89 and 86.61 degrees, the NMOS-cascode booster
+65.95 and 64.00, the PMOS-cascode booster 64.66 and 70.66, the common-mode
+loop 75.7 and 81.24, and boost_ratio 1.022 and 1.241 (X1 and X2).
 
 3. Thresholds and decision delay
 ================================
@@ -270,14 +276,6 @@ and each is listed under the key crossings in signoff/pending.
      - Crossing
      - Figure
      - Case
-   * - loops
-     - X1
-     - 3.27 mV
-     - op_delta_mv above 2 mV
-   * - loops
-     - X2
-     - 3.74 mV
-     - op_delta_mv above 2 mV
    * - thresholds
      - X1
      - none
