@@ -1085,12 +1085,18 @@ the levels of the stage's settled start state, per corner, put the PH1
 operating point within 2.6 mV of the transient at ss_cold in one run, but a
 rerun of the same guesses with the chokes taken out of the netlist landed on
 the railed state again, so guesses alone depend on the solver's path. The
-deck now pins the outputs instead. In PH1 only, a 1 kH choke from each
-output to its transient level makes the outputs a DC source for the stack,
-which has one solution then, and leaves the AC runs untouched from 100 kHz
-up. With the guesses kept, the PH1 operating point at ss_cold put every held
-node within 0.90 mV of the transient and the common-mode loop read
-69.58 degrees in PH1, as before the change of note 58 (69.5).
+deck now pins the outputs instead. A 1 kH choke from each output to its
+transient level makes the outputs a DC source for the stack, which has one
+solution then, and leaves the AC runs untouched from 100 kHz up. With the
+guesses kept and the chokes in PH1, the PH1 operating point at ss_cold put
+every held node within 0.90 mV of the transient and the common-mode loop
+read 69.58 degrees in PH1, as before the change of note 58 (69.5). The
+crossing X2 (ff, 1.14 V, 85 C) then still read op_delta_mv at 2.45 mV, from
+next-stage plates that follow outputs left 2.5 mV off in PH2 by the tracking
+holds, so the chokes now act in both phases. The loops bench at ss_cold and
+ff_cold (extracted core) then read op_delta_mv at 0.29 and 0.24 mV with
+every margin within 0.05 degrees of the PH1-only runs, and X1 and X2 read
+0.18 and 0.60 mV.
 
 61. Output common mode with both CMFB banks sensing in PH2
 ==========================================================
