@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # ----------------------------------------------------------------------------
 
 # Finger width, length and fingers of one placed unit; each schematic device
-# is the sum of its units.
+# is the sum of its units. RZ and CC are width and length.
 set sizes {
     MT  {5.0  1.0  8}
     MD  {5.0  1.0  1}
@@ -18,7 +18,8 @@ set sizes {
     MC  {5.0  0.3  1}
     MP  {5.0  0.3  1}
     MM  {5.0  0.3  1}
-    CC  {10.0 10.0}
+    RZ  {0.5  10.0}
+    CC  {7.5  7.5}
 }
 
 # ----------------------------------------------------------------------------
@@ -80,18 +81,36 @@ draw::start boost_n
 set half [expr {$middle / 2.0}]
 lassign [draw::rows $rows [list XP -$half -1 XN $half 1] $sizes $local $gap] left bottom right top
 
-# compensation capacitors outside the lanes, level with the middle row
-lassign [dict get $sizes CC] w l
-set ycap [expr {($bottom + $top) / 2.0 - $w / 2.0 - 0.6}]
-draw::cap XPCC $w $l [expr {$left - $margin - $w - 1.2}] $ycap
-draw::cap XNCC $w $l [expr {$right + $margin}] $ycap
+# compensation outside the lanes, level with the middle row
+lassign [dict get $sizes RZ] rw rl
+lassign [dict get $sizes CC] cw cl
+set cy [expr {($bottom + $top) / 2.0}]
+set extra {}
+foreach {prefix sense edge} [list XP -1 [expr {$left - $margin}] XN 1 [expr {$right + $margin}]] {
+    set resistor [draw::res ${prefix}RZ $rw $rl 0.0 0.0]
+    lassign [dict get $resistor bbox] x1 y1 x2 y2
+    lassign [dict get $resistor R1] xr yr
+    set dx [expr {$sense < 0 ? $edge - $x2 : $edge - $x1}]
+    draw::shift ${prefix}RZ $dx [expr {$cy - $yr}]
+    set xr [expr {$xr + $dx}]
 
-draw::wire_rows {
-    1,down VSS   XPCC.b
-    1,down VSS   XNCC.b
-    0,up   XPOUT XPCC.t
-    0,up   XNOUT XNCC.t
-} {
+    # Top plate reached from the resistor's side on both halves, to keep
+    # the two output nodes equal.
+    set access [expr {$xr + $sense * 2.5}]
+    set capacitor [draw::cap ${prefix}CC $cw $cl 0.0 [expr {$cy - ($cw + 1.2) / 2.0}]]
+    lassign [dict get $capacitor bbox] x1 y1 x2 y2
+    set dx [expr {$sense < 0 ? $access - 1.7 - $x2 : $access + 1.7 - $x1}]
+    draw::shift ${prefix}CC $dx
+    set plate [expr {$sense < 0 ? $x1 + $dx - 0.8 : $x2 + $dx + 0.8}]
+
+    draw::net ${prefix}CZ $cy [list ${prefix}RZ.1 ${prefix}CC.t@$access]
+    lappend extra \
+        0,up   ${prefix}OUT ${prefix}RZ.2 \
+        1,down VSS          ${prefix}RZ.b@[expr {$xr - $sense * 0.7}] \
+        1,down VSS          ${prefix}CC.b@$plate
+}
+
+draw::wire_rows $extra {
     INP XPIN  INN XNIN  OUTP XPOUT  OUTN XNOUT
     VREF VREF  PBIAS PBIAS  IBIAS IBIAS  NCAS NCAS  PCAS PCAS  VDD VDD  VSS VSS
 }

@@ -191,7 +191,8 @@ proc draw::tie {name type x1 y x2} {
 # Draws the terminal's own wiring and returns its access point {x y layer}.
 # A terminal is DEVICE.s, .d, .g (MOS), .t, .b (capacitor top and bottom
 # plate), .1, .2, .b (resistor), or .x for a tie, each optionally with @X
-# to set the access point's x.
+# to set the access point's x. A capacitor's plates are reached from the
+# right (top) and left (bottom), or the other way round when @X says so.
 proc draw::terminal {spec net} {
     variable devices
     variable tab
@@ -254,15 +255,25 @@ proc draw::terminal {spec net} {
         cap:b {
             set cy [dict get $device cy]
             set x [expr {$at ne "" ? $at : $bx1 - 0.8}]
-            if {$x > $bx1 - 0.5} {error "$spec: access inside the plate"}
-            rect m5 [expr {$x - 0.3}] [expr {$cy - 0.4}] [expr {$bx1 + 0.3}] [expr {$cy + 0.4}] $net
+            if {$x > $bx2} {
+                if {$x < $bx2 + 0.5} {error "$spec: access inside the plate"}
+                rect m5 [expr {$bx2 - 0.3}] [expr {$cy - 0.4}] [expr {$x + 0.3}] [expr {$cy + 0.4}] $net
+            } else {
+                if {$x > $bx1 - 0.5} {error "$spec: access inside the plate"}
+                rect m5 [expr {$x - 0.3}] [expr {$cy - 0.4}] [expr {$bx1 + 0.3}] [expr {$cy + 0.4}] $net
+            }
             return [list $x $cy 5]
         }
         cap:t {
             set cy [dict get $device cy]
             set x [expr {$at ne "" ? $at : $bx2 + 1.6}]
-            if {$x < $bx2 + 1.6} {error "$spec: access too near the bottom plate"}
-            rect m6 [expr {$bx2 - 1.5}] [expr {$cy - 0.82}] [expr {$x + 0.82}] [expr {$cy + 0.82}] $net
+            if {$x < $bx1} {
+                if {$x > $bx1 - 1.6} {error "$spec: access too near the bottom plate"}
+                rect m6 [expr {$x - 0.82}] [expr {$cy - 0.82}] [expr {$bx1 + 1.5}] [expr {$cy + 0.82}] $net
+            } else {
+                if {$x < $bx2 + 1.6} {error "$spec: access too near the bottom plate"}
+                rect m6 [expr {$bx2 - 1.5}] [expr {$cy - 0.82}] [expr {$x + 0.82}] [expr {$cy + 0.82}] $net
+            }
             rect m5 [expr {$x - 0.6}] [expr {$cy - 0.6}] [expr {$x + 0.6}] [expr {$cy + 0.6}] $net
             rect via5 [expr {$x - 0.45}] [expr {$cy - 0.45}] [expr {$x + 0.45}] [expr {$cy + 0.45}]
             return [list $x $cy 5]
