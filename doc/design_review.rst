@@ -194,7 +194,8 @@ from the schematic unless it says extracted.
        boosters no faster than the closed loop.
      - major
      - 13 ns amplification, 720 uA tail with lighter cascodes, booster
-       capacitors set for margin first.
+       capacitors set for margin first, a series resistor on the
+       NMOS-cascode booster's capacitor.
      - settle bench every corner; loops bench prints main_fu_mhz,
        boost_n_fu_mhz, boost_p_fu_mhz and boost_ratio (row booster_speed).
    * - T5
@@ -292,10 +293,10 @@ schematics in every run. The table gives what each run showed.
        decision_delay.
    * - R2, T4
      - settle bench at ss_hot; loops bench at ss_hot, ss_cold and ff_cold
-     - 0.188 mV at 12.7 ns (0.521, 0.372 and 0.264 mV at 11.2, 11.7 and
-       12.2 ns) against 0.29 mV. Main loop 85.6 to 94.7 degrees. Booster
-       crossings over the main loop's: 1.24 at ff_cold but 0.93 at ss_cold
-       (row booster_speed, open).
+     - 0.189 mV at 12.7 ns (0.508, 0.365 and 0.262 mV at 11.2, 11.7 and
+       12.2 ns) against 0.29 mV. Main loop 85.7 to 94.4 degrees. Booster
+       crossings over the main loop's: 1.45 at ff_cold, 1.07 at ss_cold and
+       1.09 at ss_hot (row booster_speed, met).
    * - R3, T1, T2, T14
      - thresholds bench, 20 samples at tt; without mismatch at every
        corner; stage bench at tt, ss_cold and ss_hot (schematic)

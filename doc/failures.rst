@@ -1183,3 +1183,102 @@ logs gave 0.04 mV. The static terms fitted to the raw reads at 12.7 ns
 alone predicted the stage within 0.02 mV at tt, where settling ends well
 before the read, which showed that the dynamics, not the static terms, were
 at fault.
+
+65. Booster speed against margin, series resistor
+=================================================
+
+With 152 fF on each output the NMOS-cascode booster crossed at 140.4 MHz
+at ss_cold against the main loop's 151.6 MHz (loops bench, extracted core,
+boost_ratio 0.926) and kept 60.4 degrees at ff_cold. Scratch runs of the
+loops bench at ff_cold on the schematic show why no capacitor alone met
+both rows. With 152 fF the booster crossed at 176.5 MHz with 62.84 degrees,
+and with 86 fF at 229.5 MHz with 58.72 degrees. The capacitor fell by 43 %,
+but the crossing rose by only 30 %, because OUT also carries the gate of the
+OTA's NMOS cascode. The two crossings put about 130 fF there besides the
+capacitor. The capacitor therefore moves the crossing only weakly, while
+the lag of the booster's inner nodes follows the crossing, so every size
+traded margin against speed near 60 degrees.
+
+A 0.5 um x 10 um rppd (about 5 kohm) now sits between OUT and the
+capacitor, which shrinks to 7.5 um x 7.5 um (about 86 fF). The resistor
+puts a zero near 370 MHz, and a pole follows near 600 MHz, set by the
+resistor with the capacitor and the cascode gate in series. Between the two
+the network leads by about 11 degrees at the crossing, and the same
+bench read 70.01 degrees at 250.2 MHz (ff_cold, schematic). The resistor is
+drawn beside the lanes on each side, between the output bus and the
+capacitor's top plate.
+
+The table lists the runs before and after the change, all on the extracted
+core unless the view says schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench, corner, view
+     - 152 fF
+     - 5 kohm and 86 fF
+   * - boost_ratio
+     - loops, ss_cold, extracted
+     - 0.926
+     - 1.065
+   * - boost_n_fu_mhz
+     - loops, ss_cold, extracted
+     - 140.4
+     - 206.6
+   * - main_fu_mhz
+     - loops, ss_cold, extracted
+     - 151.6
+     - 159.1
+   * - boost_n_pm_deg
+     - loops, ff_cold, extracted
+     - 60.4
+     - 64.6
+   * - boost_n_pm_deg
+     - loops, tt, extracted
+     - 63.4
+     - 68.7
+   * - boost_n_pm_deg
+     - loops, ss_cold, extracted
+     - 64.8
+     - 71.9
+   * - boost_n_pm_deg
+     - loops, ss_hot, extracted
+     - 66.2
+     - 72.3
+   * - boost_ratio
+     - loops, ff_cold, extracted
+     - 1.24
+     - 1.449
+   * - boost_n_pm_deg
+     - loops, ff_cold, schematic
+     - 62.84
+     - 70.01
+   * - boost_n_fu_mhz
+     - loops, ff_cold, schematic
+     - 176.5
+     - 250.2
+   * - error_mv
+     - settle, ss_hot, extracted
+     - 0.188
+     - 0.189
+   * - input_uv_rms
+     - noise, ss_hot, extracted
+     - 196.6
+     - 199.7
+   * - dc_gain_db
+     - gain, ss_hot, extracted
+     - 76.95
+     - 76.94
+
+The ratio reads 1.258 at tt and 1.094 at ss_hot (loops bench, extracted
+core) and is now set by the PMOS-cascode booster at every corner, which
+crosses at 169.5 MHz at ss_cold. The main loop's crossing at ss_cold also
+rose, which was not traced. The noise row is
+left with 0.3 uV of room at ss_hot. A scratch noise run at ss_hot with
+152 fF (extracted core) read 196.59 uV. Against it, the NMOS-cascode
+booster's devices rose from 74.3 to 80.6 uV rms at the input, because the
+smaller capacitor passes their noise over a wider band. The two resistors
+add 13.3 uV rms (0.4 % of the input-referred power), and the sampled part
+rose from 149.5 to 150.5 uV rms. The bench's five largest contributors are
+still the MDAC's switches and the input source resistor.

@@ -105,9 +105,8 @@ run takes 9 to 12 CPU seconds of each corner's model bench.
 With design values the same model gives 58.44 dB (`make sndr`).
 
 The project's own rows from the design review that still miss are on
-signoff/pending: output common mode, aperture skew, booster speed at
-ss_cold, the common-mode loop's PH1 operating point at ss_cold and the stack
-margin. The drawn blocks each pass DRC and LVS in their own configurations
+signoff/pending: output common mode, aperture skew, the common-mode loop's
+PH1 operating point at ss_cold and the stack margin. The drawn blocks each pass DRC and LVS in their own configurations
 (signoff/ota.toml, boost_n.toml, boost_p.toml, cmfb.toml).
 
 ## 3 Real-number model
