@@ -153,11 +153,20 @@ the schematic, no figure on the extracted core).
 5. Amplifier
 ============
 
-The OTA draws 720 uA in its tail. The booster of the NMOS cascodes carries
-152 fF of compensation, which holds its margin at ff_cold and sets its
-crossing at ss_cold. The five largest noise contributors are printed by the
-noise bench at each corner. At ss_hot the sampled kT/C of the 480 fF a side
-and the OTA's input pair dominate.
+The OTA draws 720 uA in its tail. The booster of the NMOS cascodes is
+compensated by 86 fF in series with about 5 kohm (rppd), whose zero adds
+about 11 degrees at its crossing, so that it holds 64.6 degrees at ff_cold
+and still crosses above the main loop at ss_cold (failure note 65). The
+booster of the PMOS cascodes then sets the booster_speed row (1.065 at
+ss_cold, single ``signoff sim`` runs of the loops bench on the extracted
+core).
+
+The noise bench prints its five largest contributors at each corner. At
+ss_hot (extracted core, single ``signoff sim`` run) they are the PMOS of the
+two MDAC input switches at 15.2 % each, their NMOS at 5.5 % each and the
+input source resistance at 1.1 %. The total of 199.69 uV leaves only
+0.3 uV to the 200 uV row there; the booster's smaller capacitor added about
+3 uV.
 
 The least Vds - Vdsat of the telescopic stack at +-0.3 V output reads
 -46 mV at ss_hot on the schematic (scratch run of the gain bench). The five
