@@ -145,17 +145,20 @@ let ideal[5] =  0.1875
 let threshold = vector(6)
 let crossing  = vector(12)
 let decision  = vector(6)
-let held      = vector(14)
+let held      = vector(16)
+let dc_level    = vector(4)
+let dc_level[0] =  0.1875
+let dc_level[1] = -0.1875
+let dc_level[2] =  0.0375
+let dc_level[3] = -0.0375
 let failed    = 0
 
 * pass 0: DC thresholds, +-3.2 mV in 4 steps (0.4 mV), on the grid of the
 * earlier 5 steps over +-6.4 mV. Every threshold read within 0.2 mV of its
 * ideal level at tt and ss_cold and at both crossing cases.
-* pass 1 and 2: rising and falling ramp levels in 6 steps (0.4 mV), +-12.8 mV
-* around the level of a comparator that samples 0.45 ns before the edge
-* (16.9 mV, so that the steps fall on the grid of the earlier 7 steps over
-* +-25.6 mV around 0.6 ns). The flash sampled 0.35 to 0.54 ns before the edge
-* at tt and ss_cold, and the bracket reaches from 0.11 to 0.79 ns.
+* pass 1 and 2: rising and falling ramp levels in 6 steps (0.5 mV), +-16 mV
+* around the level of a comparator that samples 0.70 ns before the edge
+* (26.25 mV), so the bracket reaches from 0.27 to 1.13 ns.
 let pass = 0
 while pass < 3
   if pass = 0
@@ -165,9 +168,9 @@ while pass < 3
     let sense = 0
   else
     let sense = 3 - 2 * pass
-    let centre = threshold + sense * 0.0169
-    let low   = centre - 0.0128
-    let high  = centre + 0.0128
+    let centre = threshold + sense * 0.02625
+    let low   = centre - 0.016
+    let high  = centre + 0.016
     let steps = 6
   end
   let step = 0
@@ -214,16 +217,11 @@ while pass < 3
     alter @vip6[pwl] = [ 0 $&bp $&start $&bp $&finish $&ep 16.5e-9 $&ep ]
     alter @vin6[pwl] = [ 0 $&bn $&start $&bn $&finish $&en 16.5e-9 $&en ]
 
-* MDAC: +-0.1 V DC in the first two steps, then in each ramp pass a ramp
-* through each ideal threshold in turn
+* MDAC: DC at the outer and inner thresholds in the four DC steps, then in
+* each ramp pass a ramp through each ideal threshold in turn
     let level = 0
     if pass = 0
-      if step = 0
-        let level = 0.1
-      end
-      if step = 1
-        let level = -0.1
-      end
+      let level = dc_level[step]
     else
       if step < 6
         let level = ideal[step]
@@ -268,12 +266,10 @@ while pass < 3
       let j = j + 1
     end
     if pass = 0
-      if step < 2
-        let held[step] = readout
-      end
+      let held[step] = readout
     else
       if step < 6
-        let held[2 + 6 * (pass - 1) + step] = readout
+        let held[4 + 6 * (pass - 1) + step] = readout
       end
     end
     destroy all
@@ -290,7 +286,7 @@ while pass < 3
       let crossing[6 * (pass - 1) + j] = level[j]
       let j = j + 1
     end
-    let edge_hit = vecmax(abs(level - centre)) - 0.0128 + 0.0004
+    let edge_hit = vecmax(abs(level - centre)) - 0.016 + 0.0005
   end
   if edge_hit >= 0
     echo aperture search ended at its bracket in pass $&pass
@@ -304,12 +300,33 @@ end
 * ----------------------------------------------------------------------------
 
 * The MDAC reads its ramp charge as the DC level that gives the same charge.
+* The floating top plates read that charge through the amplifier's input
+* capacitance, which is not linear (3.7 mV at 187.5 mV against the line
+* through +-0.1 V at ss_cold), so the held level is taken as a cubic through
+* the four DC levels and solved for the level by Newton steps.
 * A comparator flips on a ramp at the level whose value at its own instant
 * equals its DC threshold.
-let gain       = (held[0] - held[1]) / 0.2
-let offset     = (held[0] + held[1]) / 2
-let mdac_up    = ((held[2,7] - offset) / gain - ideal) / slope
-let mdac_down  = -((held[8,13] - offset) / gain - ideal) / slope
+let odd_outer = (held[0] - held[1]) / 2
+let odd_inner = (held[2] - held[3]) / 2
+let even_outer = (held[0] + held[1]) / 2
+let even_inner = (held[2] + held[3]) / 2
+let x_outer   = dc_level[0]
+let x_inner   = dc_level[2]
+let cubic     = (odd_outer / x_outer - odd_inner / x_inner) / (x_outer^2 - x_inner^2)
+let linear    = odd_inner / x_inner - cubic * x_inner^2
+let square    = (even_outer - even_inner) / (x_outer^2 - x_inner^2)
+let offset    = even_inner - square * x_inner^2
+let ramp_held = held[4,15]
+let ramp_level = (ramp_held - offset) / linear
+let newton = 0
+while newton < 4
+  let fit = offset + linear * ramp_level + square * ramp_level^2 + cubic * ramp_level^3
+  let fit_slope = linear + 2 * square * ramp_level + 3 * cubic * ramp_level^2
+  let ramp_level = ramp_level - (fit - ramp_held) / fit_slope
+  let newton = newton + 1
+end
+let mdac_up    = (ramp_level[0,5] - ideal) / slope
+let mdac_down  = -(ramp_level[6,11] - ideal) / slope
 let flash_up   = (threshold - crossing[0,5]) / slope
 let flash_down = -(threshold - crossing[6,11]) / slope
 let skews      = vector(12)
