@@ -1062,3 +1062,114 @@ until the PH1 operating point is pinned to the transient's solution. A
 scratch run with a .nodeset of both outputs at 0.6 V moved the PH1 solution
 to 0.687 V, still 83 mV from the transient, so a starting guess alone does
 not pin it.
+
+60. MDAC row spread in the aperture bench
+=========================================
+
+The aperture bench at ss_cold (schematic MDAC and flash, extracted
+amplifier core) read the MDAC's outer rows 0.80 and 0.97 ns before the PH1E
+edge on each slope, with the order of the two rows swapped between the
+slopes, and its inner rows 0.86 to 0.88 ns. The MDAC, the amplifier core and
+the clocks were taken from the bench netlist and rerun alone at ss_cold with
+DC levels from 37.5 to 225 mV. The held top-plate difference grows faster
+than the level. Against the line through the levels of +-0.1 V, which the
+bench took as its gain, the held level at 187.5 mV reads 2.4 mV high, which
+is 3.7 mV at the input and 0.1 ns on the ramp. The floating top plates read
+the sampled charge through the gate capacitance of the amplifier's input
+pair, and that capacitance changes with the differential level. In the
+stage the top plates sit at virtual ground in PH2, so this is the bench's
+readout and not the MDAC's sampling.
+
+A cubic through the held levels at +-37.5 and +-187.5 mV predicts the level
+at 100 mV within 10 uV and at 225 mV within 0.3 mV. Read through that cubic,
+the same ramp runs put the MDAC at 0.80 to 0.88 ns at ss_cold. The spread
+that remains is the input switches', which conduct more away from
+mid-level: the instant is 0.80 ns where the level at the sampling instant is
+220 mV and 0.87 ns near mid-level. The bench now runs its four DC steps with
+the MDAC at +-37.5 and +-187.5 mV in place of +-0.1 V and 0 V, and reads
+every ramp through the cubic, with no added transient. The MDAC alone read
+through the cubic is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MDAC instant (ns)
+     - Cubic term at 187.5 mV (mV at the input)
+   * - tt
+     - 0.38
+     - 3.7
+   * - ss_cold
+     - 0.80 to 0.88
+     - 3.7
+   * - ss_hot
+     - 0.66 to 0.69
+     - 2.9
+   * - ff_cold
+     - 0.21
+     - 4.8
+
+61. Flash sampling instant against the MDAC's
+=============================================
+
+The input switches of the flash stay closed through the strobe, so on a
+ramp the top plates follow the input through the input TG and Ci, and the
+preamplifier (load time constant about 0.35 ns) lags them further. One
+comparator was rerun alone at ss_cold and tt (scratch deck with VRST from a
+source and the clocks loaded by one comparator, so every instant lies about
+0.09 ns further before the edge than in the aperture bench). The table below gives its
+instant before the PH1E edge, as the mean of both slopes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input TG
+     - ss_cold, row 6 (ns)
+     - ss_cold, row 3 (ns)
+     - tt, row 6 (ns)
+     - tt, row 3 (ns)
+   * - 1.2u/2.4u, L = 0.3 um
+     - 0.47
+     - 0.63
+     - 0.41
+     - 0.41
+   * - 0.6u/1.2u, L = 0.3 um
+     - 0.76
+     - 1.05
+     - 0.55
+     - 0.56
+   * - 0.6u/1.2u, PMOS at L = 0.2 um
+     - 0.70
+     - 1.04
+     - 0.51
+     - 0.53
+
+The preamplifier and the strobe give a lag that hardly moves over the
+corners. Only the input TG grows slow at ss_cold, because near mid-level
+its NMOS is close to cut-off and its PMOS, with its well at VDD, has little
+overdrive, which is the condition of the MDAC's top-plate TG at VCMI. The
+MDAC lags by 0.38 ns at tt and 0.84 ns at ss_cold, so the input TG must
+carry most of that difference. The inner comparators lag the outer ones
+because their inputs sit nearer mid-level. A PMOS at 0.2 um did not narrow
+that spread.
+
+Sampling on the flash's own top plates at PH1E was not taken. The top
+plates would sit at VRST (0.2 V) until PH1E, where an NMOS switch has at
+least 0.4 V of overdrive at every corner and cannot follow the MDAC's
+top-plate TG at VCMI. The sampled difference would also reach the
+preamplifier only once the bottom plates are switched after PH1E, and the
+strobe must follow within about 0.3 ns for a decision of 0.8 ns at ss_cold
+to be frozen before PH2. With a load time constant of 0.35 ns the
+preamplifier passes only about 0.58 of the signal by then, while its own
+offset and the latch's are at their full value, so the mismatch part of the
+threshold error (22.55 mV worst at tt) would grow by about 1.7. This is an
+estimate from the time constant, not a run.
+
+The input TG and its dummies were halved (0.6u/1.2u and 0.3u/0.6u). The
+thresholds bench at ss_cold (schematic) then read a decision delay of
+0.801 ns against 0.796 ns, within the 3.6 ps per 0.1 mV that the delay moves
+with the bisected threshold of comparator 4, which moved by 0.1 mV. A
+scratch rerun with a strobe inverter NMOS of 4.5 um read 0.801 ns, and one
+with the latch input pair at 6 um read 0.788 ns, so the pair is now 6 um.
+The ramp brackets of the aperture bench are re-centred for the later flash
+(0.27 to 1.13 ns, 0.5 mV steps, six steps as before).

@@ -33,23 +33,23 @@ XCR3N  TN  B3N  cap_cmim w=3u l=3u mm_ok=1
 * The input TG stays closed through the strobe and opens about 0.25 ns after
 * LAT, so its channel charge is kept small and half of it is taken back by
 * the dummies.
-XSIPN  BIP  P1   INP  VSS  sg13_lv_nmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u  $ L = 0.3 um lowers Vth by 0.1 V against the 0.6 V dead band at ss_cold
-XSIPP  BIP  P1B  INP  VDD  sg13_lv_pmos w=2.4u l=0.3u as=0.82p ad=0.82p ps=5.48u pd=5.48u  $ wide for a small lag at mid-level, ss_cold, so the flash samples with the MDAC
+XSIPN  BIP  P1   INP  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ narrow, so the network lags the input about as much as the MDAC does
+XSIPP  BIP  P1B  INP  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u  $ weak near mid-level at ss_cold, as the MDAC's top-plate TG is at VCMI
 XSCPN  BIP  P2D  VCM  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ same as the input TG
 XSCPP  BIP  P2DB VCM  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-XSINN  BIN  P1   INN  VSS  sg13_lv_nmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-XSINP  BIN  P1B  INN  VDD  sg13_lv_pmos w=2.4u l=0.3u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+XSINN  BIN  P1   INN  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XSINP  BIN  P1B  INN  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XSCNN  BIN  P2D  VCM  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XSCNP  BIN  P2DB VCM  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 
 * injection dummies, source and drain shorted
-XDIPN  BIP  P1B  BIP  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ half the switch channel
-XDIPP  BIP  P1   BIP  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u  $ half the switch channel
-XDINN  BIN  P1B  BIN  VSS  sg13_lv_nmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XDINP  BIN  P1   BIN  VDD  sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XDIPN  BIP  P1B  BIP  VSS  sg13_lv_nmos w=0.3u l=0.3u as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ half the switch channel
+XDIPP  BIP  P1   BIP  VDD  sg13_lv_pmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u  $ half the switch channel
+XDINN  BIN  P1B  BIN  VSS  sg13_lv_nmos w=0.3u l=0.3u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XDINP  BIN  P1   BIN  VDD  sg13_lv_pmos w=0.6u l=0.3u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 
 * reference unit switches, reference in P2 and VCM in P1
-XS1PRN B1P  P2D  R1P  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ quarter of the input TG for one unit
+XS1PRN B1P  P2D  R1P  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ one unit, settles to its level well inside a phase
 XS1PRP B1P  P2DB R1P  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS1PCN B1P  P1   VCM  VSS  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS1PCP B1P  P1B  VCM  VDD  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -122,8 +122,8 @@ XLIP   LATB LAT  VDD  VDD  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u 
 
 * tail and input pair
 XST    ST   LATB VDD  VDD  sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ small drop, the pair sets the current
-XS1    SP   AP   ST   VDD  sg13_lv_pmos w=5u l=0.13u as=1.70p ad=1.70p ps=10.68u pd=10.68u  $ 2.7 mV sigma, divided by the preamplifier gain at the top plate
-XS2    SN   AN   ST   VDD  sg13_lv_pmos w=5u l=0.13u as=1.70p ad=1.70p ps=10.68u pd=10.68u  $ matches XS1
+XS1    SP   AP   ST   VDD  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ 6 um for the delay at ss_cold, 2.5 mV sigma divided by the preamplifier gain
+XS2    SN   AN   ST   VDD  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ matches XS1
 
 * cross-coupled pair
 XS3    QP   QN   SP   VDD  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ regenerates once its source passes |Vtp|
