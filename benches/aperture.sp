@@ -113,6 +113,15 @@ CSEL4  UP4    0      4f
 CSEL5  UP5    0      4f
 CSEL6  UP6    0      4f
 
+* Each StrongARM starts decided, with its frozen outputs to match, as it
+* holds the last decision in the stage. Left balanced at the operating point,
+* the latches fell out of it about 1.2 ns into a search step at ss_hot, where
+* ngspice stopped with a time step too small at VREFP.
+.ic v(xc1.qp)=0 v(xc1.qn)={vdd} v(xc2.qp)=0 v(xc2.qn)={vdd} v(xc3.qp)=0 v(xc3.qn)={vdd}
++ v(xc4.qp)=0 v(xc4.qn)={vdd} v(xc5.qp)=0 v(xc5.qn)={vdd} v(xc6.qp)=0 v(xc6.qn)={vdd}
+.ic v(UP1)=0 v(DN1)={vdd} v(UP2)=0 v(DN2)={vdd} v(UP3)=0 v(DN3)={vdd}
++ v(UP4)=0 v(DN4)={vdd} v(UP5)=0 v(DN5)={vdd} v(UP6)=0 v(DN6)={vdd}
+
 * Truncation tolerance raised from 7 to 20 to save CPU time. Every flash
 * instant at tt stayed within one search step (0.011 ns) and every MDAC
 * instant within 0.001 ns, and the skew read 0.0787 ns against 0.0782 ns at

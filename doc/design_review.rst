@@ -247,10 +247,11 @@ from the schematic unless it says extracted.
      - major
      - Top-plate switches at 6u/12u with their PMOS well on VCMI, input
        switches at 8u/16u. Wider top-plate switches cost the residue row
-       at ff_cold.
-     - aperture bench, row aperture_skew: 0.115 ns at tt, 0.602 ns at
-       ss_cold, 0.345 ns at ss_hot and 0.174 ns at ff_cold. Open, the flash
-       samples about 0.4 ns later than the MDAC at the slow corners.
+       at ff_cold. Flash input TG halved, so the flash lags the input about
+       as much as the MDAC at every corner, and the bench reads the MDAC's
+       held charge through a cubic of DC levels.
+     - aperture bench, row aperture_skew: 0.155 ns at tt, 0.131 ns at
+       ss_cold, 0.064 ns at ss_hot and 0.203 ns at ff_cold. Met.
    * - T14
      - Opening the flash input switches first stores input-dependent
        charge.
@@ -333,6 +334,6 @@ schematics in every run. The table gives what each run showed.
      - a search that ends at its bracket fails.
    * - T13
      - aperture bench at every corner (schematic)
-     - skew 0.115, 0.602, 0.345 and 0.174 ns at tt, ss_cold, ss_hot and
-       ff_cold against 0.3 ns (1.25 ns at ss_cold before the switch
-       change). Open.
+     - skew 0.155, 0.131, 0.064 and 0.203 ns at tt, ss_cold, ss_hot and
+       ff_cold against 0.3 ns (0.602 ns at ss_cold before the flash input
+       TG change, 1.25 ns before the switch change). Met.

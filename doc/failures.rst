@@ -1117,8 +1117,8 @@ ramp the top plates follow the input through the input TG and Ci, and the
 preamplifier (load time constant about 0.35 ns) lags them further. One
 comparator was rerun alone at ss_cold and tt (scratch deck with VRST from a
 source and the clocks loaded by one comparator, so every instant lies about
-0.09 ns further before the edge than in the aperture bench). The table below gives its
-instant before the PH1E edge, as the mean of both slopes.
+0.09 ns further before the edge than in the aperture bench). The table
+below gives its instant before the PH1E edge, as the mean of both slopes.
 
 .. list-table::
    :header-rows: 1
@@ -1147,7 +1147,7 @@ instant before the PH1E edge, as the mean of both slopes.
 The preamplifier and the strobe give a lag that hardly moves over the
 corners. Only the input TG grows slow at ss_cold, because near mid-level
 its NMOS is close to cut-off and its PMOS, with its well at VDD, has little
-overdrive, which is the condition of the MDAC's top-plate TG at VCMI. The
+overdrive, much as the MDAC's top-plate TG has at VCMI. The
 MDAC lags by 0.38 ns at tt and 0.84 ns at ss_cold, so the input TG must
 carry most of that difference. The inner comparators lag the outer ones
 because their inputs sit nearer mid-level. A PMOS at 0.2 um did not narrow
@@ -1167,9 +1167,99 @@ estimate from the time constant, not a run.
 
 The input TG and its dummies were halved (0.6u/1.2u and 0.3u/0.6u). The
 thresholds bench at ss_cold (schematic) then read a decision delay of
-0.801 ns against 0.796 ns, within the 3.6 ps per 0.1 mV that the delay moves
-with the bisected threshold of comparator 4, which moved by 0.1 mV. A
-scratch rerun with a strobe inverter NMOS of 4.5 um read 0.801 ns, and one
+0.801 ns against 0.796 ns, over the row. The delay runs start from the
+bisected threshold of comparator 4, which moved by 0.1 mV, and a shift of
+that size moved the delay by 3.6 ps at tt, so much of the change may be the
+bench's grid. A scratch rerun with a strobe inverter NMOS of 4.5 um read 0.801 ns, and one
 with the latch input pair at 6 um read 0.788 ns, so the pair is now 6 um.
 The ramp brackets of the aperture bench are re-centred for the later flash
-(0.27 to 1.13 ns, 0.5 mV steps, six steps as before).
+(0.27 to 1.13 ns, 0.5 mV steps, six steps as before). Each StrongARM of
+that bench now starts decided, as in the thresholds bench, because one
+search step at ss_hot stopped with a time step too small at VREFP about
+1.2 ns into the run, where the latches fell out of their balanced
+operating point.
+
+The table below gives the figures before and after the change (schematic
+comparators and MDAC, extracted amplifier core in the aperture and stage
+benches). The earlier aperture figures were read with the line through
++-0.1 V. Read through the cubic, the same runs put the earlier flash
+0.45 ns from the MDAC at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure
+     - Before
+     - After
+   * - aperture
+     - tt
+     - skew (ns)
+     - 0.115
+     - 0.155
+   * - aperture
+     - ss_cold
+     - skew (ns)
+     - 0.602
+     - 0.131
+   * - aperture
+     - ss_hot
+     - skew (ns)
+     - 0.345
+     - 0.064
+   * - aperture
+     - ff_cold
+     - skew (ns)
+     - 0.174
+     - 0.203
+   * - aperture
+     - ss_cold
+     - flash instant (ns)
+     - 0.37 to 0.54
+     - 0.68 to 1.00
+   * - aperture
+     - ss_cold
+     - MDAC instant (ns)
+     - 0.79 to 0.97
+     - 0.80 to 0.88
+   * - thresholds
+     - tt, ss_cold, ss_hot, ff_cold
+     - decision delay (ns)
+     - 0.476, 0.796, 0.701, 0.332
+     - 0.470, 0.788, 0.696, 0.328
+   * - thresholds
+     - tt, ss_cold, ss_hot, ff_cold
+     - error without mismatch (mV)
+     - not run, 0.55, not run, not run
+     - 0.05, 0.25, 0.35, 0.05
+   * - thresholds, 20 samples
+     - tt
+     - worst error (mV)
+     - 22.55
+     - THM_FIG
+   * - decisions
+     - tt, ss_cold, ff_cold
+     - mismatches
+     - 0
+     - 0, 0, 0
+   * - stage
+     - ss_cold
+     - residue error (mV), wrong codes
+     - 0.257, 0
+     - 0.256, 0
+   * - stage
+     - ff_cold
+     - residue error (mV), wrong codes
+     - 0.559, 0
+     - 0.512, 0
+   * - stage
+     - tt
+     - residue error (mV), wrong codes, power (mW)
+     - 0.327, 0, 1.629
+     - STT_FIG
+
+At ss_cold the flash now lags the input 0.13 ns more than the MDAC on the
+inner rows and up to 0.12 ns less on the outer rows. At tt and ff_cold it
+lags 0.15 and 0.20 ns more, because there the preamplifier's fixed lag is
+most of its own.
