@@ -1170,8 +1170,9 @@ thresholds bench at ss_cold (schematic) then read a decision delay of
 0.801 ns against 0.796 ns, over the row. The delay runs start from the
 bisected threshold of comparator 4, which moved by 0.1 mV, and a shift of
 that size moved the delay by 3.6 ps at tt, so much of the change may be the
-bench's grid. A scratch rerun with a strobe inverter NMOS of 4.5 um read 0.801 ns, and one
-with the latch input pair at 6 um read 0.788 ns, so the pair is now 6 um.
+bench's grid. A scratch rerun with a strobe inverter NMOS of 4.5 um read
+0.801 ns, and one with the latch input pair at 6 um read 0.788 ns, so the
+pair is now 6 um.
 The ramp brackets of the aperture bench are re-centred for the later flash
 (0.27 to 1.13 ns, 0.5 mV steps, six steps as before). Each StrongARM of
 that bench now starts decided, as in the thresholds bench, because one
@@ -1237,7 +1238,7 @@ benches). The earlier aperture figures were read with the line through
      - tt
      - worst error (mV)
      - 22.55
-     - THM_FIG
+     - 21.35
    * - decisions
      - tt, ss_cold, ff_cold
      - mismatches
@@ -1257,7 +1258,7 @@ benches). The earlier aperture figures were read with the line through
      - tt
      - residue error (mV), wrong codes, power (mW)
      - 0.327, 0, 1.629
-     - STT_FIG
+     - 0.320, 0, 1.626
 
 At ss_cold the flash now lags the input 0.13 ns more than the MDAC on the
 inner rows and up to 0.12 ns less on the outer rows. At tt and ff_cold it
