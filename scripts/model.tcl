@@ -31,13 +31,17 @@ namespace eval model {
     variable read_ns 12.7
 
     # Flash sampling instant after the MDAC's (ns), the aperture bench's
-    # figures with the schematic MDAC and flash; the fit runs no ramp.
-    variable skew_ns {tt 0.116 ss_cold 0.603 ss_hot 0.346 ff_cold 0.174}
+    # figures with the schematic MDAC and flash after the flash's input
+    # switches were halved (single signoff sim runs); the fit runs no ramp.
+    # The bench prints the worst distance over the rows without its sign, so
+    # it is taken as a lag of the flash.
+    variable skew_ns {tt 0.155 ss_cold 0.131 ss_hot 0.064 ff_cold 0.203}
 
     # Input-referred noise (uV rms), the noise bench's estimate from .noise
-    # with the extracted core. The model's amplifier share is what remains
-    # beside its own kT/C estimate, since the fit runs no .noise.
-    variable noise_uv {tt 176.1 ss_cold 165.1 ss_hot 196.6 ff_cold 154.8}
+    # with the extracted core (CI run of 46311b1, and ss_hot rerun with the
+    # NMOS-cascode booster's series resistor). The model's amplifier share is
+    # what remains beside its own kT/C estimate, since the fit runs no .noise.
+    variable noise_uv {tt 176.1 ss_cold 165.1 ss_hot 199.7 ff_cold 154.8}
 
     # beta from Cu and the estimated top-plate capacitance, a design value
     variable beta 0.22
