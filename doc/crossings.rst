@@ -136,10 +136,11 @@ X3. The op_delta misses at X1 and X2 came from the held nodes that follow the
 outputs. After the loops deck pinned the outputs to their transient levels
 by DC chokes in both phases (failure note 60), ``tclsh scripts/crossings.tcl
 x1_loops`` and ``x2_loops`` read op_delta_mv at 0.18 mV and 0.60 mV. The
-table above predates the booster capacitor of failure note 43. In the same
-reruns the main loop read 91.89 and 86.61 degrees, the NMOS-cascode booster
-65.95 and 64.00, the PMOS-cascode booster 64.66 and 70.66, the common-mode
-loop 75.7 and 81.24, and boost_ratio 1.022 and 1.241 (X1 and X2).
+table above predates the booster compensation of failure notes 43 and 65.
+Rerun with the series resistor of note 65, the main loop read 92.25 and
+86.62 degrees, the NMOS-cascode booster 77.42 and 69.59, the PMOS-cascode
+booster 64.66 and 70.63, the common-mode loop 75.54 and 81.19, and
+boost_ratio 1.356 and 1.273 (X1 and X2), every row met.
 
 3. Thresholds and decision delay
 ================================
@@ -182,6 +183,11 @@ ideal levels, found by bisection to 0.1 mV. The decision delay is taken at
      - 225
      - 235
      -
+
+After the comparator's input switches were halved and the latches started
+decided (failure note 67), ``tclsh scripts/crossings.tcl x1_thresholds``
+completed at X1 with error_mv 0.05 mV and delay_ns 0.535 ns, both met
+(128 CPU s). The earlier run is described below.
 
 Note that at X1 ngspice stopped in the tenth bisection step with a timestep too
 small at node vrefp (1.83 ns into the transient), so the bench printed neither
@@ -260,33 +266,19 @@ the flash on a 37.5 mV/ns ramp.
 At X1 the effective instant of the MDAC falls up to 0.71 ns before the PH1E
 edge, at the outer thresholds, and that of the flash 0.37 ns to 0.38 ns before
 it. The MDAC lag that keeps the row open at ss_cold is smaller at the higher
-supply but still sets the skew.
+supply but still sets the skew. After the flash change of failure note 67,
+``tclsh scripts/crossings.tcl x1_aperture`` read skew_ns at 0.113 ns at X1,
+met (338 CPU s).
 
-6. Open cases and runs not made
-===============================
+6. Runs not made
+================
 
-The cases below were found at the crossings. No block was changed for them,
-and each is listed under the key crossings in signoff/pending.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 12 10 66
-
-   * - Bench
-     - Crossing
-     - Figure
-     - Case
-   * - thresholds
-     - X1
-     - none
-     - ngspice stopped in the search, so error_mv and delay_ns were not
-       measured
-   * - aperture
-     - X1
-     - 0.340 ns
-     - skew_ns above 0.3 ns
+The two cases found at X1 (the thresholds search that stopped and the
+aperture skew of 0.340 ns) were met in the reruns of sections 3 and 5, so no
+case of the crossings stays open.
 
 The following were not run at the crossings: the aperture bench at X3 and X4,
 the threshold rows with mismatch samples (threshold and search_drift), the
 stage, settle, gain, noise and startup benches, and the block benches of the
-drawn OTA, boosters and CMFB.
+drawn OTA, boosters and CMFB. The thresholds and decisions benches were not
+rerun at X2 to X4 after the comparator change.
