@@ -1490,3 +1490,17 @@ At ss_cold the flash now lags the input 0.13 ns more than the MDAC on the
 inner rows and up to 0.12 ns less on the outer rows. At tt and ff_cold it
 lags 0.15 and 0.20 ns more, because there the preamplifier's fixed lag is
 most of its own.
+
+68. Output common mode with the whole load on CMCTL
+===================================================
+
+If the replica's current ratio set the error of note 61, putting both halves
+of the PMOS load on CMCTL would halve the change of CMCTL that a given
+current error needs, and so halve the error. In a scratch copy both halves
+took CMCTL. The stage bench at ss_cold with the schematic core read the
+output common mode settling at -5.6 to -5.8 mV from VCM over the 33
+conversions (10.2 mV at the first one, since the start state was left as it
+was), against -6.2 to -7.7 mV for the extracted core in the CI run of
+46311b1. No schematic run of the unchanged core was made, but the error was
+clearly not halved, so the replica's current ratio is not the whole cause.
+The change was not kept, and the row stays open at ss_cold and ff_cold.
