@@ -142,13 +142,13 @@ drawn by scripts/plots.tcl from those runs (``make plots``).
 
 .. image:: residue.png
 
-Rows that are not met stay on signoff/pending with their traces and the
-attempts made, which doc/failures.rst records. At the time of that run they
-were output_common_mode (7.74 mV at ss_cold and 7.63 mV at ff_cold against
-5 mV), aperture_skew (0.603 ns at ss_cold against 0.3 ns), booster_speed
-(0.926 at ss_cold against 1.0), cm_loop at ss_cold (no figure, since met at
-69.58 degrees after failure note 60) and stack_margin (-46 mV at ss_hot on
-the schematic, no figure on the extracted core).
+Two rows are not met and stay on signoff/pending with their traces and the
+attempts made, which doc/failures.rst records. The output common mode reads
+7.75 mV at ss_cold and 7.77 mV at ff_cold against 5 mV. The stack margin
+(least Vds - Vdsat of the telescopic stack at +-0.3 V output) prints no
+figure on the extracted core, whose devices are renumbered, and read
+-46 mV at ss_hot in a scratch run on the schematic. The stretch row
+ota_gain_stretch (80 dB) is missed at ss_hot (76.94 dB) and gates nothing.
 
 5. Amplifier
 ============
@@ -280,8 +280,8 @@ labelled as such in the parameter file. The same bench then runs a coherent
 1024-sample sine of 509 cycles at -0.5 dBFS through the model with an ideal
 8-bit backend that saturates at 0 and 255 (design review R10), with the
 flash sampling skew_s() after the MDAC, and prints sndr_db (row sndr,
-stretch). The fitted figures of single ``signoff sim`` runs of the model
-bench are given below.
+stretch). The fitted figures that the model bench printed
+in the CI run of commit a88b039 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -293,35 +293,35 @@ bench are given below.
      - ss_hot
      - ff_cold
    * - Stage residue of the +300 mV step after -300 mV (mV)
-     - 300.27
-     - 299.98
-     - 299.61
-     - 300.56
+     - 300.257
+     - 299.978
+     - 299.684
+     - 300.490
    * - Model residue of the same step (mV)
-     - 300.23
-     - 299.96
-     - 299.62
-     - 300.47
+     - 300.255
+     - 299.956
+     - 299.696
+     - 300.447
    * - DC gain from the held steps (dB)
-     - 85.96
-     - 89.26
-     - 77.98
-     - 91.77
+     - 85.95
+     - 89.28
+     - 78.02
+     - 91.75
    * - Input gain (V/V)
-     - 4.0009
      - 4.0004
+     - 4.0005
      - 4.0012
      - 4.0020
-   * - Settling time constant from 4 ns to the read (ns)
-     - 1.10
-     - 2.06
-     - 1.48
-     - 1.11
-   * - Fastest output slope (V/us)
-     - 190
-     - 370
-     - 253
-     - 195
+   * - Settling time constant of the block run's tail (ns)
+     - 1.26
+     - 1.62
+     - 1.66
+     - 1.03
+   * - Fastest output slope of the block run (V/us)
+     - 187
+     - 354
+     - 232
+     - 223
    * - Sampled noise, kT/C estimate (uV rms)
      - 140
      - 123
@@ -330,13 +330,18 @@ bench are given below.
    * - Amplifier noise, from the noise bench (uV rms)
      - 107
      - 110
-     - 123
+     - 128
      - 93
+   * - Flash skew taken from the aperture bench (ns)
+     - 0.155
+     - 0.131
+     - 0.064
+     - 0.203
    * - SNDR of the model (dB)
      - 58.09
-     - 58.33
-     - 57.41
-     - 58.75
+     - 58.34
+     - 57.31
+     - 58.56
 
 The spectrum of the model with design values (``make sndr``, 58.4 dB) is
 shown below.
@@ -418,7 +423,10 @@ The reset test (rtl/correction_reset_tb.sv) fails on any unknown output bit
 after reset. The planted fault tests/faults/correction_delay_short.patch
 merges each backend word with the next sample's code, and the bench fails
 on it. The stock OpenROAD flow on sg13g2_stdcell (flow/, one short script)
-runs at the slow and fast corners with a 5 % derate.
+runs at the slow and fast corners with a 5 % derate. In the CI run of
+commit a88b039 the bench read 0 failures and the reset test 0 unknown bits,
+and the flow 0 route and 0 antenna violations, 11.79 ns of setup slack and
+0.141 ns of hold slack.
 
 9. Layout
 =========
@@ -483,56 +491,59 @@ the references, so no figure of merit is quoted.
 
 Every figure of this datasheet comes from ngspice benches (benches/) run by
 ``signoff``, from the model bench, or from the Icarus and OpenROAD benches of
-the logic. The CPU time of each bench, measured by single ``signoff sim``
-runs over the four corners (the thresholds bench with its 20 samples), is
-listed below. The planted faults rerun their rows on patched copies on top
-of this: boost_n_loop (loops bench), model_agreement (model bench), the
-CMFB's LVS and logic_bench.
+the logic. The time of each bench in the CI run of commit a88b039 is listed
+below, as the sum over its runs of each run folder's first to last write.
+Eight runs shared the eight cores and each ngspice run is one thread, so
+the sums stand close to CPU minutes, except for the model bench, which runs
+its three ngspice decks at once and so takes more CPU than its sum. The
+planted faults rerun their rows on patched copies on top of this (518 s of
+wall time for the three faults of the stage configuration).
 
 .. list-table::
    :header-rows: 1
    :widths: 30 20 50
 
    * - Bench
-     - CPU minutes, four corners
+     - Minutes, summed over runs
      - Runs
    * - stage
-     - 72
+     - 90.0
      - 32 levels and a repeated first level after 10 warm-up periods
    * - thresholds
-     - 38
+     - 43.5
      - four corners and 20 mismatch samples at tt
-   * - aperture
-     - 32
-     - ramps through each threshold
    * - settle
-     - 27
+     - 30.3
      - full-scale steps against PH2 held
-   * - loops
-     - 21
-     - PH1 and PH2 operating points, AC loop gains
+   * - aperture
+     - 27.3
+     - ramps through each threshold
    * - startup
-     - 20
+     - 24.2
      - supply ramp from zero
+   * - loops
+     - 21.9
+     - PH1 and PH2 operating points, AC loop gains
+   * - model
+     - 17.7
+     - block, thresholds and stage runs, fit, agreement and SNDR
    * - gain
-     - 13
+     - 14.5
      - PH2 held 200 and 400 ns
    * - noise
-     - 12
+     - 11.3
      - .noise in both phases
    * - decisions
-     - 9
+     - 8.8
      - each comparator held undecided
-   * - model
-     - 25
-     - block, thresholds and stage runs, fit, agreement and SNDR
    * - flow
-     - 3.5
+     - 2.9
      - OpenROAD at the slow and fast corners, no analog corner
    * - logic
      - 0.1
      - Icarus bench around the model and reset test, no analog corner
 
-The whole CI run on a clean clone of 46311b1 took 308 CPU minutes and
-45 minutes of wall time on 8 cores, against the project's budget of
-200 CPU minutes. That budget is not met and stands on signoff/pending.
+The whole CI run (.ci/run on a clean clone of a88b039, empty HOME, 8 cores)
+took 328 CPU minutes (user time) and 50 minutes of wall time, and ended
+157 passed, 0 failed. The project's budget of 200 CPU minutes is not met
+and stands on signoff/pending.

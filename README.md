@@ -40,74 +40,45 @@ below.
 ## 2 Results
 
 The figures below come from the `signoff run` of signoff/biopipestage.toml in
-the clean-clone CI run of commit 4434305 (59 passed, 0 failed, SIGNOFF OPEN
-with every failure on signoff/pending). The amplifier rows are read with the
-extracted OTA, boosters and CMFB. Comparators, MDAC, clocks and encoder are
-schematics in every run, so the comparator rows have only a schematic
-figure. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot
-(1.14 V, 85 C) and ff_cold (1.26 V, -40 C).
+the clean-clone CI run of commit a88b039 (157 passed, 0 failed, SIGNOFF OPEN
+with every failure on signoff/pending, 30 of 32 spec items passed, the three
+planted faults caught). The amplifier rows are read with the extracted OTA,
+boosters and CMFB. Comparators, MDAC, clocks and encoder are schematics in
+every run, so the comparator and aperture rows have only a schematic figure.
+The model rows come from the real-number model fitted in the same run. The
+corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
+85 C) and ff_cold (1.26 V, -40 C). doc/datasheet.rst gives every row.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Residue settling error (mV) | <= 0.29 | extracted | 0.007 | 0.102 | 0.188 | 0.003 | met |
-| OTA DC gain, least segment (dB) | >= 72 | extracted | 85.19 | 88.86 | 76.95 | 91.20 | met |
-| Residue error (mV) | <= 1.2 | extracted | 0.327 | 0.257 | 0.269 | 0.559 | met |
+| Residue settling error (mV) | <= 0.29 | extracted | 0.013 | 0.105 | 0.191 | 0.002 | met |
+| OTA DC gain, least segment (dB) | >= 72 | extracted | 85.20 | 88.86 | 76.94 | 91.20 | met |
+| Residue error (mV) | <= 1.2 | extracted | 0.321 | 0.256 | 0.257 | 0.498 | met |
 | Wrong codes | 0 | extracted | 0 | 0 | 0 | 0 | met |
-| Threshold error, worst of 20 samples (mV) | <= 25 | schematic | 22.55 | | | | met |
-| Decision delay at 1 mV (ns) | <= 0.8 | schematic | 0.476 | 0.796 | 0.701 | 0.332 | met |
-| Power (mW) | <= 1.7 | extracted | 1.629 | | | | met |
-| Input noise, estimate from .noise (uV rms) | <= 200 | extracted | 176.1 | 165.1 | 196.6 | 154.8 | met |
-| Phase margin, flip-around (deg) | >= 60 | extracted | 87.7 | 94.7 | 90.6 | 85.6 | met |
-| NMOS-cascode booster loop margin (deg) | >= 60 | extracted | 63.4 | 64.8 | 66.2 | 60.4 | met |
-| PMOS-cascode booster loop margin (deg) | >= 60 | extracted | 64.3 | 63.5 | 67.1 | 61.6 | met |
-| Common-mode loop margin (deg) | >= 45 | extracted | 76.2 | no figure | 74.7 | 77.4 | open at ss_cold |
+| Threshold error, worst of 20 samples (mV) | <= 25 | schematic | 21.35 | | | | met |
+| Decision delay at 1 mV (ns) | <= 0.8 | schematic | 0.470 | 0.788 | 0.696 | 0.328 | met |
+| Power (mW) | <= 1.7 | extracted | 1.626 | | | | met |
+| Input noise, estimate from .noise (uV rms) | <= 200 | extracted | 178.7 | 168.2 | 199.7 | 156.7 | met |
+| Phase margin, flip-around (deg) | >= 60 | extracted | 87.7 | 94.4 | 90.3 | 85.7 | met |
+| NMOS-cascode booster loop margin (deg) | >= 60 | extracted | 68.7 | 71.9 | 72.3 | 64.6 | met |
+| PMOS-cascode booster loop margin (deg) | >= 60 | extracted | 64.3 | 63.5 | 67.1 | 61.7 | met |
+| Booster crossing over beta fu | >= 1.0 | extracted | 1.258 | 1.065 | 1.094 | 1.449 | met |
+| Common-mode loop margin (deg) | >= 45 | extracted | 75.9 | 69.4 | 74.4 | 77.3 | met |
 | Start-up after a 100 ns supply ramp (ns) | <= 2000 | extracted | 73.7 | 123.7 | 98.7 | 73.7 | met |
-| Aperture skew, MDAC against flash (ns) | <= 0.3 | schematic | 0.116 | 0.603 | 0.346 | 0.174 | open |
-| Model against stage (mV) | <= 0.15 | model | 0.042 | 0.020 | 0.010 | 0.083 | met |
+| Aperture skew, MDAC against flash (ns) | <= 0.3 | schematic | 0.155 | 0.131 | 0.064 | 0.203 | met |
+| Output common mode against VCM (mV) | <= 5 | extracted | 2.74 | 7.75 | 1.76 | 7.77 | open |
+| Model against stage (mV) | <= 0.15 | model | 0.002 | 0.022 | 0.012 | 0.043 | met |
+| SNDR, stretch (dB) | >= 57 | model | 58.09 | 58.34 | 57.31 | 58.56 | met |
 
-The model row comes from single `signoff sim` runs of the model bench at
-each corner (section 3), which simulate the whole stage with the extracted
-core as well.
-
-The same benches at ss_hot with every block as a schematic (`signoff sim
---schematic` of commit 88d9029, whose circuits 4434305 keeps) give the
-comparison of the two views below, at the corner where the amplifier rows
-are tightest.
-
-| Row at ss_hot | Limit | Schematic | Extracted |
-|---|---|---|---|
-| Residue settling error (mV) | <= 0.29 | 0.004 | 0.188 |
-| OTA DC gain, least segment (dB) | >= 72 | 77.25 | 76.95 |
-| Input noise, estimate from .noise (uV rms) | <= 200 | 198.8 | 196.6 |
-
-The correction logic (rtl/correction.sv) is judged by its own benches, on
-which no analog corner bears. The Icarus bench drives it from the stage
-model (model/stage_model.sv) at design values. In `signoff sim` of the logic
-bench on this revision merged with the stage model of commit 6e0e412, in a
-clean clone, it read 0 failures over 7,189 samples, with no word more than
-1 LSB from the ideal quantiser, and the reset test 0 unknown output bits
-(about 3 CPU seconds for both). The stock ORFS flow on sg13g2_stdcell (slow
-and fast corners, 5 % derate), last run on commit 46311b1, read 0 route and
-0 antenna violations, 11.79 ns of setup slack and 0.141 ns of hold slack.
-
-The SNDR row (stretch, at least 57 dB) is read from the model. The model
-bench of the same merge, which runs scripts/sndr_run.tcl with the
-parameters that it fits at each corner, gave the figures below. The SNDR
-run takes 9 to 12 CPU seconds of each corner's model bench.
-
-| Corner | SNDR (dB) | SFDR (dB) | Flash skew (ns) |
-|---|---|---|---|
-| tt | 58.09 | 76.91 | 0.116 |
-| ss_cold | 58.33 | 76.41 | 0.603 |
-| ss_hot | 57.41 | 75.72 | 0.346 |
-| ff_cold | 58.75 | 78.30 | 0.174 |
-
-With design values the same model gives 58.44 dB (`make sndr`).
-
-The project's own rows from the design review that still miss are on
-signoff/pending: output common mode, aperture skew, the common-mode loop's
-PH1 operating point at ss_cold and the stack margin. The drawn blocks each pass DRC and LVS in their own configurations
-(signoff/ota.toml, boost_n.toml, boost_p.toml, cmfb.toml).
+The noise row at ss_hot leaves only 0.3 uV. The stack margin row prints no
+figure on the extracted core (-46 mV at ss_hot in a schematic scratch run,
+three attempts recorded), and the output common mode is open at ss_cold and
+ff_cold. Both stand on signoff/pending with their traces. The correction
+logic read 0 failures and 0 unknown bits after reset in its Icarus benches,
+and the stock ORFS flow 0 route and 0 antenna violations, 11.79 ns of setup
+slack and 0.141 ns of hold slack, in the same run. The drawn blocks each
+pass DRC and LVS in their own configurations (signoff/ota.toml,
+boost_n.toml, boost_p.toml, cmfb.toml).
 
 ## 3 Real-number model
 
