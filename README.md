@@ -135,6 +135,11 @@ each corner.
 Any failure (a missing parameter file, a compile error, a fatal error in the
 model, a missing or garbled line) stops the script with a non-zero exit.
 
+The datasheet's plots, from the runs of `make typ` and `make sndr`
+(ImageMagick draws them):
+
+    make plots
+
 Every test, then `make layout` and `signoff run` on each configuration in
 signoff/, ending with a line 'N passed, N failed':
 
