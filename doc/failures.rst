@@ -1064,7 +1064,7 @@ to 0.687 V, still 83 mV from the transient, so a starting guess alone does
 not pin it.
 
 60. Second operating point of the loops deck in PH1, traced
-====================================================
+===========================================================
 
 
 The PH1 operating point of the loops bench at ss_cold (extracted core) was
@@ -1115,7 +1115,7 @@ in PH2 there, and its error changes over the corners (2.72 mV at tt and
 1.74 mV at ss_hot in the last CI run). The change was not kept, since it also lost the bank nodes'
 names in the extraction (the two banks became alike). The replica's error
 is not traced further.
-=======
+======================
 62. Start state lost at the first time step
 ===========================================
 
