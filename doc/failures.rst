@@ -444,13 +444,13 @@ about 200 ps for QP and QN to climb together to the latch trip point near
 difference of about 7 mV, and about 150 ps through the output latch. The
 strobe also kicked the preamplifier outputs up by 0.1 to 0.2 V through the
 latch pair's gate capacitance, which cut the latch pair's drive. At ss_cold
-Vtn + |Vtp| is within about 0.1 V of the supply, and the regeneration time
+Vtn + abs(Vtp) is within about 0.1 V of the supply, and the regeneration time
 constant did not move with the width (1 um to 3 um) or length (0.13 um to
 0.25 um) of the cross-coupled pair, nor with a larger latch pair or a higher
 preamplifier output level. The delay was brought down by the parts around the
 regeneration: an upsized output path (0.89 ns at ss_cold), then a strobe
 inverter in place of the freeze-gated NAND, pair drains that are not reset
-but settle near |Vtp| through the cross-coupled pair, an 8 um tail and 3 um
+but settle near abs(Vtp) through the cross-coupled pair, an 8 um tail and 3 um
 cross-coupled PMOS. The latch now evaluates once a period and holds its
 decision until LAT falls. Shorting the pair drains in reset (item 20) cost
 about 20 ps at ss_cold (0.803 ns), which a 5 um latch pair won back. The
