@@ -56,13 +56,17 @@ $(addprefix layout-,$(BLOCKS)): layout-%:
 kit-rules: layout
 	$(PYTHON_EXE) scripts/kit_rules.py $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
 
-# Datasheet plots from the runs of make typ and make sndr
+# Datasheet plots from the runs of make typ, make sndr and make check
 STAGE_LOG := build/signoff/biopipestage.sim.stage/spec/stage/tt/post.log
 SNDR_LOG  := build/sndr/sndr.log
+STEP_LOG  := build/signoff/biopipestage/spec/model/ss_hot/stage.log
+VALUES    := build/signoff/biopipestage/spec/values.csv
 
 plots:
 	tclsh scripts/plots.tcl residue $(STAGE_LOG) doc/residue.png
 	tclsh scripts/plots.tcl spectrum $(SNDR_LOG) doc/spectrum.png
+	tclsh scripts/plots.tcl step $(STEP_LOG) doc/step.png
+	tclsh scripts/plots.tcl thresholds $(VALUES) doc/thresholds.png
 
 # Pictures of the drawn blocks in doc/
 pictures: layout

@@ -32,7 +32,15 @@ drawn in Magic, and every stage figure of section 4 that involves them is
 read on their extracted netlists.
 
 The correction logic merges the stage code with an 8-bit backend word into
-the 10-bit output (section 8).
+the 10-bit output (section 8). The blocks are connected as below.
+
+::
+
+   INP/INN --+--> mdac (4 x 120 fF a side) --> TOPP/TOPN --> amp --> OUTP/OUTN
+             |          ^ DAC selects                ota + boost_n + boost_p + cmfb
+             +--> flash: 6 x comparator --> DN1..DN3, UP4..UP6 (frozen in PH2)
+                             +--> encoder --> D2..D0
+   PH1/PH1E/PH2 --> clocks (buffers, complements, LAT, FRZ)   IBIAS --> ota bias
 
 2. Ports
 ========
@@ -120,6 +128,29 @@ The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
 85 C) and ff_cold (1.26 V, -40 C), each with the kit's matching MOS,
 resistor and capacitor corner.
 
+Timing within the 25 ns period is as follows. The MDAC's top plates open at
+the fall of PH1E, 9.7 ns into the period, and its input switches at the fall
+of PH1 at 10.0 ns; the flash's input switches stay closed through the strobe
+LAT and open about 0.25 ns after it. The comparators' output latches hold
+UP and DN from the rise of PH2 at 11.0 ns, so D2 to D0 and the DAC selects
+are valid from then until the next rise of PH1. The residue is read by the
+next stage 12.7 ns after the rise of PH2, 0.3 ns before its fall at
+24.0 ns. The correction logic registers the code on the rise of PH2's
+complement and puts out the merged word LATENCY periods later.
+
+The design is set by three figures. The supply of 1.14 V at ss_hot must hold
+the five saturation voltages of the telescopic stack and the 0.6 Vpp
+differential swing, and they take the whole headroom there (stack margin
+-46 mV on the schematic, section 5), which is why the cascodes are regulated
+by boosters and the loads give up only 0.21 V. The clock rate of 40 MS/s
+leaves 12.7 ns of amplification, in which a full-scale residue of 300 mV
+must settle to 0.29 mV, about 7 time constants of the closed loop; with
+beta near 0.22 this asks for a beta fu above about 100 MHz at ss_hot and a
+phase margin well above 60 degrees. The unit capacitor of 120 fF sets the
+sampled kT/C noise (an estimate of 153 uV rms at ss_hot) inside the 200 uV
+budget together with the amplifier and switch noise, and with the flash's
+six networks and the next stage it sets the load that the OTA must settle.
+
 4. Performance
 ==============
 
@@ -137,10 +168,24 @@ the logic benches (section 8), on which no analog corner bears.
 .. include:: results.rst
 
 The residue of the 32 levels of the stage bench at tt is shown below
-(``make typ``, extracted core). This plot and the spectrum of section 7 are
-drawn by scripts/plots.tcl from those runs (``make plots``).
+(``make typ``, extracted core). This plot and the three that follow are
+drawn by scripts/plots.tcl from the runs they name (``make plots``).
 
 .. image:: residue.png
+
+The judged full-scale step of the model bench's stage run at ss_hot (CI run
+of a88b039, extracted core) is shown below, read at the times that the fit
+uses.
+
+.. image:: step.png
+
+The worst threshold error of each of the 20 mismatch samples at tt (CI run
+of a88b039, schematic comparators) is shown below against the 25 mV row.
+
+.. image:: thresholds.png
+
+No plot of loop gain and phase is given, because the loops bench prints its
+crossings and margins but keeps no AC data in its run folder.
 
 Two rows are not met and stay on signoff/pending with their traces and the
 attempts made, which doc/failures.rst records. The output common mode reads

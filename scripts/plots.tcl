@@ -4,6 +4,8 @@
 #
 # tclsh scripts/plots.tcl residue STAGE_POST_LOG OUT.png
 # tclsh scripts/plots.tcl spectrum SNDR_LOG OUT.png
+# tclsh scripts/plots.tcl step MODEL_STAGE_LOG OUT.png
+# tclsh scripts/plots.tcl thresholds VALUES_CSV OUT.png
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] spectrum.tcl]
@@ -61,7 +63,8 @@ proc plots::frame {title x_axis y_axis} {
     lappend draw "stroke none" "fill black" "font-size 12"
     for {set x $x_low} {$x <= $x_high + 1e-9} {set x [expr {$x + $x_step}]} {
         set px [x_pixel $x $x_low $x_high]
-        lappend draw [format "text %.1f %d '%s'" [expr {$px - 12}] [expr {$height - $bottom + 16}] [format %g $x]]
+        set label [format %g $x]
+        lappend draw [format "text %.1f %d '%s'" [expr {$px - 3.5 * [string length $label]}] [expr {$height - $bottom + 16}] $label]
     }
     for {set y $y_low} {$y <= $y_high + 1e-9} {set y [expr {$y + $y_step}]} {
         set py [y_pixel $y $y_low $y_high]
@@ -159,14 +162,56 @@ proc plots::spectrum {text output} {
     write $draw $output
 }
 
+# The judged full-scale step of the model bench's stage run: residue against
+# time after the rise of PH2, from its stage_read lines of conversion 2.
+proc plots::step {text output} {
+    set points {}
+    foreach row [measure::records $text stage_read {conversion at residue common cmctl}] {
+        lassign $row conversion at residue
+        if {$conversion == 2} {
+            lappend points $at [expr {1e3 * $residue}]
+        }
+    }
+    if {[llength $points] < 10} {
+        error "expected the reads of conversion 2, found [expr {[llength $points] / 2}]"
+    }
+    set x_axis {0 13 1 {time after the rise of PH2 (ns)}}
+    set y_axis {-150 350 50 mV}
+    set draw [frame "Residue of the full-scale step, stage run of the model bench" $x_axis $y_axis]
+    lappend draw {*}[polyline $points $x_axis $y_axis #0030a0]
+    lappend draw {*}[markers $points $x_axis $y_axis #0030a0]
+    write $draw $output
+}
+
+# Worst threshold error of each mismatch sample, from a run's values.csv.
+proc plots::thresholds {text output} {
+    set points {}
+    foreach line [split $text \n] {
+        if {[regexp {^threshold,tt sample (\d+),([-0-9.eE+]+),mV,} $line -> sample value]} {
+            lappend points $sample $value
+        }
+    }
+    if {[llength $points] == 0} {
+        error "no threshold samples in the values"
+    }
+    set x_axis {0 21 1 {mismatch sample at tt}}
+    set y_axis {0 30 5 mV}
+    set draw [frame "Worst threshold error of each sample, limit 25 mV" $x_axis $y_axis]
+    lappend draw {*}[polyline {0 25 21 25} $x_axis $y_axis #c00000]
+    lappend draw {*}[markers $points $x_axis $y_axis #0030a0]
+    write $draw $output
+}
+
 measure::run {
     if {[llength $argv] != 3} {
-        error "usage: plots.tcl residue|spectrum LOG OUT.png"
+        error "usage: plots.tcl residue|spectrum|step|thresholds LOG OUT.png"
     }
     lassign $argv kind log output
     set text [measure::read_text $log]
     switch -- $kind {
-        residue  { plots::residue $text $output }
+        residue    { plots::residue $text $output }
+        step       { plots::step $text $output }
+        thresholds { plots::thresholds $text $output }
         spectrum { plots::spectrum $text $output }
         default  { error "unknown plot $kind" }
     }

@@ -7,6 +7,33 @@
 namespace eval results {
     variable corners {tt ss_cold ss_hot ff_cold}
     variable configs {signoff/biopipestage.limits.toml signoff/biopipestage.toml}
+
+    # View of each row's figure; the stage benches simulate the extracted
+    # OTA, boosters and CMFB, so that is the default.
+    variable views {
+        threshold       schematic
+        decision_delay  schematic
+        search_drift    schematic
+        undecided_code  schematic
+        aperture_skew   schematic
+        noise           {extracted, .noise estimate}
+        model_agreement {model and extracted}
+        sndr            model
+        logic_bench     RTL
+        logic_reset     RTL
+        route           {standard cells}
+        antenna         {standard cells}
+        setup_slack     {standard cells}
+        hold_slack      {standard cells}
+    }
+}
+
+proc results::view {row} {
+    variable views
+    if {[dict exists $views $row]} {
+        return [dict get $views $row]
+    }
+    return extracted
 }
 
 # Limits of every [[spec]] row, as name -> {bound stretch}
@@ -102,11 +129,12 @@ proc results::table {order table limits run} {
     lappend out ""
     lappend out ".. list-table::"
     lappend out "   :header-rows: 1"
-    lappend out "   :widths: 24 12 8 14 14 14 14"
+    lappend out "   :widths: 20 10 6 14 12 12 12 12"
     lappend out ""
     lappend out "   * - Row"
     lappend out "     - Limit"
     lappend out "     - Unit"
+    lappend out "     - View"
     foreach corner $corners {lappend out "     - $corner"}
     foreach row $order {
         set places [dict get $table $row]
@@ -121,6 +149,7 @@ proc results::table {order table limits run} {
         lappend out "   * - $row[expr {$stretch ? { (stretch)} : {}}]"
         lappend out [string trimright "     - $bound"]
         lappend out [string trimright "     - $unit"]
+        lappend out "     - [view $row]"
         foreach corner $corners {
             set cell [expr {[dict exists $cells $corner] ? [dict get $cells $corner] : {}}]
             lappend out [string trimright "     - $cell"]

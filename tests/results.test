@@ -17,7 +17,7 @@ proc table_of {name} {
 
 test results-1 {corner figures land in their columns} -body {
     set text [table_of results_run.csv]
-    string first "   * - settling\n     -\n     - mV\n     - 0.007\n     - 0.102\n     -\n     -\n" $text
+    string first "   * - settling\n     -\n     - mV\n     - extracted\n     - 0.007\n     - 0.102\n     -\n     -\n" $text
 } -match regexp -result {^[1-9][0-9]*$}
 
 test results-2 {a sampled row against a max shows its largest sample} -body {
@@ -40,5 +40,9 @@ test results-5 {a missing file stops the table} -body {
 test results-6 {an unknown place stops the table} -body {
     results::cells {{sf_hot} {1.0 mV}} {<= 2}
 } -returnCodes error -result {unknown place 'sf_hot'}
+
+test results-7 {comparator and model rows name their view} -body {
+    list [results::view threshold] [results::view sndr] [results::view settling]
+} -result {schematic model extracted}
 
 cleanupTests
