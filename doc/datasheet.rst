@@ -145,8 +145,9 @@ differential swing, and they take the whole headroom there (stack margin
 by boosters and the loads give up only 0.21 V. The clock rate of 40 MS/s
 leaves 12.7 ns of amplification, in which a full-scale residue of 300 mV
 must settle to 0.29 mV, about 7 time constants of the closed loop; with
-beta near 0.22 this asks for a beta fu above about 100 MHz at ss_hot and a
-phase margin well above 60 degrees. The unit capacitor of 120 fF sets the
+a single-pole response this asks for a closed-loop crossing beta fu of
+about 90 MHz or more at ss_hot (103 MHz in the loops bench) and a phase
+margin well above 60 degrees, so that the second pole adds no ringing. The unit capacitor of 120 fF sets the
 sampled kT/C noise (an estimate of 153 uV rms at ss_hot) inside the 200 uV
 budget together with the amplifier and switch noise, and with the flash's
 six networks and the next stage it sets the load that the OTA must settle.
