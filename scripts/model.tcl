@@ -107,7 +107,7 @@ proc model::decision_sources {starts levels} {
 
 # Period starts of the conversions from the generated source file.
 proc model::conversion_times {path} {
-    set text [modelfit::read_text $path]
+    set text [measure::read_text $path]
     set starts {}
     set rises {}
     foreach {- kind index value} [regexp -all -inline -line {^\.csparam clock_(start|rise)_(\d+) = (\S+)} $text] {
@@ -257,7 +257,7 @@ proc model::floating_plates {} {
 # their references, top plates at VRST.
 proc model::flash_plates {} {
     variable root
-    set text [modelfit::read_text [file join $root benches parts start.sp]]
+    set text [measure::read_text [file join $root benches parts start.sp]]
     if {![regexp -line {^\.ic v\(XSTAGE\.VRST\)\s*=\s*(\S.*)$} $text -> vrst]} {
         error "start.sp sets no VRST"
     }
@@ -342,7 +342,7 @@ proc model::write_stage_deck {folder} {
 proc model::write_threshold_deck {folder} {
     variable root
     variable threshold_bracket_mv
-    set text [modelfit::read_text [file join $root benches thresholds.sp]]
+    set text [measure::read_text [file join $root benches thresholds.sp]]
     set cut [string first "\n.control" $text]
     if {$cut < 0} {
         error "benches/thresholds.sp has no control section"
@@ -428,7 +428,7 @@ proc model::run_decks {folder decks} {
 # The second line of the shell's times output holds the children's user and
 # system time, as 1m2.345s.
 proc model::child_seconds {path} {
-    set lines [split [string trim [modelfit::read_text $path]] \n]
+    set lines [split [string trim [measure::read_text $path]] \n]
     set total 0.0
     foreach word [regexp -all -inline {\S+} [lindex $lines 1]] {
         if {![regexp {^(\d+)m([\d.]+)s$} $word -> minutes seconds]} {
@@ -451,7 +451,7 @@ proc model::fit {folder} {
     variable beta
     variable noise_uv
 
-    set text [modelfit::read_text [file join $folder block.log]]
+    set text [measure::read_text [file join $folder block.log]]
     set reads [modelfit::conversions $text block_read]
     set warm [modelfit::conversions $text warm_read]
     set previous [modelfit::read_at [dict get $warm [lindex [lsort -integer [dict keys $warm]] end]] $read_ns]
@@ -499,7 +499,7 @@ proc model::fit {folder} {
         set worst [expr {max($worst, $error)}]
     }
 
-    set thresholds [modelfit::thresholds [modelfit::read_text [file join $folder thresholds.log]]]
+    set thresholds [modelfit::thresholds [measure::read_text [file join $folder thresholds.log]]]
 
     # common mode at each read against the read before
     set drift 0.0
@@ -538,7 +538,7 @@ proc model::fit {folder} {
 # its read and at the read before.
 proc model::stage_step {folder} {
     variable read_ns
-    set reads [modelfit::conversions [modelfit::read_text [file join $folder stage.log]] stage_read]
+    set reads [modelfit::conversions [measure::read_text [file join $folder stage.log]] stage_read]
     set conversions [lsort -integer [dict keys $reads]]
     set last [dict get $reads [lindex $conversions end]]
     set before [dict get $reads [lindex $conversions end-1]]

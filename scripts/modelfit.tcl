@@ -14,16 +14,6 @@ namespace eval modelfit {
     }
 }
 
-proc modelfit::read_text {path} {
-    if {![file readable $path]} {
-        error "no file at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # ----------------------------------------------------------------------------
 # Run logs
 # ----------------------------------------------------------------------------

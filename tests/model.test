@@ -10,7 +10,7 @@ source [file join $root scripts modelfit.tcl]
 set cases [file join $root tests cases]
 
 proc case_text {name} {
-    return [modelfit::read_text [file join $::cases $name]]
+    return [measure::read_text [file join $::cases $name]]
 }
 
 # ----------------------------------------------------------------------------
@@ -114,8 +114,8 @@ test block-log-unmeasured {a read left at its 1 kV start fails} -body {
 } -returnCodes error -result {block_read of conversion 2 at 12.0 ns was not measured}
 
 test block-log-missing {a log that is not there fails} -body {
-    modelfit::read_text [file join $::cases model_none.log]
-} -returnCodes error -match glob -result {no file at *}
+    measure::read_text [file join $::cases model_none.log]
+} -returnCodes error -match glob -result {no log at *}
 
 test block-read-missing {a read time that was not taken fails} -body {
     set reads [modelfit::conversions [case_text model_block.log] block_read]
