@@ -432,10 +432,10 @@ delays it by the backend latency (LATENCY, 4 periods by default) and forms
 The Icarus testbench (rtl/correction_tb.sv, ``make logic-bench``) drives the
 logic from the stage model at design values, with the model's residue
 through the ideal saturating 8-bit backend. Every word must equal 128 D + B
-of its own sample exactly and lie within 2 LSB of an ideal 10-bit quantiser
-of the input. The model's noise cannot be turned off through its interface,
-and at about 0.34 LSB rms it moves a backend decision by one code at times,
-so 2 LSB leaves about 6 sigma. The cases are listed below.
+of its own sample exactly and lie within 1 LSB of an ideal 10-bit quantiser
+of the input. The bench turns the model's noise off (noise_on), so only the
+model's finite gain can move a backend decision next to a code edge. The
+cases are listed below.
 
 .. list-table::
    :header-rows: 1

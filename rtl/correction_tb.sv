@@ -21,11 +21,10 @@ module correction_tb;
     localparam real PI           = 3.14159265358979323846;
 
     // Words from the model may differ from the ideal 10-bit quantiser of the
-    // MDAC's input by 2 LSB. The model cannot be made silent from a bench,
-    // and its noise (below 0.2 mV rms at the input, 0.34 LSB) moves a backend
-    // decision by one code at times, so 2 LSB leaves about 6 sigma. Words
+    // MDAC's input by 1 LSB, where the model's finite gain moves a backend
+    // decision next to a code edge. The model's noise is turned off. Words
     // from exact arithmetic must match exactly.
-    localparam int  TOLERANCE    = 2;
+    localparam int  TOLERANCE    = 1;
 
     // Threshold errors: 25 mV worst case of the threshold row taken as
     // 3 sigma, so every draw lies well inside the Vref/8 correction range
@@ -178,6 +177,7 @@ module correction_tb;
         // The model reads its parameters at time 0
         #1;
         vref = model.full_scale();
+        model.noise_on = 0.0;
         boundary = '{0, 1, 127, 128, 254, 255};
 
         // Exact words, where code 7 is never produced by the encoder and must clamp

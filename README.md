@@ -114,7 +114,8 @@ The correction logic's Icarus bench and reset test, then the OpenROAD flow:
 
 The Icarus bench (rtl/correction_tb.sv, `make logic-bench`) runs the
 correction logic around the stage model at design values and checks every
-word against 128 D + B and against an ideal 10-bit quantiser within 2 LSB;
+word against 128 D + B and against an ideal 10-bit quantiser within 1 LSB,
+with the model's noise turned off;
 doc/datasheet.rst (section 8) lists its cases.
 
 The SNDR of the model, from a coherent 1,024-sample sine of 509 cycles at
