@@ -374,8 +374,8 @@ let cm_pm = min(cm_pm_ph1, cm_pm_ph2)
 if max(cm_pm_ph1, cm_pm_ph2) < 999
   echo "cm_pm_deg = $&cm_pm"
 end
-* op_delta covers the held nodes and VCMI; the outputs are driven and are
-* printed apart
+* op_delta covers the held nodes and VCMI; the outputs, which the chokes pin
+* to their transient levels, are printed apart as a check of the pin
 let op_delta = 1e6
 let op_output_delta = 1e6
 if op_count = 2 * (held + 3)
