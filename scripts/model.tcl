@@ -38,10 +38,10 @@ namespace eval model {
     variable skew_ns {tt 0.155 ss_cold 0.131 ss_hot 0.064 ff_cold 0.203}
 
     # Input-referred noise (uV rms), the noise bench's estimate from .noise
-    # with the extracted core (CI run of 46311b1, and ss_hot rerun with the
-    # NMOS-cascode booster's series resistor). The model's amplifier share is
-    # what remains beside its own kT/C estimate, since the fit runs no .noise.
-    variable noise_uv {tt 176.1 ss_cold 165.1 ss_hot 199.7 ff_cold 154.8}
+    # with the extracted core (CI run of a88b039). The model's amplifier share
+    # is what remains beside its own kT/C estimate, since the fit runs no
+    # .noise, so a change of the amplifier must be carried here by hand.
+    variable noise_uv {tt 178.7 ss_cold 168.2 ss_hot 199.7 ff_cold 156.7}
 
     # beta from Cu and the estimated top-plate capacitance, a design value
     variable beta 0.22
