@@ -1504,3 +1504,17 @@ was), against -6.2 to -7.7 mV for the extracted core in the CI run of
 46311b1. No schematic run of the unchanged core was made, but the error was
 clearly not halved, so the replica's current ratio is not the whole cause.
 The change was not kept, and the row stays open at ss_cold and ff_cold.
+
+69. Model bench stage run stopped at ff_cold
+============================================
+
+An early version of the model bench (commit 9c56542, run in a scratch merge
+with the SNDR bench) stopped its whole-stage run at ff_cold with a time step
+too small at VREFP, so the bench gave no figure there. That deck started the
+stage from start.sp with uic, with the flash's latches balanced and its
+plates at the operating point's levels. The bench now starts from an
+operating point with the flash decided at zero input and every floating
+plate at its level after a PH2 with zero residue (notes 62 and 63), like
+the aperture bench's decided latches (note 67). Its stage run then finished
+at every corner, in single runs and in two clean-clone CI runs. Which of the
+changes removed the stop was not traced.
