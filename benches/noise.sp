@@ -12,10 +12,28 @@ noise bench: input-referred noise estimate in the sampling and amplification pha
 * Probe
 * ----------------------------------------------------------------------------
 
-* Sampled differential voltage, the mean across the four units of a side
-* (bottom minus top) taken P minus N. Probe only, it drives nothing.
+* Sampled charge of each top plate over its four units, taken P minus N.
+* The units hold four Cu times the bottom-to-top voltage. The OTA's input
+* gates on the same node hold about 0.2 pF more, which the voltage across the
+* units alone would leave out, so their charge is integrated from the current
+* of the main-loop break source onto four units of the MDAC's size. The
+* reference units must follow the MDAC's. Probes only, they drive nothing.
+FQOP  0   QOP VMBP 1
+XQOP0 QOP 0   cap_cmim w=12.6u l=12.6u
+XQOP1 QOP 0   cap_cmim w=12.6u l=12.6u
+XQOP2 QOP 0   cap_cmim w=12.6u l=12.6u
+XQOP3 QOP 0   cap_cmim w=12.6u l=12.6u
+RQOP  QOP 0   1e9 noisy=0
+FQON  0   QON VMBN 1
+XQON0 QON 0   cap_cmim w=12.6u l=12.6u
+XQON1 QON 0   cap_cmim w=12.6u l=12.6u
+XQON2 QON 0   cap_cmim w=12.6u l=12.6u
+XQON3 QON 0   cap_cmim w=12.6u l=12.6u
+RQON  QON 0   1e9 noisy=0
+
 BSAMPLED SAMPLED 0 V = (V(xmdac.bp0) + V(xmdac.bp1) + V(xmdac.bp2) + V(xmdac.bp3)) / 4 - V(TOPP)
 +                  - (V(xmdac.bn0) + V(xmdac.bn1) + V(xmdac.bn2) + V(xmdac.bn3)) / 4 + V(TOPN)
++                  + V(QOP) - V(QON)
 
 * ----------------------------------------------------------------------------
 * Run
@@ -26,6 +44,12 @@ BSAMPLED SAMPLED 0 V = (V(xmdac.bp0) + V(xmdac.bp1) + V(xmdac.bp2) + V(xmdac.bp3
 * tracked charge in P1, which the P1E edge freezes, and is already at the
 * input. The amplifier part is the differential output noise in P2, divided
 * by the closed-loop gain of 4.
+*
+* The sampled part starts at 1 MHz. Below it the gate probe integrates the
+* input pair's gate leakage without bound, and noise that slow changes by
+* less than a tenth between the P1E edge and the end of P2, so the
+* amplification takes it back out. The sampling network's own kT/C lies
+* near 100 MHz and loses under 1 % by the cut.
 .control
 set num_threads = 1
 setplot const
@@ -138,6 +162,10 @@ foreach phase 1 2
   alter v.xhtopp.vsense dc = tran_now[held]
   alter v.xhtopn.vsense dc = tran_now[held + 1]
   alter v.xhcmctl.vsense dc = (tran_now[held] + tran_now[held + 1]) / 2
+  alter vchokep dc = tran_now[held]
+  alter vchoken dc = tran_now[held + 1]
+  alter rchokep resistance = 1
+  alter rchoken resistance = 1
 
   * VCMI held at its transient value, then the hold's current alone
   alter vcmihold dc = tran_now[held + 2]
@@ -198,7 +226,7 @@ foreach phase 1 2
   * noise
   alter vinp acmag = 1
   if $phase = 1
-    noise v(sampled) vinp dec 20 1k 100g 1
+    noise v(sampled) vinp dec 20 1meg 100g 1
   else
     noise v(outp, outn) vinp dec 20 1k 100g 1
   end
@@ -236,8 +264,8 @@ if sampled > 0
     echo "input_uv_rms = $&input"
   end
 end
-* op_delta covers the held nodes and VCMI; the outputs are driven and are
-* printed apart
+* op_delta covers the held nodes and VCMI; the outputs, which the chokes pin,
+* are printed apart
 let op_delta = 1e6
 let op_output_delta = 1e6
 if op_count = 2 * (held + 3)

@@ -42,9 +42,9 @@ CD0 D0 0 5f
 * The supply and the clock highs ramp from 0 V, so the run starts from zero
 * with no initial conditions.
 *
-* The run ends 225 ns after the ramp, because the residue settled at most
-* 99 ns after it (ss_hot) and the figure needs five reads inside its band
-* after that.
+* The run ends 300 ns after the ramp, because the residue settled up to
+* 149 ns after it (ss_cold and ss_hot) and the figure needs five reads
+* inside its band after that.
 .control
 tran 100p $&clock_stop 0 1n
 let vdiff = v(outp) - v(outn)

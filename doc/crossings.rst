@@ -59,9 +59,8 @@ corners, because signoff/ must hold only configurations that CI runs. Each
 run is one ``signoff sim`` of one bench at one crossing with ``--schematic``,
 ``--samples 0`` and one core, and at most three run at once. The script then
 prints every figure below with the CPU time of its run (user and system, from
-/usr/bin/time). Every figure in this section is from the schematic. The drawn
-OTA, boosters and CMFB named in the stage configuration are not in step with
-their netlists in this revision, so no extracted netlist was simulated.
+/usr/bin/time). The figures of sections 2 to 5 are from the schematic, and
+section 6 names the view of each.
 
 2. Loops
 ========
@@ -270,7 +269,68 @@ supply but still sets the skew. After the flash change of failure note 67,
 ``tclsh scripts/crossings.tcl x1_aperture`` read skew_ns at 0.113 ns at X1,
 met (338 CPU s).
 
-6. Runs not made
+6. Noise
+========
+
+The noise bench was run at X1 and X4 by ``tclsh scripts/crossings.tcl
+x1_noise x4_noise`` (schematic). X2 and X3, where 85 C meets the kit's
+smallest capacitors, are rows of their own in signoff/crossings.toml,
+which CI runs with the extracted OTA, boosters and CMFB (corners ff_hot and
+ss_bcs_hot). The figures below are for 240 fF units and the bench that
+counts the charge on the OTA's input gates (failure note 70).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 10 10 10 10 12
+
+   * - Figure
+     - Bound
+     - X1
+     - X2
+     - X3
+     - X4
+     - Status
+   * - Input noise, input_uv_rms
+     - <= 200 uV
+     - 127.8
+     - 178.2
+     - 184.6
+     - 122.2
+     - met
+   * - Sampled part, sampled_uv_rms
+     -
+     - 98.0
+     - 133.1
+     - 137.0
+     - 93.8
+     -
+   * - Amplifier part, amplifier_uv_rms
+     -
+     - 82.1
+     - 118.5
+     - 123.7
+     - 78.3
+     -
+   * - Held nodes, op_delta_mv
+     - <= 2 mV
+     - 0.32
+     - 0.46
+     - 0.33
+     - 0.29
+     - met
+   * - CPU time (s)
+     -
+     - 90
+     - 402 for both
+     -
+     - 91
+     -
+
+X1 and X4 are schematic figures and X2 and X3 extracted ones, from single
+runs (``signoff run signoff/crossings.toml`` for X2 and X3). With 120 fF units and the earlier bench, which read only the voltage
+across the units, X2 and X3 read 208.8 uV and 217.6 uV.
+
+7. Runs not made
 ================
 
 The two cases found at X1 (the thresholds search that stopped and the
@@ -279,6 +339,7 @@ case of the crossings stays open.
 
 The following were not run at the crossings: the aperture bench at X3 and X4,
 the threshold rows with mismatch samples (threshold and search_drift), the
-stage, settle, gain, noise and startup benches, and the block benches of the
-drawn OTA, boosters and CMFB. The thresholds and decisions benches were not
+stage, settle, gain and startup benches, and the block benches of the drawn
+OTA, boosters and CMFB. The loops, thresholds, decisions and aperture
+benches were not rerun at the crossings with the 240 fF units. The thresholds and decisions benches were not
 rerun at X2 to X4 after the comparator change.

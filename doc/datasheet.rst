@@ -12,7 +12,7 @@ Vref = 0.3 V, so that the backend sees the same 0.6 Vpp differential full
 scale as the input.
 
 The input is sampled on the bottom plates of a flip-around MDAC of four
-120 fF units a side, with the top plates opened first at the early edge
+240 fF units a side, with the top plates opened first at the early edge
 PH1E. At the same edge a flash of six comparators samples the input through
 switched-capacitor threshold networks that set the thresholds at
 k Vref / 8 (k = +-1, +-3, +-5) from VREFP, VREFN and VCM alone. Each
@@ -36,7 +36,7 @@ the 10-bit output (section 8). The blocks are connected as below.
 
 ::
 
-   INP/INN --+--> mdac (4 x 120 fF a side) --> TOPP/TOPN --> amp --> OUTP/OUTN
+   INP/INN --+--> mdac (4 x 240 fF a side) --> TOPP/TOPN --> amp --> OUTP/OUTN
              |          ^ DAC selects                ota + boost_n + boost_p + cmfb
              +--> flash: 6 x comparator --> DN1..DN3, UP4..UP6 (frozen in PH2)
                              +--> encoder --> D2..D0
@@ -147,10 +147,14 @@ leaves 12.7 ns of amplification, in which a full-scale residue of 300 mV
 must settle to 0.29 mV, about 7 time constants of the closed loop; with
 a single-pole response this asks for a closed-loop crossing beta fu of
 about 90 MHz or more at ss_hot (103 MHz in the loops bench) and a phase
-margin well above 60 degrees, so that the second pole adds no ringing. The unit capacitor of 120 fF sets the
-sampled kT/C noise (an estimate of 153 uV rms at ss_hot) inside the 200 uV
-budget together with the amplifier and switch noise, and with the flash's
-six networks and the next stage it sets the load that the OTA must settle.
+margin well above 60 degrees, so that the second pole adds no ringing. The
+unit capacitor of 240 fF sets the sampled noise inside the 200 uV budget
+together with the amplifier and switch noise. Each top plate also carries
+about 0.22 pF of OTA input gates, wiring and switches, so the frozen charge
+has a variance of kT (4 Cu + Cp) / (4 Cu)^2 a side, and the larger unit
+also raises beta = Cu / (4 Cu + Cp) to about 0.2, which shortens the
+settling. With the flash's six networks and the next stage the units set
+the load that the OTA must settle.
 
 4. Performance
 ==============
@@ -207,12 +211,23 @@ booster of the PMOS cascodes then sets the booster_speed row (1.065 at
 ss_cold, single ``signoff sim`` runs of the loops bench on the extracted
 core).
 
-The noise bench prints its five largest contributors at each corner. At
-ss_hot (extracted core, single ``signoff sim`` run) they are the PMOS of the
-two MDAC input switches at 15.2 % each, their NMOS at 5.5 % each and the
-input source resistance at 1.1 %. The total of 199.69 uV leaves only
-0.3 uV to the 200 uV row there; the booster's smaller capacitor added about
-3 uV.
+The noise estimate adds two .noise runs at the static operating points of
+P1 and P2, with 50 ohm of source resistance on each input and every
+floating node held at its transient level. The sampled part is the
+top-plate charge over 4 Cu, read as the voltage across the units plus the
+charge on the OTA's input gates, integrated from 1 MHz to 100 GHz. The
+amplifier part is the differential output noise in P2 over the gain of 4,
+integrated from 1 kHz to 100 GHz. The MDAC's own top-plate wiring and
+switch diffusions stay outside the charge probe; with 120 fF units they
+made 2 % of the sampled power. At ss_hot (extracted core, single ``signoff sim`` run) the total is
+167.0 uV, 124.6 uV sampled and 111.2 uV amplifier. The five largest
+contributors are the top-plate switches, the short between the plates at
+19.0 % (PMOS) and 8.3 % (NMOS) and the switches to VCMI at 3.8 % (PMOS,
+each) and 1.5 % (NMOS). Of the amplifier part the OTA gives 44 % and the
+NMOS-cascode booster 29 %: the booster's noise sits on the cascode source,
+which the input pair, with 0.17 V across it at the hot corners, turns into
+output current. At 85 C and 1.14 V with the kit's smallest capacitors the
+estimate reads 178.2 uV (ff) and 184.6 uV (ss) in signoff/crossings.toml.
 
 The least Vds - Vdsat of the telescopic stack at +-0.3 V output reads
 -46 mV at ss_hot on the schematic (scratch run of the gain bench). The five

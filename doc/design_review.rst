@@ -279,6 +279,11 @@ from the schematic unless it says extracted.
      - major
      - Each bench timed; the budget is tracked in signoff/pending.
      - Section 4.
+   * - T16
+     - Noise bench omitted the OTA gate charge; stage read 219 to 266 uV.
+     - major
+     - 240 fF units, top-plate short; probe counts gate charge.
+     - noise bench, every corner; signoff/crossings.toml at 85 C, bcs.
 
 4. Runs
 =======

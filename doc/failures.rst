@@ -1518,3 +1518,100 @@ plate at its level after a PH2 with zero residue (notes 62 and 63), like
 the aperture bench's decided latches (note 67). Its stage run then finished
 at every corner, in single runs and in two clean-clone CI runs. Which of the
 changes removed the stop was not traced.
+
+70. Noise at 85 C with the smallest capacitors
+==============================================
+
+The signed-off corners reach 85 C only as ss_hot, with the kit's wcs
+(largest) capacitors. The noise bench with the extracted core, run in the
+configuration signoff/crossings.toml at 85 C and 1.14 V with bcs capacitors,
+read 208.8 uV at ff and 217.6 uV at ss (152.2 and 158.9 uV sampled, 142.9
+and 148.6 uV amplifier) against 200 uV, with 120 fF units.
+
+The five largest contributors at both crossings were the top-plate switches
+(the sampled part is the kT/C of the sampling network, 67 to 70 % of it in
+the top-plate switches, the largest resistor) and the input source
+resistance. Grouped by block, the amplifier part took 45 to 49 % of its
+power from the NMOS-cascode booster, 31 to 32 % from the OTA, 6 to 8 % from
+the MDAC's P2 switches, 4 to 5 % from the next-stage load and 3 to 4 % from
+the PMOS-cascode booster. On the schematic at ss, bcs, 1.14 V and 85 C the
+booster's input pair, sinks and mirror gave 40, 37 and 22 % of its noise.
+Its input-referred noise sits on the cascode source, and the input pair,
+with 0.17 V across it there, has an intrinsic gain of only about four, so a
+booster input device reached the output at nine tenths of the density of an
+OTA input device from 1 to 60 MHz.
+
+The trace also showed that the bench under-read the sampled part. It read
+the voltage across the units, while the error that reaches the residue is
+the top-plate charge frozen at P1E over 4 Cu. The OTA's input gates hold
+about 0.21 pF more on each top plate (from the ratio of the two readings of
+the top-plate switch), so the sampled noise is kT (4 Cu + Cp) / (4 Cu)^2 a
+side, and the voltage across the units reads less than even kT / 4 Cu.
+Integrating the top-plate switch current onto four units read 220.3 uV
+sampled at ss, bcs, 1.14 V and 85 C (265.7 uV in all), 197.9 uV at ss_hot
+(237.4 uV) and 185.2 uV at tt (218.9 uV), so the row was missed at every
+corner. The bench now adds the charge on the OTA's gates, integrated from
+the main-loop break source onto four reference units, and starts the
+sampled part at 1 MHz, below which the probe integrates gate leakage. It
+reads 217.8 uV sampled at the first of these cases against 220.3 uV with
+the switch current; the difference is the MDAC's own top-plate wiring and
+switch diffusion, which stay outside the probe. A known-answer deck
+(tests/cases/sampled_charge.sp) checks the probe against kT (Cs + Cg) / Cs^2.
+The noise and loops decks also share the output chokes of note 60 now,
+because the P1 operating point of the noise deck at ss_cold had found the
+same second solution (outputs at 0.241 V against 0.603 V).
+
+Scratch attempts at ss, bcs, 1.14 V and 85 C on the schematic, with the
+voltage reading: units of 150 fF with their switches scaled read 200.5 uV
+(219.4 uV before); twice the booster's compensation capacitor removed only
+17 % of its noise (215.9 uV), so its noise lies inside its loop band; a
+booster with a 60 uA tail, 30 um input devices, 10 uA cascode branches and
+1.5 times the compensation removed 41 % of its noise at the same current
+(209.6 uV) but kept only 57.4 degrees at ff_cold with the larger units
+(loops bench), because its 10 uA branches starved there; a wider booster
+input pair changed nothing.
+
+The fix is larger units, because the gate capacitance stays and beta rises
+with Cu. With 240 fF units the charge reading gives 151.3, 139.3, 167.0 and
+135.0 uV at tt, ss_cold, ss_hot and ff_cold, and 178.2 and 184.6 uV at the
+two hot crossings (noise bench, extracted core). The settle bench at ss_hot
+at the default truncation tolerance and a 100 ps step read 0.144 mV against
+0.227 mV before. The sampling network needed more than scaling, which
+note 71 records.
+
+71. Sampling network with 240 fF units
+======================================
+
+With 240 fF units and every MDAC switch at twice the width, the stage bench
+read 0.78 mV of residue error at tt (0.32 mV before) and 2.42 mV at ss_cold,
+with 0.42 mV between the repeated level and the first conversion, and the
+aperture bench read 0.82 ns at ss_cold. Scratch stage runs with one change
+each gave 1.02 mV at tt with the old clock buffers, 0.29 mV with the input
+switches back at 8u/16u and 0.23 mV with the top-plate switches back at
+6u/12u, so the channel charge of the wider switches set the error at tt.
+At ss_cold the top-plate switches at 6u/12u left 0.74 mV of the last
+residue on the top plates at the P1E edge after a full-scale step
+(0.05 mV before), because the PMOS that conducts there now drives about
+1.7 times the capacitance; the first conversion after the warm-up read
+4.2 mV off and the aperture 0.87 ns. A short between the two top plates on
+P1E cleared the difference, but with the input switches at 16u/32u it read
+1.67 mV at tt and 1.72 mV at ss_cold, with an error that grew with the
+code, and 0.41 ns of aperture skew at ss_cold. With the input switches at
+8u/16u, the switches to VCMI at 6u/12u and the short at 8u/16u the stage
+read 0.69, 0.55, 0.35 and 1.06 mV at tt, ss_cold, ss_hot and ff_cold, and
+the aperture bench 0.213, 0.243, 0.172 and 0.229 ns. The DAC switches and
+their select drivers are at twice the width and the feedback switch at 1.5
+times, the P2 buffer at 8u/16u.
+
+The row repeat_level is missed with these units: 0.141 mV at ss_cold and
+0.072 mV at ss_hot against 0.05 mV (0.006 and 0.013 mV with 120 fF units).
+At ss_cold the first conversion after the ten warm-up periods at the top
+level reads -0.428 mV, conversions 2 and 3 read -0.303 and -0.322 mV and
+the repeated level at conversion 33 -0.287 mV, so the stage keeps a
+memory of the long run at one level rather than a start-up error. The
+start state (benches/parts/start.sp) was read again at the end of 16
+periods of the new stage at every corner, and the stage bench then gave
+the same figures to the microvolt. The startup bench needed three more
+periods: the residue after the supply ramp now settles 149 ns after it at
+ss_cold and ss_hot (99 ns at most before), and the bench wants five reads
+inside its band after that, so it runs 16 conversions.

@@ -31,7 +31,7 @@ XI1C PH1  P1B  VDD VSS clocks_inv wn=6u   wp=12u    $ same load as P1, one stage
 
 * early sampling phase
 XI2A PH1E PH1ED VDD VSS clocks_inv wn=1.5u wp=3u  $ fan-out 4 into the P1E driver
-XI2B PH1ED P1E  VDD VSS clocks_inv wn=6u wp=12u    $ two top-plate TGs
+XI2B PH1ED P1E  VDD VSS clocks_inv wn=6u wp=12u    $ three top-plate TGs
 XI2C PH1E  P1EB VDD VSS clocks_inv wn=6u wp=12u    $ matches P1E
 
 * comparator strobe
@@ -42,9 +42,9 @@ XL2 LATA  LATB VDD VSS clocks_inv wn=1u   wp=2u     $ fan-out 3
 XL3 LATB  LAT  VDD VSS clocks_inv wn=2u   wp=4u     $ six strobe inverters, about 40 fF with wiring
 
 * amplification phase
-XI3A PH2  PH2D VDD VSS clocks_inv wn=1.5u wp=3u     $ fan-out 4 into the P2 driver
-XI3B PH2D P2   VDD VSS clocks_inv wn=6u   wp=12u    $ Cf TGs, DAC select gates, CMFB and comparator resets
-XI3C PH2  P2B  VDD VSS clocks_inv wn=6u   wp=12u    $ matches P2
+XI3A PH2  PH2D VDD VSS clocks_inv wn=2u   wp=4u     $ fan-out 4 into the P2 driver
+XI3B PH2D P2   VDD VSS clocks_inv wn=8u   wp=16u    $ Cf TGs, DAC select gates, CMFB and comparator resets
+XI3C PH2  P2B  VDD VSS clocks_inv wn=8u   wp=16u    $ matches P2
 
 * ----------------------------------------------------------------------------
 * Freeze latch

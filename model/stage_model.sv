@@ -10,7 +10,7 @@ module stage_model #(parameter string PARAMS = "", parameter int SEED = 1);
 
     // references and capacitors
     real vref          = 0.3;        // VREFP - VREFN
-    real unit_cap      = 120e-15;    // Cu
+    real unit_cap      = 240e-15;    // Cu
     real temperature   = 300.15;     // K, for the kT/C estimate
     real input_gain    = 4.0;        // residue per volt of sampled input
     real dac_gain      = 1.0;        // residue per unit of D Vref
@@ -19,7 +19,7 @@ module stage_model #(parameter string PARAMS = "", parameter int SEED = 1);
 
     // amplifier
     real dc_gain       = 10000.0;    // OTA, 80 dB
-    real beta          = 0.22;       // Cu / (4 Cu + Cp)
+    real beta          = 0.2;        // Cu / (4 Cu + Cp)
     real tau           = 1.0e-9;     // 1 / (beta wu)
     real pole2         = 440e6;      // Hz, 70 deg of phase margin
     real slew          = 1.0e9;      // V/s, differential output
@@ -36,7 +36,7 @@ module stage_model #(parameter string PARAMS = "", parameter int SEED = 1);
     real skew          = 0.0;        // flash instant minus the MDAC's
 
     // noise, input-referred rms
-    real amplifier_noise = 70e-6;    // OTA and PH2 switches, the budget
+    real amplifier_noise = 110e-6;   // OTA and PH2 switches, noise bench at ss_hot
     real noise_on        = 1.0;
 
     // ------------------------------------------------------------------------

@@ -24,6 +24,7 @@ set figures {
     thresholds {error_mv delay_ns}
     decisions  {mismatches}
     aperture   {skew_ns}
+    noise      {input_uv_rms sampled_uv_rms amplifier_uv_rms op_delta_mv}
 }
 
 set default_runs {}

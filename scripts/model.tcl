@@ -31,20 +31,24 @@ namespace eval model {
     variable read_ns 12.7
 
     # Flash sampling instant after the MDAC's (ns), the aperture bench's
-    # figures with the schematic MDAC and flash after the flash's input
-    # switches were halved (single signoff sim runs); the fit runs no ramp.
-    # The bench prints the worst distance over the rows without its sign, so
-    # it is taken as a lag of the flash.
-    variable skew_ns {tt 0.155 ss_cold 0.131 ss_hot 0.064 ff_cold 0.203}
+    # figures with the schematic MDAC and flash and 240 fF units (single
+    # signoff sim runs); the fit runs no ramp. The bench prints the worst
+    # distance over the rows without its sign, so it is taken as a lag of
+    # the flash.
+    variable skew_ns {tt 0.213 ss_cold 0.243 ss_hot 0.172 ff_cold 0.229}
 
     # Input-referred noise (uV rms), the noise bench's estimate from .noise
-    # with the extracted core (CI run of a88b039). The model's amplifier share
-    # is what remains beside its own kT/C estimate, since the fit runs no
-    # .noise, so a change of the amplifier must be carried here by hand.
-    variable noise_uv {tt 178.7 ss_cold 168.2 ss_hot 199.7 ff_cold 156.7}
+    # with the extracted core and 240 fF units (single signoff sim runs). The
+    # model's amplifier share is what remains beside its own kT/C estimate,
+    # since the fit runs no .noise, so a change of the amplifier must be
+    # carried here by hand.
+    variable noise_uv {tt 151.25 ss_cold 139.32 ss_hot 167.03 ff_cold 135.03}
 
-    # beta from Cu and the estimated top-plate capacitance, a design value
-    variable beta 0.22
+    # Cu, and beta from Cu and about 0.22 pF on each top plate (the OTA's
+    # input gates, the wiring estimate and the top-plate switches), design
+    # values
+    variable unit_cap 240e-15
+    variable beta 0.2
 
     # thresholds: preamplifier output at the strobe, interpolated between
     # two levels this far either side of each ideal threshold
@@ -449,6 +453,7 @@ proc model::fit {folder} {
     variable read_ns
     variable skew_ns
     variable beta
+    variable unit_cap
     variable noise_uv
 
     set text [measure::read_text [file join $folder block.log]]
@@ -513,7 +518,7 @@ proc model::fit {folder} {
     }
 
     set temperature [expr {$::env(SIGNOFF_TEMP) + 273.15}]
-    set sampled [expr {sqrt(2.0 * 1.380649e-23 * $temperature * 120e-15 / $beta) / 480e-15}]
+    set sampled [expr {sqrt(2.0 * 1.380649e-23 * $temperature * $unit_cap / $beta) / (4.0 * $unit_cap)}]
     set total [expr {[dict get $noise_uv $::env(SIGNOFF_CORNER)] * 1e-6}]
     if {$total <= $sampled} {
         error "the noise figure lies below the kT/C estimate"
@@ -522,7 +527,7 @@ proc model::fit {folder} {
 
     set loop [expr {1.0 + 1.0 / ($dc_gain * $beta)}]
     set parameters [dict merge $dynamics [dict create \
-        vref 0.3 unit_cap 120e-15 temperature $temperature \
+        vref 0.3 unit_cap $unit_cap temperature $temperature \
         input_gain [expr {$slope_in * $loop}] dac_gain [expr {-$slope_dac / 0.3 * $loop}] \
         offset [expr {$constant * $loop}] output_cubic $cubic dc_gain $dc_gain beta $beta \
         read_time [expr {$read_ns * 1e-9}] \

@@ -19,16 +19,16 @@ XMP A ENB B VDD sg13_lv_pmos w={wp} l=0.2u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2
 * residue of the conversion before, as the next stage's DAC would leave them.
 .subckt nextload_side IN VCM P2 P2B VDD VSS
 
-* half-size MDAC units
-XSU1 IN  BU1 P2 P2B VDD VSS nextload_tg wn=2u wp=4u  $ half of this stage's sampling TG
+* next-stage MDAC units, a quarter of Cu
+XSU1 IN  BU1 P2 P2B VDD VSS nextload_tg wn=2u wp=4u  $ next stage's sampling TG
 XSU2 IN  BU2 P2 P2B VDD VSS nextload_tg wn=2u wp=4u  $ same as XSU1
 XSU3 IN  BU3 P2 P2B VDD VSS nextload_tg wn=2u wp=4u  $ same as XSU1
 XSU4 IN  BU4 P2 P2B VDD VSS nextload_tg wn=2u wp=4u  $ same as XSU1
-XCU1 TOP BU1 cap_cmim w=6.3u l=6.3u mm_ok=1             $ Cu/2 = 60 fF
-XCU2 TOP BU2 cap_cmim w=6.3u l=6.3u mm_ok=1             $ Cu/2
-XCU3 TOP BU3 cap_cmim w=6.3u l=6.3u mm_ok=1             $ Cu/2
-XCU4 TOP BU4 cap_cmim w=6.3u l=6.3u mm_ok=1             $ Cu/2
-XST  TOP VCM P2 P2B VDD VSS nextload_tg wn=3u wp=6u  $ half of this stage's top-plate TG
+XCU1 TOP BU1 cap_cmim w=6.3u l=6.3u mm_ok=1             $ 60 fF
+XCU2 TOP BU2 cap_cmim w=6.3u l=6.3u mm_ok=1             $ 60 fF
+XCU3 TOP BU3 cap_cmim w=6.3u l=6.3u mm_ok=1             $ 60 fF
+XCU4 TOP BU4 cap_cmim w=6.3u l=6.3u mm_ok=1             $ 60 fF
+XST  TOP VCM P2 P2B VDD VSS nextload_tg wn=3u wp=6u  $ next stage's top-plate TG
 
 * bottom-plate parasitics, 10% of the unit
 CBU1 BU1 VSS 5.6f

@@ -142,6 +142,25 @@ RCMIHOLD VCMI      VCMI_HOLD 1e15 noisy=0
 ICMIHOLD VCMI      0    DC 0
 
 * ----------------------------------------------------------------------------
+* Output chokes
+* ----------------------------------------------------------------------------
+
+* In P1 the outputs are free in DC, and at ss_cold the operating point found
+* a second solution with a railed booster and both outputs near 0.25 V, even
+* from starting guesses. In P2 the tracking holds left the outputs 2.5 mV
+* from the transient at ff, 1.14 V and 85 C. A 1 kH choke from each output to
+* its transient level pins the operating point of both phases to the
+* transient's solution. It is above 600 Mohm from 100 kHz up, where the AC
+* runs start, and above 6 Mohm from 1 kHz, where the noise runs start. The
+* series resistors keep the chokes open during the transient.
+VCHOKEP  CHOKEP_REF 0 DC 0.6
+VCHOKEN  CHOKEN_REF 0 DC 0.6
+RCHOKEP  OUTP    CHOKEP  1e15 noisy=0
+LCHOKEP  CHOKEP  CHOKEP_REF   1e3
+RCHOKEN  OUTN    CHOKEN  1e15 noisy=0
+LCHOKEN  CHOKEN  CHOKEN_REF   1e3
+
+* ----------------------------------------------------------------------------
 * Initial conditions
 * ----------------------------------------------------------------------------
 

@@ -15,7 +15,7 @@ its bias), both boosters and the CMFB are drawn in Magic, and the stage
 benches simulate their extracted netlists.
 
 ```
- INP/INN --+--> mdac (4 x 120 fF a side, TG switches) --> TOPP/TOPN --> amp --> OUTP/OUTN
+ INP/INN --+--> mdac (4 x 240 fF a side, TG switches) --> TOPP/TOPN --> amp --> OUTP/OUTN
            |          ^ DAC selects                           ota + boost_n + boost_p + cmfb
            +--> flash: 6 x comparator --> DN1..DN3, UP4..UP6 (frozen in PH2)
                            +--> encoder --> D2..D0
