@@ -54,9 +54,12 @@ if v(temperature_probe)[0] > 25
   reset
 end
 
-* Newton, gmin and source stepping find no operating point for the whole
-* stage, so the run starts from the initial conditions of start.sp.
-tran 100p $&clock_stop 0 400p uic
+* The run starts from the operating point with the nodes of start.sp held at
+* their levels. With uic the kit's cap_cmim, whose plate sits behind 55 mohm
+* to an internal node at 0 V, pulls every plate node off its .ic value at
+* t = 0, and the nodes on transistors alone take their first solution
+* instead: PBIAS then starts near VDD and the outputs at the rail.
+tran 100p $&clock_stop 0 400p
 
 let supply_power = -v(vdd) * i(v.xsupply.vsupply)
 let index = 1
