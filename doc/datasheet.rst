@@ -179,13 +179,13 @@ drawn by scripts/plots.tcl from the runs they name (``make plots``).
 .. image:: residue.png
 
 The judged full-scale step of the model bench's stage run at ss_hot (CI run
-of a88b039, extracted core) is shown below, read at the times that the fit
+of 0f35a92, extracted core) is shown below, read at the times that the fit
 uses.
 
 .. image:: step.png
 
 The worst threshold error of each of the 20 mismatch samples at tt (CI run
-of a88b039, schematic comparators) is shown below against the 25 mV row.
+of 0f35a92, schematic comparators) is shown below against the 25 mV row.
 
 .. image:: thresholds.png
 
@@ -194,22 +194,21 @@ crossings and margins but keeps no AC data in its run folder.
 
 Two rows are not met and stay on signoff/pending with their traces and the
 attempts made, which doc/failures.rst records. The output common mode reads
-7.75 mV at ss_cold and 7.77 mV at ff_cold against 5 mV. The stack margin
+7.68 mV at ss_cold against 5 mV (4.53 mV at ff_cold). The stack margin
 (least Vds - Vdsat of the telescopic stack at +-0.3 V output) prints no
 figure on the extracted core, whose devices are renumbered, and read
 -46 mV at ss_hot in a scratch run on the schematic. The stretch row
-ota_gain_stretch (80 dB) is missed at ss_hot (76.94 dB) and gates nothing.
+ota_gain_stretch (80 dB) is missed at ss_hot (76.98 dB) and gates nothing.
 
 5. Amplifier
 ============
 
 The OTA draws 720 uA in its tail. The booster of the NMOS cascodes is
 compensated by 86 fF in series with about 5 kohm (rppd), whose zero adds
-about 11 degrees at its crossing, so that it holds 64.6 degrees at ff_cold
+about 11 degrees at its crossing, so that it holds 63.9 degrees at ff_cold
 and still crosses above the main loop at ss_cold (failure note 65). The
-booster of the PMOS cascodes then sets the booster_speed row (1.065 at
-ss_cold, single ``signoff sim`` runs of the loops bench on the extracted
-core).
+booster of the PMOS cascodes then sets the booster_speed row (1.067 at
+ss_cold, CI run of 0f35a92, loops bench on the extracted core).
 
 The noise estimate adds two .noise runs at the static operating points of
 P1 and P2, with 50 ohm of source resistance on each input and every
@@ -233,7 +232,7 @@ The least Vds - Vdsat of the telescopic stack at +-0.3 V output reads
 -46 mV at ss_hot on the schematic (scratch run of the gain bench). The five
 saturation voltages add up to the whole headroom there, and three attempts
 are recorded in doc/failures.rst. The gain row is still met at ss_hot
-(76.95 dB extracted).
+(76.98 dB extracted, CI run of 0f35a92).
 
 6. Comparators
 ==============
@@ -342,7 +341,7 @@ labelled as such in the parameter file. The same bench then runs a coherent
 8-bit backend that saturates at 0 and 255 (design review R10), with the
 flash sampling skew_s() after the MDAC, and prints sndr_db (row sndr,
 stretch). The fitted figures that the model bench printed
-in the CI run of commit a88b039 are given below.
+in the CI run of commit 0f35a92 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -354,65 +353,65 @@ in the CI run of commit a88b039 are given below.
      - ss_hot
      - ff_cold
    * - Stage residue of the +300 mV step after -300 mV (mV)
-     - 300.257
-     - 299.978
-     - 299.684
-     - 300.490
+     - 300.671
+     - 300.177
+     - 299.953
+     - 301.083
    * - Model residue of the same step (mV)
-     - 300.255
-     - 299.956
-     - 299.696
-     - 300.447
+     - 300.638
+     - 300.212
+     - 299.932
+     - 300.957
    * - DC gain from the held steps (dB)
-     - 85.95
-     - 89.28
-     - 78.02
-     - 91.75
+     - 86.17
+     - 89.23
+     - 78.23
+     - 92.03
    * - Input gain (V/V)
-     - 4.0004
-     - 4.0005
-     - 4.0012
-     - 4.0020
+     - 4.0034
+     - 4.0015
+     - 4.0015
+     - 4.0051
    * - Settling time constant of the block run's tail (ns)
-     - 1.26
-     - 1.62
-     - 1.66
-     - 1.03
+     - 1.25
+     - 2.06
+     - 1.63
+     - 0.98
    * - Fastest output slope of the block run (V/us)
-     - 187
-     - 354
-     - 232
-     - 223
+     - 181
+     - 342
+     - 225
+     - 196
    * - Sampled noise, kT/C estimate (uV rms)
-     - 140
-     - 123
-     - 153
-     - 123
+     - 104
+     - 92
+     - 113
+     - 92
    * - Amplifier noise, from the noise bench (uV rms)
-     - 107
      - 110
-     - 128
-     - 93
+     - 105
+     - 123
+     - 99
    * - Flash skew taken from the aperture bench (ns)
-     - 0.155
-     - 0.131
-     - 0.064
-     - 0.203
+     - 0.213
+     - 0.243
+     - 0.172
+     - 0.229
    * - SNDR of the model (dB)
-     - 58.09
+     - 58.76
+     - 59.07
      - 58.34
-     - 57.31
-     - 58.56
+     - 59.24
 
-The spectrum of the model with design values (``make sndr``, 58.4 dB) is
+The spectrum of the model with design values (``make sndr``, 58.55 dB) is
 shown below.
 
 .. image:: spectrum.png
 
 The planted fault tests/faults/mdac_unit_reference.patch ties the N-side
 high switch of DAC unit 3 to VREFP. On a patched copy at tt the bench read
-residue_delta_mv at 115.4 mV, with the fitted DAC gain at 1.042, so the row
-fails.
+residue_delta_mv at 126.6 mV, with the fitted DAC gain at 1.042, so the row
+fails (``signoff sim`` of the model bench).
 
 8. Correction logic
 ===================
@@ -485,7 +484,7 @@ after reset. The planted fault tests/faults/correction_delay_short.patch
 merges each backend word with the next sample's code, and the bench fails
 on it. The stock OpenROAD flow on sg13g2_stdcell (flow/, one short script)
 runs at the slow and fast corners with a 5 % derate. In the CI run of
-commit a88b039 the bench read 0 failures and the reset test 0 unknown bits,
+commit 0f35a92 the bench read 0 failures and the reset test 0 unknown bits,
 and the flow 0 route and 0 antenna violations, 11.79 ns of setup slack and
 0.141 ns of hold slack.
 
@@ -536,9 +535,9 @@ doc/layout_cmfb.png.
 10. Energy per conversion
 =========================
 
-At 1.629 mW and 40 MS/s the stage spends 40.7 pJ per conversion at tt,
+At 1.654 mW and 40 MS/s the stage spends 41.4 pJ per conversion at tt,
 including its OTA, bias, comparators and clock buffers (stage bench,
-extracted core). The only published comparison on hand is Table 4-7 of
+extracted core, CI run of 0f35a92). The only published comparison on hand is Table 4-7 of
 "Design of an Operational Amplifier for High Performance Pipelined ADCs in
 65nm CMOS" (Payami, 2012), which lists amplifiers for pipelined ADCs rather
 than whole 10-bit converters. Its 12-bit, 40 MHz entry (90 dB of DC gain at a
@@ -552,12 +551,12 @@ the references, so no figure of merit is quoted.
 
 Every figure of this datasheet comes from ngspice benches (benches/) run by
 ``signoff``, from the model bench, or from the Icarus and OpenROAD benches of
-the logic. The time of each bench in the CI run of commit a88b039 is listed
+the logic. The time of each bench in the CI run of commit 0f35a92 is listed
 below, as the sum over its runs of each run folder's first to last write.
 Eight runs shared the eight cores and each ngspice run is one thread, so
 the sums stand close to CPU minutes, except for the model bench, which runs
 its three ngspice decks at once and so takes more CPU than its sum. The
-planted faults rerun their rows on patched copies on top of this (518 s of
+planted faults rerun their rows on patched copies on top of this (582 s of
 wall time for the three faults of the stage configuration).
 
 .. list-table::
@@ -568,43 +567,43 @@ wall time for the three faults of the stage configuration).
      - Minutes, summed over runs
      - Runs
    * - stage
-     - 90.0
-     - 32 levels and a repeated first level after 10 warm-up periods
+     - 94.9
+     - 32 levels and a repeated first level after 10 warm-up periods from the operating point
    * - thresholds
-     - 43.5
+     - 42.0
      - four corners and 20 mismatch samples at tt
-   * - settle
-     - 30.3
-     - full-scale steps against PH2 held
    * - aperture
-     - 27.3
+     - 29.1
      - ramps through each threshold
    * - startup
-     - 24.2
+     - 28.5
      - supply ramp from zero
-   * - loops
-     - 21.9
-     - PH1 and PH2 operating points, AC loop gains
+   * - settle
+     - 26.5
+     - full-scale steps against PH2 held
    * - model
      - 17.7
      - block, thresholds and stage runs, fit, agreement and SNDR
+   * - loops
+     - 15.5
+     - PH1 and PH2 operating points, AC loop gains
    * - gain
-     - 14.5
+     - 15.4
      - PH2 held 200 and 400 ns
    * - noise
-     - 11.3
+     - 10.9
      - .noise in both phases
    * - decisions
-     - 8.8
+     - 8.7
      - each comparator held undecided
    * - flow
-     - 2.9
+     - 3.2
      - OpenROAD at the slow and fast corners, no analog corner
    * - logic
-     - 0.1
+     - 0.04
      - Icarus bench around the model and reset test, no analog corner
 
-The whole CI run (.ci/run on a clean clone of a88b039, empty HOME, 8 cores)
-took 328 CPU minutes (user time) and 50 minutes of wall time, and ended
-157 passed, 0 failed. The project's budget of 200 CPU minutes is not met
+The whole CI run (.ci/run on a clean clone of 0f35a92, CI=true, empty HOME,
+8 cores) took 341 CPU minutes (user and system time) and 55 minutes of wall
+time, and ended 163 passed, 0 failed. The project's budget of 200 CPU minutes is not met
 and stands on signoff/pending.

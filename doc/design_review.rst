@@ -263,8 +263,9 @@ from the schematic unless it says extracted.
        at ff_cold. Flash input TG halved, so the flash lags the input about
        as much as the MDAC at every corner, and the bench reads the MDAC's
        held charge through a cubic of DC levels.
-     - aperture bench, row aperture_skew: 0.155 ns at tt, 0.131 ns at
-       ss_cold, 0.064 ns at ss_hot and 0.203 ns at ff_cold. Met. The
+     - aperture bench, row aperture_skew: 0.213 ns at tt, 0.243 ns at
+       ss_cold, 0.172 ns at ss_hot and 0.229 ns at ff_cold (CI run of
+       0f35a92). Met. The
        logic bench and make sndr give the stage model's flash its input
        skew_s() after the MDAC's; the logic bench adds a full-scale sine
        near Nyquist and 37.5 mV/ns ramps with the 0.3 ns of the row.
@@ -360,8 +361,8 @@ schematics in every run. The table gives what each run showed.
      - a search that ends at its bracket fails.
    * - T13
      - aperture bench at every corner (schematic)
-     - skew 0.155, 0.131, 0.064 and 0.203 ns at tt, ss_cold, ss_hot and
-       ff_cold against 0.3 ns (0.602 ns at ss_cold before the flash input
+     - skew 0.213, 0.243, 0.172 and 0.229 ns at tt, ss_cold, ss_hot and
+       ff_cold against 0.3 ns (CI run of 0f35a92; 0.602 ns at ss_cold before the flash input
        TG change, 1.25 ns before the switch change). Met. The model takes
        these figures as the flash's lag behind the MDAC (skew_s), for the
        SNDR run.

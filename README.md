@@ -40,9 +40,9 @@ below.
 ## 2 Results
 
 The figures below come from the `signoff run` of signoff/biopipestage.toml in
-the clean-clone CI run of commit a88b039 (157 passed, 0 failed, SIGNOFF OPEN
+the clean-clone CI run of commit 0f35a92 (163 passed, 0 failed, SIGNOFF OPEN
 with every failure on signoff/pending, 30 of 32 spec items passed, the three
-planted faults caught). The amplifier rows are read with the extracted OTA,
+planted faults of the stage caught). The amplifier rows are read with the extracted OTA,
 boosters and CMFB. Comparators, MDAC, clocks and encoder are schematics in
 every run, so the comparator and aperture rows have only a schematic figure.
 The model rows come from the real-number model fitted in the same run. The
@@ -51,32 +51,36 @@ corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Residue settling error (mV) | <= 0.29 | extracted | 0.013 | 0.105 | 0.191 | 0.002 | met |
-| OTA DC gain, least segment (dB) | >= 72 | extracted | 85.20 | 88.86 | 76.94 | 91.20 | met |
-| Residue error (mV) | <= 1.2 | extracted | 0.321 | 0.256 | 0.257 | 0.498 | met |
+| Residue settling error (mV) | <= 0.29 | extracted | 0.005 | 0.083 | 0.096 | 0.003 | met |
+| OTA DC gain, least segment (dB) | >= 72 | extracted | 85.32 | 88.83 | 76.98 | 91.38 | met |
+| Residue error (mV) | <= 1.2 | extracted | 0.672 | 0.546 | 0.354 | 1.061 | met |
 | Wrong codes | 0 | extracted | 0 | 0 | 0 | 0 | met |
 | Threshold error, worst of 20 samples (mV) | <= 25 | schematic | 21.35 | | | | met |
 | Decision delay at 1 mV (ns) | <= 0.8 | schematic | 0.470 | 0.788 | 0.696 | 0.328 | met |
-| Power (mW) | <= 1.7 | extracted | 1.626 | | | | met |
-| Input noise, estimate from .noise (uV rms) | <= 200 | extracted | 178.7 | 168.2 | 199.7 | 156.7 | met |
-| Phase margin, flip-around (deg) | >= 60 | extracted | 87.7 | 94.4 | 90.3 | 85.7 | met |
-| NMOS-cascode booster loop margin (deg) | >= 60 | extracted | 68.7 | 71.9 | 72.3 | 64.6 | met |
-| PMOS-cascode booster loop margin (deg) | >= 60 | extracted | 64.3 | 63.5 | 67.1 | 61.7 | met |
-| Booster crossing over beta fu | >= 1.0 | extracted | 1.258 | 1.065 | 1.094 | 1.449 | met |
-| Common-mode loop margin (deg) | >= 45 | extracted | 75.9 | 69.4 | 74.4 | 77.3 | met |
-| Start-up after a 100 ns supply ramp (ns) | <= 2000 | extracted | 73.7 | 123.7 | 98.7 | 73.7 | met |
-| Aperture skew, MDAC against flash (ns) | <= 0.3 | schematic | 0.155 | 0.131 | 0.064 | 0.203 | met |
-| Output common mode against VCM (mV) | <= 5 | extracted | 2.74 | 7.75 | 1.76 | 7.77 | open |
-| Model against stage (mV) | <= 0.15 | model | 0.002 | 0.022 | 0.012 | 0.043 | met |
-| SNDR, stretch (dB) | >= 57 | model | 58.09 | 58.34 | 57.31 | 58.56 | met |
+| Power (mW) | <= 1.7 | extracted | 1.654 | | | | met |
+| Input noise, estimate from .noise (uV rms) | <= 200 | extracted | 151.3 | 139.3 | 167.0 | 135.0 | met |
+| Phase margin, flip-around (deg) | >= 60 | extracted | 88.2 | 94.9 | 90.8 | 86.2 | met |
+| NMOS-cascode booster loop margin (deg) | >= 60 | extracted | 68.3 | 71.8 | 72.0 | 63.9 | met |
+| PMOS-cascode booster loop margin (deg) | >= 60 | extracted | 64.0 | 63.3 | 66.8 | 61.3 | met |
+| Booster crossing over beta fu | >= 1.0 | extracted | 1.212 | 1.067 | 1.070 | 1.370 | met |
+| Common-mode loop margin (deg) | >= 45 | extracted | 76.4 | 69.7 | 74.7 | 77.8 | met |
+| Start-up after a 100 ns supply ramp (ns) | <= 2000 | extracted | 123.7 | 148.7 | 148.7 | 123.7 | met |
+| Aperture skew, MDAC against flash (ns) | <= 0.3 | schematic | 0.213 | 0.243 | 0.172 | 0.229 | met |
+| Output common mode against VCM (mV) | <= 5 | extracted | 0.86 | 7.68 | 2.80 | 4.53 | open |
+| Model against stage (mV) | <= 0.15 | model | 0.033 | 0.035 | 0.021 | 0.126 | met |
+| SNDR, stretch (dB) | >= 57 | model | 58.76 | 59.07 | 58.34 | 59.24 | met |
 
-The noise row at ss_hot leaves only 0.3 uV. The stack margin row prints no
-figure on the extracted core (-46 mV at ss_hot in a schematic scratch run,
-three attempts recorded), and the output common mode is open at ss_cold and
-ff_cold. Both stand on signoff/pending with their traces. The correction
-logic read 0 failures and 0 unknown bits after reset in its Icarus benches,
-and the stock ORFS flow 0 route and 0 antenna violations, 11.79 ns of setup
-slack and 0.141 ns of hold slack, in the same run. The drawn blocks each
+The thinnest margins are the residue error at ff_cold (1.061 of 1.2 mV) and
+the model against the stage at ff_cold (0.126 of 0.15 mV). The noise row
+leaves 33 uV at ss_hot; at 85 C and 1.14 V with the kit's smallest
+capacitors the same estimate reads 178.2 uV (ff) and 184.6 uV (ss) in
+signoff/crossings.toml. The stack margin row prints no figure on the
+extracted core (-46 mV at ss_hot in a schematic scratch run, three attempts
+recorded), and the output common mode is open at ss_cold. Both stand on
+signoff/pending with their traces. The correction logic read 0 failures
+and 0 unknown bits after reset in its Icarus benches, and the stock ORFS
+flow 0 route and 0 antenna violations, 11.79 ns of setup slack and
+0.141 ns of hold slack, in the same run. The drawn blocks each
 pass DRC and LVS in their own configurations (signoff/ota.toml,
 boost_n.toml, boost_p.toml, cmfb.toml).
 
