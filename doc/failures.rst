@@ -1622,26 +1622,29 @@ Trace of the repeat_level miss of note 71, stage bench at ss_cold, scratch
 runs with the extracted core. Reads of VCMI at the end of each P1 went
 521, 465, 454, 518, 579, 619, 642, 655, 662 and 666 mV over the ten
 warm-up periods and 669.4, 670.8, 671.6 and 672.1 mV at conversions 1 to 4,
-then held 673.0 mV within 0.1 mV at every level to conversion 33; the
-top-plate common mode followed it. The first conversion was therefore
+then 672.7 to 673.1 mV at every level from conversion 7 to 32 (673.3 mV at
+33); the top-plate common mode followed it. The first conversion was therefore
 sampled 3.6 mV below the settled level, and the 0.14 mV of repeat_level is
 that start-up tail, not a memory of the level. With VCMI held by an ideal
 source the same deck read 0.002 mV, and with 4 pF more on VCMI 0.173 mV
-(0.243 mV with 8 pF), since the extra capacitance slows the recovery. With
-the default truncation tolerance and a 100 ps step it read the same
-0.173 mV as with trtol 20 and 400 ps, so the step settings are not the
-cause.
+(0.243 mV with 8 pF), since the extra capacitance slows the recovery. The
+deck with 4 pF more read the same 0.173 mV with the default truncation
+tolerance and a 100 ps step as with trtol 20 and 400 ps, so the step
+settings are not the cause.
 
 The start was far from start.sp: at t = 0 a deck run with uic read VCMI at
 1.065 V, PBIAS at 1.178 V and the outputs at 1.22 V, against 0.687, 0.572
 and 0.588 V in start.sp, and the outputs stayed at the rail through the
-first two periods. With uic the kit's cap_cmim, whose plate sits behind
-55 mohm to an internal node at 0 V, pulls the plate nodes off their .ic
-values, and nodes on transistors alone take their first solution, so the
-re-read levels of note 71 could not change any figure. The model bench
-already started from the operating point with the start.sp nodes held; the
-same operating point converged for the stage bench at ss_cold in 16 CPU
-seconds and returned every held node at its start.sp value.
+first two periods. Note 63 found the cap_cmim half of this: with uic the
+kit's cap_cmim pulls the plate nodes off their .ic values. The nodes on
+transistors alone (PBIAS, VCMI) take their first solution instead, and the
+ten warm-up periods, which hid the error with 120 fF units, no longer do.
+The re-read levels of note 71 reached the deck only through these .ic
+lines, which is why they changed no figure. The model bench already
+started from the operating point with the start.sp nodes held; the same
+operating point converged for the stage bench at ss_cold in 16 CPU seconds,
+and VCMI, PBIAS, IBIAS, OUTP and TOPP, the nodes read, sat at their
+start.sp values at t = 0.
 
 Fix: the stage bench runs its transient without uic, from that operating
 point. signoff sim of the stage bench then read repeat_level 0.006, 0.022
@@ -1652,5 +1655,5 @@ period at ss_cold (conversions 1 to 4 above): the top plates reach VCMI
 only through the replica's 9.4 kohm within each P1, and with about 2.5 pF
 of top plates and VCMI that is a time constant near 24 ns against 10 ns of
 P1 (about 9 ns with 120 fF units; both estimates from the element values,
-not runs). The settled level does not move with the input level. The
+not runs). The settled VCMI moves by under 0.4 mV over the 32 levels. The
 settle bench still starts with uic.
