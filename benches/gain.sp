@@ -31,8 +31,9 @@ CD0 D0 0 5f
 * operating point exists.
 .options rshunt=1e12
 
-* Truncation tolerance raised from 7 to 20 to save a quarter of the CPU time;
-* the settle bench at ss_hot read 0.152 mV at both settings.
+* Truncation tolerance raised from 7 to 20 to save CPU time. At ss_hot the
+* default tolerance read the gain 0.007 dB higher and the same drift to
+* 0.0001 dB.
 .options trtol=20
 
 * The run starts in P1 (PH1 and PH1E high at t = 0), where every latch of

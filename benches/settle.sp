@@ -32,9 +32,8 @@ CD0 D0 0 5f
 * operating point exists.
 .options rshunt=1e12
 
-* Truncation tolerance raised from 7 to 20 to save a quarter of the CPU time;
-* the settle bench at ss_hot read 0.152 mV at both settings.
-.options trtol=20
+* Default truncation tolerance and a largest step of 100 ps. At ss_hot a
+* 50 ps step read the same settling error to the microvolt.
 .save v(OUTP) v(OUTN) v(TEMPERATURE_PROBE)
 
 * ----------------------------------------------------------------------------
@@ -57,9 +56,9 @@ if v(temperature_probe)[0] > 25
   reset
 end
 
-* Newton, gmin and source stepping find no operating point for the whole
-* stage, so the run starts from the initial conditions of start.sp.
-tran 100p $&clock_stop 0 400p uic
+* The run starts from the operating point with the nodes of start.sp held
+* at their levels, as the stage bench does.
+tran 100p $&clock_stop 0 100p
 let vdiff = v(outp) - v(outn)
 
 foreach conversion 2 4

@@ -32,8 +32,10 @@ CD0 D0 0 5f
 * operating point exists.
 .options rshunt=1e12
 
-* Truncation tolerance raised from 7 to 20 to save a quarter of the CPU time;
-* the settle bench at ss_hot read 0.152 mV at both settings.
+* Truncation tolerance raised from 7 to 20 and a largest step of 400 ps, to
+* save CPU time. With the default tolerance and 100 ps the bench read the
+* residue error 0.015 mV and repeat_level 0.007 mV higher at ss_hot, and
+* both within 0.003 mV at ff_cold; output common mode within 0.01 mV.
 .options trtol=20
 
 .save v(OUTP) v(OUTN) v(D2) v(D1) v(D0) v(VDD) i(v.xsupply.vsupply) v(TEMPERATURE_PROBE)

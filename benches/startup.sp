@@ -30,8 +30,8 @@ CD0 D0 0 5f
 * operating point exists.
 .options rshunt=1e12
 
-* Truncation tolerance raised from 7 to 20 to save a quarter of the CPU time;
-* the settle bench at ss_hot read 0.152 mV at both settings.
+* Truncation tolerance raised from 7 to 20 to save CPU time. At ss_hot the
+* default tolerance read the same start-up time, 148.7 ns.
 .options trtol=20
 .save v(OUTP) v(OUTN)
 

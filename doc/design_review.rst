@@ -285,14 +285,22 @@ from the schematic unless it says extracted.
      - major
      - 240 fF units, top-plate short; probe counts gate charge.
      - noise bench, every corner; signoff/crossings.toml at 85 C, bcs.
+   * - T17
+     - Settle bench ran at truncation tolerance 20, 400 ps steps and a uic
+       start; it read 0.04 mV low at ss_hot.
+     - minor
+     - Default tolerance, 100 ps steps, start from the operating point.
+     - settle bench, every corner.
 
 4. Runs
 =======
 
-The runs below are `signoff sim` of one bench at one corner on this
-revision's design, with the drawn OTA, boosters and CMFB extracted unless a
-line says schematic; the comparators, MDAC, clocks and encoder are
-schematics in every run. The table gives what each run showed.
+The runs below are `signoff sim` of one bench at one corner, or the CI
+run a row names, made when each row was written or last updated, on the
+design of that time; the present figures are those of the datasheet's
+results table. The drawn OTA, boosters and CMFB are extracted unless a line says
+schematic; the comparators, MDAC, clocks and encoder are schematics in
+every run. The table gives what each run showed.
 
 .. list-table::
    :header-rows: 1

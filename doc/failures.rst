@@ -1656,4 +1656,30 @@ only through the replica's 9.4 kohm within each P1, and with about 2.5 pF
 of top plates and VCMI that is a time constant near 24 ns against 10 ns of
 P1 (about 9 ns with 120 fF units; both estimates from the element values,
 not runs). The settled VCMI moves by under 0.4 mV over the 32 levels. The
-settle bench still starts with uic.
+settle bench then still started with uic (note 73).
+
+73. Settling read at a loosened tolerance and a uic start
+========================================================
+
+The settle bench ran with truncation tolerance 20, a largest step of
+400 ps and a uic start, and its comment said that the tolerance left the
+figure unchanged, a claim from an earlier design. signoff sim of the
+settle bench on the design of af64bb5 (extracted core) read the settling
+error at ss_hot as 0.096 mV with those settings, 0.124 mV with the default
+tolerance and a 100 ps step (0.125 mV with 50 ps), and 0.136 mV with the
+default tolerance, 100 ps and the start from the operating point with the
+start.sp nodes held (0.136 mV with 50 ps). At ss_cold the same three
+settings read 0.083, 0.075 and 0.061 mV. So the loose tolerance took
+0.03 mV off the ss_hot figure, and the uic start, which loses the start.sp
+levels as in note 72, 0.012 mV more; the margin to the 0.29 mV row was
+quoted as 0.19 mV and is 0.15 mV.
+
+Fix: the settle bench keeps the default tolerance, a 100 ps largest step
+and starts from the operating point, as the stage bench does. Its CPU time
+at ss_hot went from about 7 to 11 minutes (scratch runs, eight at once).
+The stage, gain and startup benches, whose comments quoted the same old
+settle figure, keep trtol 20; at ss_hot the default tolerance (and 100 ps
+for the stage bench) read the residue error 0.015 mV higher, repeat_level
+0.007 mV higher, the gain 0.007 dB higher and the same start-up time, and
+at ff_cold the stage bench's residue error and repeat_level within
+0.003 mV. Their comments now give these reads.

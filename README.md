@@ -72,8 +72,12 @@ corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
 
 The thinnest margins are the residue error at ff_cold (1.061 of 1.2 mV) and
 the model against the stage at ff_cold (0.126 of 0.15 mV). The noise row
-leaves 33 uV at ss_hot; at 85 C and 1.14 V with the kit's smallest
-capacitors the same estimate reads 178.2 uV (ff) and 184.6 uV (ss) in
+adds two .noise runs at the static operating points of P1 and P2, with
+50 ohm of source resistance on each input and the floating nodes held at
+their transient levels: the sampled charge in P1, integrated from 1 MHz to
+100 GHz, and the output noise in P2 over the gain of 4, integrated from
+1 kHz to 100 GHz; the row leaves 33 uV at ss_hot. At 85 C and 1.14 V with
+the kit's smallest capacitors the same estimate reads 178.2 uV (ff) and 184.6 uV (ss) in
 signoff/crossings.toml. The stack margin row prints no figure on the
 extracted core (-46 mV at ss_hot in a schematic scratch run, three attempts
 recorded), and the output common mode is open at ss_cold. Both stand on
