@@ -57,7 +57,9 @@ if v(temperature_probe)[0] > 25
 end
 
 * The run starts from the operating point with the nodes of start.sp held
-* at their levels, as the stage bench does.
+* at their levels, as the stage bench does. The clocks start with PH1 and
+* PH1E high, so that the operating point charges the units as in P1; at
+* ss_hot the figure then read within 1 uV of a run with 30 warm-up periods.
 tran 100p $&clock_stop 0 100p
 let vdiff = v(outp) - v(outn)
 

@@ -210,8 +210,8 @@ and still crosses above the main loop at ss_cold (failure note 65). The
 booster of the PMOS cascodes then sets the booster_speed row (1.067 at
 ss_cold, CI run of 0f35a92, loops bench on the extracted core).
 
-The noise estimate adds two .noise runs at the static operating points of
-P1 and P2, with 50 ohm of source resistance on each input and every
+The noise estimate adds in power two .noise runs at the static operating
+points of P1 and P2, with 50 ohm of source resistance on each input and every
 floating node held at its transient level. The sampled part is the
 top-plate charge over 4 Cu, read as the voltage across the units plus the
 charge on the OTA's input gates, integrated from 1 MHz to 100 GHz. The

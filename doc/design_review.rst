@@ -287,9 +287,10 @@ from the schematic unless it says extracted.
      - noise bench, every corner; signoff/crossings.toml at 85 C, bcs.
    * - T17
      - Settle bench ran at truncation tolerance 20, 400 ps steps and a uic
-       start; it read 0.04 mV low at ss_hot.
+       start; it read 0.05 mV low at ss_hot.
      - minor
-     - Default tolerance, 100 ps steps, start from the operating point.
+     - Default tolerance, 100 ps steps, start from the operating point with
+       PH1 high.
      - settle bench, every corner.
 
 4. Runs

@@ -1672,11 +1672,25 @@ start.sp nodes held (0.136 mV with 50 ps). At ss_cold the same three
 settings read 0.083, 0.075 and 0.061 mV. So the loose tolerance took
 0.03 mV off the ss_hot figure, and the uic start, which loses the start.sp
 levels as in note 72, 0.012 mV more; the margin to the 0.29 mV row was
-quoted as 0.19 mV and is 0.15 mV.
+quoted as 0.19 mV.
 
-Fix: the settle bench keeps the default tolerance, a 100 ps largest step
-and starts from the operating point, as the stage bench does. Its CPU time
-at ss_hot went from about 7 to 11 minutes (scratch runs, eight at once).
+The ten warm-up periods did not hide the start either. Reads at the end
+of each period from the operating point at ss_hot: the first period pulled
+TOPP from 0.630 to 0.455 V and OUTP to 1.00 V, and TOPP was still 3.0 and
+0.95 mV short of its start.sp level at the ends of periods 9 and 10. In
+the operating point PH1 is low and every MDAC switch open, so the units'
+charge is set by the 1 Tohm shunts rather than by the input and VCMI (from
+the switch phases; the plate voltages were not read). With 30
+warm-up periods the ss_hot figure read 0.144 mV from the operating point
+and 0.144 mV with uic, so the bench with ten read 0.008 mV low.
+
+Fix: the settle bench keeps the default tolerance and a 100 ps largest
+step, starts from the operating point, as the stage bench does, and its
+clocks (benches/parts/settle_sources.sp) start with PH1 and PH1E high, so
+that the operating point charges the units as in P1. With ten warm-up
+periods it read 0.145 mV at ss_hot. Its CPU time at ss_hot went from about
+7 to 11 to 13 minutes (scratch runs, up to eight at once).
+
 The stage, gain and startup benches, whose comments quoted the same old
 settle figure, keep trtol 20; at ss_hot the default tolerance (and 100 ps
 for the stage bench) read the residue error 0.015 mV higher, repeat_level

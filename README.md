@@ -72,7 +72,7 @@ corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
 
 The thinnest margins are the residue error at ff_cold (1.061 of 1.2 mV) and
 the model against the stage at ff_cold (0.126 of 0.15 mV). The noise row
-adds two .noise runs at the static operating points of P1 and P2, with
+adds in power two .noise runs at the static operating points of P1 and P2, with
 50 ohm of source resistance on each input and the floating nodes held at
 their transient levels: the sampled charge in P1, integrated from 1 MHz to
 100 GHz, and the output noise in P2 over the gain of 4, integrated from
