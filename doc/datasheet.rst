@@ -168,7 +168,9 @@ estimated wire loads. The rows threshold, decision_delay, search_drift,
 undecided_code and aperture_skew therefore come from schematics alone. The
 rows model_agreement and sndr come from the model bench (section 7), and
 logic_bench, logic_reset, route, antenna, setup_slack and hold_slack from
-the logic benches (section 8), on which no analog corner bears.
+the logic benches (section 8), on which no analog corner bears. The settle
+bench runs at ngspice's default truncation tolerance with steps of at most
+100 ps.
 
 .. include:: results.rst
 
@@ -551,12 +553,12 @@ the references, so no figure of merit is quoted.
 
 Every figure of this datasheet comes from ngspice benches (benches/) run by
 ``signoff``, from the model bench, or from the Icarus and OpenROAD benches of
-the logic. The time of each bench in the CI run of commit 0f35a92 is listed
+the logic. The time of each bench in the CI run of commit f2203c1 is listed
 below, as the sum over its runs of each run folder's first to last write.
 Eight runs shared the eight cores and each ngspice run is one thread, so
 the sums stand close to CPU minutes, except for the model bench, which runs
 its three ngspice decks at once and so takes more CPU than its sum. The
-planted faults rerun their rows on patched copies on top of this (582 s of
+planted faults rerun their rows on patched copies on top of this (624 s of
 wall time for the three faults of the stage configuration).
 
 .. list-table::
@@ -567,43 +569,43 @@ wall time for the three faults of the stage configuration).
      - Minutes, summed over runs
      - Runs
    * - stage
-     - 94.9
+     - 108.3
      - 32 levels and a repeated first level after 10 warm-up periods from the operating point
+   * - settle
+     - 54.5
+     - full-scale steps against PH2 held
    * - thresholds
-     - 42.0
+     - 45.8
      - four corners and 20 mismatch samples at tt
    * - aperture
-     - 29.1
+     - 36.6
      - ramps through each threshold
    * - startup
-     - 28.5
+     - 35.5
      - supply ramp from zero
-   * - settle
-     - 26.5
-     - full-scale steps against PH2 held
-   * - model
-     - 17.7
-     - block, thresholds and stage runs, fit, agreement and SNDR
    * - loops
-     - 15.5
+     - 19.7
      - PH1 and PH2 operating points, AC loop gains
    * - gain
-     - 15.4
+     - 18.7
      - PH2 held 200 and 400 ns
+   * - model
+     - 17.9
+     - block, thresholds and stage runs, fit, agreement and SNDR
    * - noise
-     - 10.9
+     - 12.8
      - .noise in both phases
    * - decisions
-     - 8.7
+     - 10.2
      - each comparator held undecided
    * - flow
-     - 3.2
+     - 4.0
      - OpenROAD at the slow and fast corners, no analog corner
    * - logic
-     - 0.04
+     - 0.1
      - Icarus bench around the model and reset test, no analog corner
 
-The whole CI run (.ci/run on a clean clone of 0f35a92, CI=true, empty HOME,
-8 cores) took 341 CPU minutes (user and system time) and 55 minutes of wall
+The whole CI run (.ci/run on a clean clone of f2203c1, CI=true, empty HOME,
+8 cores) took 410 CPU minutes (user and system time) and 67 minutes of wall
 time, and ended 163 passed, 0 failed. The project's budget of 200 CPU minutes is not met
 and stands on signoff/pending.

@@ -40,7 +40,7 @@ below.
 ## 2 Results
 
 The figures below come from the `signoff run` of signoff/biopipestage.toml in
-the clean-clone CI run of commit 0f35a92 (163 passed, 0 failed, SIGNOFF OPEN
+the clean-clone CI run of commit f2203c1 (163 passed, 0 failed, SIGNOFF OPEN
 with every failure on signoff/pending, 30 of 32 spec items passed, the three
 planted faults of the stage caught). The amplifier rows are read with the extracted OTA,
 boosters and CMFB. Comparators, MDAC, clocks and encoder are schematics in
@@ -51,7 +51,7 @@ corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Residue settling error (mV) | <= 0.29 | extracted | 0.005 | 0.083 | 0.096 | 0.003 | met |
+| Residue settling error (mV) | <= 0.29 | extracted | 0.016 | 0.058 | 0.145 | 0.005 | met |
 | OTA DC gain, least segment (dB) | >= 72 | extracted | 85.32 | 88.83 | 76.98 | 91.38 | met |
 | Residue error (mV) | <= 1.2 | extracted | 0.672 | 0.546 | 0.354 | 1.061 | met |
 | Wrong codes | 0 | extracted | 0 | 0 | 0 | 0 | met |
@@ -71,14 +71,15 @@ corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
 | SNDR, stretch (dB) | >= 57 | model | 58.76 | 59.07 | 58.34 | 59.24 | met |
 
 The thinnest margins are the residue error at ff_cold (1.061 of 1.2 mV) and
-the model against the stage at ff_cold (0.126 of 0.15 mV). The noise row
-adds in power two .noise runs at the static operating points of P1 and P2, with
-50 ohm of source resistance on each input and the floating nodes held at
-their transient levels: the sampled charge in P1, integrated from 1 MHz to
-100 GHz, and the output noise in P2 over the gain of 4, integrated from
-1 kHz to 100 GHz; the row leaves 33 uV at ss_hot. At 85 C and 1.14 V with
-the kit's smallest capacitors the same estimate reads 178.2 uV (ff) and 184.6 uV (ss) in
-signoff/crossings.toml. The stack margin row prints no figure on the
+the model against the stage at ff_cold (0.126 of 0.15 mV). The settling
+row is read at ngspice's default truncation tolerance with steps of at
+most 100 ps. The noise row adds in power two .noise runs at the static
+operating points of P1 and P2, with 50 ohm of source resistance on each
+input and the floating nodes held at their transient levels: the sampled
+charge in P1, integrated from 1 MHz to 100 GHz, and the output noise in P2
+over the gain of 4, integrated from 1 kHz to 100 GHz; the row leaves 33 uV
+at ss_hot. At 85 C and 1.14 V with the kit's smallest capacitors the same
+estimate reads 178.2 uV (ff) and 184.6 uV (ss) in signoff/crossings.toml. The stack margin row prints no figure on the
 extracted core (-46 mV at ss_hot in a schematic scratch run, three attempts
 recorded), and the output common mode is open at ss_cold. Both stand on
 signoff/pending with their traces. The correction logic read 0 failures
