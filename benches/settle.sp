@@ -33,7 +33,7 @@ CD0 D0 0 5f
 .options rshunt=1e12
 
 * Default truncation tolerance and a largest step of 100 ps. At ss_hot a
-* 50 ps step read the same settling error to the microvolt.
+* 50 ps step read the settling error 0.001 mV higher (0.146 mV).
 .save v(OUTP) v(OUTN) v(TEMPERATURE_PROBE)
 
 * ----------------------------------------------------------------------------
@@ -59,7 +59,8 @@ end
 * The run starts from the operating point with the nodes of start.sp held
 * at their levels, as the stage bench does. The clocks start with PH1 and
 * PH1E high, so that the operating point charges the units as in P1; at
-* ss_hot the figure then read within 1 uV of a run with 30 warm-up periods.
+* ss_hot the figure then read 0.145 mV, and 0.144 mV after 30 warm-up
+* periods that started with PH1 low.
 tran 100p $&clock_stop 0 100p
 let vdiff = v(outp) - v(outn)
 

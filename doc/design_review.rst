@@ -299,9 +299,9 @@ from the schematic unless it says extracted.
 The runs below are `signoff sim` of one bench at one corner, or the CI
 run a row names, made when each row was written or last updated, on the
 design of that time; the present figures are those of the datasheet's
-results table. The drawn OTA, boosters and CMFB are extracted unless a line says
-schematic; the comparators, MDAC, clocks and encoder are schematics in
-every run. The table gives what each run showed.
+results table. The drawn OTA, boosters and CMFB are extracted unless a
+line says schematic; the comparators, MDAC, clocks and encoder are
+schematics in every run. The table gives what each run showed.
 
 .. list-table::
    :header-rows: 1

@@ -1688,8 +1688,10 @@ Fix: the settle bench keeps the default tolerance and a 100 ps largest
 step, starts from the operating point, as the stage bench does, and its
 clocks (benches/parts/settle_sources.sp) start with PH1 and PH1E high, so
 that the operating point charges the units as in P1. With ten warm-up
-periods it read 0.145 mV at ss_hot. Its CPU time at ss_hot went from about
-7 to 11 to 13 minutes (scratch runs, up to eight at once).
+periods it read 0.145 mV at ss_hot (0.146 mV with a 50 ps step). Its CPU
+time at ss_hot went from about 7 to 11 to 13 minutes (scratch runs, up to
+eight at once), and the bench's sum over the four corners in CI from 27 to
+55 minutes.
 
 The stage, gain and startup benches, whose comments quoted the same old
 settle figure, keep trtol 20; at ss_hot the default tolerance (and 100 ps
