@@ -57,7 +57,8 @@ listed below.
      - Function
    * - INP, INN
      - in
-     - differential input, 0.6 Vpp full scale around VCM
+     - differential input, 0.6 Vpp full scale around VCM, driven through at
+       least 50 ohm on each side (section 3)
    * - VREFP, VREFN, VCM
      - in
      - references, 0.75 V, 0.45 V and 0.60 V
@@ -123,10 +124,18 @@ section 4 lie at their ends.
      - 
      - 12.7
      - 
+   * - Source resistance on each input (ohm)
+     - 50
+     - 
+     - 
 
 The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
 85 C) and ff_cold (1.26 V, -40 C), each with the kit's matching MOS,
 resistor and capacitor corner.
+
+The residue figures hold with the inputs driven through at least 50 ohm on
+each side, as in the stage bench; a stiffer driver raises the residue error
+at ff_cold, and a 25 ohm driver fails the residue row there.
 
 Timing within the 25 ns period is as follows. The MDAC's top plates open at
 the fall of PH1E, 9.7 ns into the period, and its input switches at the fall

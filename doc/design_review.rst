@@ -292,6 +292,13 @@ from the schematic unless it says extracted.
      - Default tolerance, 100 ps steps, start from the operating point with
        PH1 high.
      - settle bench, every corner.
+   * - T18
+     - Residue figures held only for 50 ohm input sources; no document said
+       so.
+     - minor
+     - Input drive stated at the ports and operating conditions.
+     - stage bench at ff_cold with 25 ohm inputs, 10 ohm references
+       (scratch run): residue row missed.
 
 4. Runs
 =======

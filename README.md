@@ -29,7 +29,7 @@ below.
 
 | Port | Direction | Function |
 |---|---|---|
-| INP, INN | in | differential input, 0.6 Vpp full scale around VCM |
+| INP, INN | in | differential input, 0.6 Vpp full scale around VCM, driven through at least 50 ohm on each side (section 2) |
 | VREFP, VREFN, VCM | in | references, 0.75 V, 0.45 V and 0.60 V |
 | IBIAS | in | bias current, 20 uA into the pin |
 | PH1, PH1E, PH2 | in | non-overlapping clocks, 25 ns period: PH1 10.0 ns, PH1E ending 0.3 ns before PH1, PH2 13.0 ns, 1.0 ns gaps |
@@ -71,9 +71,12 @@ corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
 | SNDR, stretch (dB) | >= 57 | model | 58.76 | 59.07 | 58.34 | 59.24 | met |
 
 The thinnest margins are the residue error at ff_cold (1.061 of 1.2 mV) and
-the model against the stage at ff_cold (0.126 of 0.15 mV). The settling row
-is read at ngspice's default truncation tolerance with steps of at most 100
-ps. The noise row adds in power two .noise runs at the static operating
+the model against the stage at ff_cold (0.126 of 0.15 mV). The residue
+figures hold with the inputs driven through at least 50 ohm on each side, as
+in the stage bench; a stiffer driver raises the residue error at ff_cold,
+and a 25 ohm driver fails the residue row there. The settling row is read
+at ngspice's default truncation tolerance with steps of at most 100 ps. The
+noise row adds in power two .noise runs at the static operating
 points of P1 and P2, with 50 ohm of source resistance on each input and the
 floating nodes held at their transient levels: the sampled charge in P1,
 integrated from 1 MHz to 100 GHz, and the output noise in P2 over the gain
