@@ -133,9 +133,10 @@ The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
 85 C) and ff_cold (1.26 V, -40 C), each with the kit's matching MOS,
 resistor and capacitor corner.
 
-The residue figures hold with the inputs driven through at least 50 ohm on
-each side, as in the stage bench; a stiffer driver raises the residue error
-at ff_cold, and a 25 ohm driver fails the residue row there.
+The residue figures are read with 50 ohm on each input, as in the stage
+bench, and need a driver of at least 50 ohm on each side; a stiffer driver
+raises the residue error at ff_cold, and a 25 ohm driver fails the residue
+row there.
 
 Timing within the 25 ns period is as follows. The MDAC's top plates open at
 the fall of PH1E, 9.7 ns into the period, and its input switches at the fall

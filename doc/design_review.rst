@@ -293,8 +293,8 @@ from the schematic unless it says extracted.
        PH1 high.
      - settle bench, every corner.
    * - T18
-     - Residue figures held only for 50 ohm input sources; no document said
-       so.
+     - Residue figures were read only with 50 ohm input sources; no
+       document said.
      - minor
      - Input drive stated at the ports and operating conditions.
      - stage bench at ff_cold with 25 ohm inputs, 10 ohm references

@@ -72,25 +72,25 @@ corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
 
 The thinnest margins are the residue error at ff_cold (1.061 of 1.2 mV) and
 the model against the stage at ff_cold (0.126 of 0.15 mV). The residue
-figures hold with the inputs driven through at least 50 ohm on each side, as
-in the stage bench; a stiffer driver raises the residue error at ff_cold,
-and a 25 ohm driver fails the residue row there. The settling row is read
-at ngspice's default truncation tolerance with steps of at most 100 ps. The
-noise row adds in power two .noise runs at the static operating
-points of P1 and P2, with 50 ohm of source resistance on each input and the
-floating nodes held at their transient levels: the sampled charge in P1,
-integrated from 1 MHz to 100 GHz, and the output noise in P2 over the gain
-of 4, integrated from 1 kHz to 100 GHz; the row leaves 33 uV at ss_hot. At
-85 C and 1.14 V with the kit's smallest capacitors the same estimate reads
-178.2 uV (ff) and 184.6 uV (ss) in signoff/crossings.toml. The stack margin
-row prints no figure on the extracted core (-46 mV at ss_hot in a schematic
-scratch run, three attempts recorded), and the output common mode is open
-at ss_cold. Both stand on signoff/pending with their traces. The correction
-logic read 0 failures and 0 unknown bits after reset in its Icarus benches,
-and the stock ORFS flow 0 route and 0 antenna violations, 11.79 ns of setup
-slack and 0.141 ns of hold slack, in the same run. The drawn blocks each
-pass DRC and LVS in their own configurations (signoff/ota.toml,
-boost_n.toml, boost_p.toml, cmfb.toml).
+figures are read with 50 ohm on each input, as in the stage bench, and need
+a driver of at least 50 ohm on each side; a stiffer driver raises the
+residue error at ff_cold, and a 25 ohm driver fails the residue row there.
+The settling row is read at ngspice's default truncation tolerance with
+steps of at most 100 ps. The noise row adds in power two .noise runs at the
+static operating points of P1 and P2, with 50 ohm of source resistance on
+each input and the floating nodes held at their transient levels: the
+sampled charge in P1, integrated from 1 MHz to 100 GHz, and the output noise
+in P2 over the gain of 4, integrated from 1 kHz to 100 GHz; the row leaves
+33 uV at ss_hot. At 85 C and 1.14 V with the kit's smallest capacitors the
+same estimate reads 178.2 uV (ff) and 184.6 uV (ss) in
+signoff/crossings.toml. The stack margin row prints no figure on the
+extracted core (-46 mV at ss_hot in a schematic scratch run, three attempts
+recorded), and the output common mode is open at ss_cold. Both stand on
+signoff/pending with their traces. The correction logic read 0 failures and
+0 unknown bits after reset in its Icarus benches, and the stock ORFS flow 0
+route and 0 antenna violations, 11.79 ns of setup slack and 0.141 ns of hold
+slack, in the same run. The drawn blocks each pass DRC and LVS in their own
+configurations (signoff/ota.toml, boost_n.toml, boost_p.toml, cmfb.toml).
 
 ## 3 Real-number model
 
