@@ -67,7 +67,8 @@ listed below.
      - bias current, 20 uA into the pin
    * - PH1, PH1E, PH2
      - in
-     - non-overlapping clocks with a 25 ns period (section 3)
+     - non-overlapping clocks with a 25 ns period, driven by 0.1 ns ramps
+       through 100 ohm (section 3)
    * - OUTP, OUTN
      - out
      - residue, 4 Vin - D Vref, read by the next stage at the end of PH2
@@ -128,15 +129,26 @@ section 4 lie at their ends.
      - 50
      - 
      - 
+   * - Clock ramp at the source of PH1, PH1E, PH2 (ns)
+     - 
+     - 0.1
+     - 
+   * - Clock source resistance on PH1, PH1E, PH2 (ohm)
+     - 
+     - 100
+     - 
 
 The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
 85 C) and ff_cold (1.26 V, -40 C), each with the kit's matching MOS,
 resistor and capacitor corner.
 
-The residue figures are read with 50 ohm on each input, as in the stage
-bench, and need a driver of at least 50 ohm on each side; a stiffer driver
+The residue figures are read with 50 ohm on each input and with the clock
+pins driven by 0.1 ns ramps through 100 ohm, as in the stage bench. The
+inputs need a driver of at least 50 ohm on each side; a stiffer driver
 raises the residue error at ff_cold, and a 25 ohm driver fails the residue
-row there.
+row there. Slower clock edges, such as those of a kit buffer cell on each
+clock pin, raise the residue error at ff_cold too, and with 50 ohm inputs
+the residue row fails there.
 
 Timing within the 25 ns period is as follows. The MDAC's top plates open at
 the fall of PH1E, 9.7 ns into the period, and its input switches at the fall

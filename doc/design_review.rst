@@ -299,6 +299,13 @@ from the schematic unless it says extracted.
      - Input drive stated at the ports and operating conditions.
      - stage bench at ff_cold with 25 ohm inputs, 10 ohm references
        (scratch run): residue row missed.
+   * - T19
+     - Residue figures were read only with 0.1 ns clock ramps through
+       100 ohm; no document said.
+     - minor
+     - Clock drive stated at the ports and operating conditions.
+     - not rerun here; an issue's ff_cold stage run with kit buffer cells
+       on the clocks: 1.221 mV.
 
 4. Runs
 =======

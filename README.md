@@ -32,7 +32,7 @@ below.
 | INP, INN | in | differential input, 0.6 Vpp full scale around VCM, driven through at least 50 ohm on each side (section 2) |
 | VREFP, VREFN, VCM | in | references, 0.75 V, 0.45 V and 0.60 V |
 | IBIAS | in | bias current, 20 uA into the pin |
-| PH1, PH1E, PH2 | in | non-overlapping clocks, 25 ns period: PH1 10.0 ns, PH1E ending 0.3 ns before PH1, PH2 13.0 ns, 1.0 ns gaps |
+| PH1, PH1E, PH2 | in | non-overlapping clocks, 25 ns period: PH1 10.0 ns, PH1E ending 0.3 ns before PH1, PH2 13.0 ns, 1.0 ns gaps; driven by 0.1 ns ramps through 100 ohm (section 2) |
 | OUTP, OUTN | out | residue, 4 Vin - D Vref |
 | D2, D1, D0 | out | stage code 0 to 6, held from PH2 rise to the next PH1 rise |
 | VDD, VSS | supply | 1.14 V to 1.26 V |
@@ -72,9 +72,13 @@ corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
 
 The thinnest margins are the residue error at ff_cold (1.061 of 1.2 mV) and
 the model against the stage at ff_cold (0.126 of 0.15 mV). The residue
-figures are read with 50 ohm on each input, as in the stage bench, and need
-a driver of at least 50 ohm on each side; a stiffer driver raises the
-residue error at ff_cold, and a 25 ohm driver fails the residue row there.
+figures are read with 50 ohm on each input and with the clock pins driven
+by 0.1 ns ramps through 100 ohm, as in the stage bench. The inputs need a
+driver of at least 50 ohm on each side; a stiffer driver raises the residue
+error at ff_cold, and a 25 ohm driver fails the residue row there. Slower
+clock edges, such as those of a kit buffer cell on each clock pin, raise
+the residue error at ff_cold too, and with 50 ohm inputs the residue row
+fails there.
 The settling row is read at ngspice's default truncation tolerance with
 steps of at most 100 ps. The noise row adds in power two .noise runs at the
 static operating points of P1 and P2, with 50 ohm of source resistance on
