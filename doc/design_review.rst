@@ -304,8 +304,8 @@ from the schematic unless it says extracted.
        100 ohm; no document said.
      - minor
      - Clock drive stated at the ports and operating conditions.
-     - not rerun here; an issue's ff_cold stage run with kit buffer cells
-       on the clocks: 1.221 mV.
+     - an issue's stage run, not rerun here: extracted, ff_cold, kit buffer
+       clocks, trtol 1, 1.221 mV.
 
 4. Runs
 =======
